@@ -1,0 +1,39 @@
+# boxwell-sense: `make` builds every view into build/, `make test` runs the unit tests and sign-off
+
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all views test unit signoff pending lock clean
+
+all: views
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+views: $(VENV)/installed
+	$(PY) -m boxwell.build $(BUILD)
+
+unit: views
+	$(PY) -m pytest -q tests
+
+# signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR
+signoff: views
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: unit signoff pending
+
+# copies the locked specification in while working; CI never runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	signoff lock
+
+clean:
+	rm -rf $(BUILD)

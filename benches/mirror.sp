@@ -1,0 +1,18 @@
+* ratioed mirror: output current against N times the input, output drain held at the input voltage
+.param iin = 1u
+.param ratio = 4
+
+vdd vdd 0 {vdd}
+xmirror in out 0 0 ratioed_mirror
+iin vdd in {iin}
+
+* the output drain follows the input node through a unity buffer; vsense reads the output current
+eout copy 0 in 0 1
+vsense copy out 0
+
+.control
+op
+let ratio_error_pct = abs(i(vsense) / (4 * 1e-6) - 1) * 100
+print ratio_error_pct
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Generator of the boxwell-sense aging monitor and its primitive library."""

@@ -1,0 +1,70 @@
+"""Builds every view of the primitive library into a folder: python -m boxwell.build build"""
+
+from __future__ import annotations
+
+import argparse
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from .primitives.catalog import primitives
+from .tech import KitError
+from .views import gds, lef, spice
+
+
+def cell_name(item) -> str:
+    return getattr(item, "cell_name", None) or item.name
+
+
+def build(out: Path) -> list[Path]:
+    items = primitives()
+    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out.parent if out.parent.exists() else None))
+    written = []
+    try:
+        subcircuits = []
+        for item in items:
+            name = cell_name(item)
+            layout = gds.new_layout()
+            cell = item.layout(layout)
+            gds.normalise(cell)
+            gds.write(cell, staging / "gds" / f"{name}.gds")
+            text = item.spice()
+            (staging / "spice").mkdir(parents=True, exist_ok=True)
+            (staging / "spice" / f"{name}.spice").write_text(
+                spice.library(f"{name}, written by boxwell.build", [text]))
+            (staging / "lef").mkdir(parents=True, exist_ok=True)
+            (staging / "lef" / f"{name}.lef").write_text(lef.write_lef(cell))
+            subcircuits.append(text)
+        (staging / "spice" / "primitives.spice").write_text(
+            spice.library("primitive library, written by boxwell.build", subcircuits))
+
+        # nothing lands in the output folder unless every view was made
+        out.mkdir(parents=True, exist_ok=True)
+        for folder in ("gds", "spice", "lef"):
+            target = out / folder
+            if target.exists():
+                shutil.rmtree(target)
+            shutil.move(str(staging / folder), str(target))
+            written += sorted(target.iterdir())
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return written
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        written = build(args.out)
+    except (KitError, ValueError) as error:
+        print(f"boxwell.build: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""The primitive library: guard rings, matched pair and ratioed mirror."""

@@ -1,0 +1,122 @@
+"""Closed tap rings that tie a well or the substrate to its supply."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import tech
+from ..draw import Canvas, Rect, centred, cut_positions
+from ..tech import RULES, snap
+from ..views import spice
+
+RING_WIDTH = 0.34
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """A ring of tap, licon, li, mcon and met1 around an inner area whose lower left corner is the origin.
+
+    An N-well ring is n-tap in an N-well that covers the ring and all inside it. A P-substrate ring is
+    p-tap on the substrate.
+    """
+
+    well: str               # "nwell" or "psub"
+    inner_width: float
+    inner_height: float
+    net: str
+    name: str = ""
+
+    def __post_init__(self) -> None:
+        if self.well not in ("nwell", "psub"):
+            raise ValueError(f"guard ring: well {self.well!r} is neither nwell nor psub")
+        for field in ("inner_width", "inner_height"):
+            value = getattr(self, field)
+            if not isinstance(value, (int, float)) or value < 1.0:
+                raise ValueError(f"guard ring: {field} {value!r} is under 1 um")
+        if not self.net:
+            raise ValueError("guard ring: no supply net")
+
+    @property
+    def cell_name(self) -> str:
+        return self.name or f"ring_{self.well}_{self.inner_width:g}x{self.inner_height:g}".replace(".", "p")
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.net,)
+
+    @property
+    def inner(self) -> Rect:
+        return Rect(0.0, 0.0, snap(self.inner_width), snap(self.inner_height))
+
+    @property
+    def outer(self) -> Rect:
+        return self.inner.grown(RING_WIDTH)
+
+    @property
+    def extent(self) -> Rect:
+        """The ring with its implant and, for an N-well ring, its well."""
+        if self.well == "nwell":
+            return self.outer.grown(RULES.nwell_tap_enclosure)
+        return self.outer.grown(RULES.implant_enclosure)
+
+    def sides(self) -> list[Rect]:
+        inner, outer = self.inner, self.outer
+        return [
+            Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+            Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+            Rect(outer.x0, inner.y0, inner.x0, inner.y1),
+            Rect(inner.x1, inner.y0, outer.x1, inner.y1),
+        ]
+
+    def label_rect(self) -> Rect:
+        bottom = self.sides()[0]
+        middle = (bottom.x0 + bottom.x1) / 2
+        return Rect(snap(middle - 0.3), bottom.y0, snap(middle + 0.3), bottom.y1)
+
+    def spice(self) -> str:
+        return spice.subcircuit(self.cell_name, self.ports, [])
+
+    def draw(self, canvas: Canvas, label: bool) -> None:
+        inner, outer = self.inner, self.outer
+        bottom, top, left, right = self.sides()
+        for side in (bottom, top, left, right):
+            canvas.rect(tech.TAP, side)
+            canvas.rect(tech.LI, side)
+            canvas.rect(tech.MET1, side)
+
+        # contacts run the full length on the horizontal sides and stop short of them on the vertical sides
+        margin = (RING_WIDTH - RULES.licon) / 2
+        for side in (bottom, top):
+            y = snap((side.y0 + side.y1) / 2)
+            for x in cut_positions(side.x0 + margin, side.x1 - margin, RULES.licon, RULES.licon_space):
+                canvas.rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
+            for x in cut_positions(side.x0 + margin, side.x1 - margin, RULES.mcon, RULES.mcon_space):
+                canvas.rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
+        for side in (left, right):
+            x = snap((side.x0 + side.x1) / 2)
+            for y in cut_positions(side.y0 + RULES.licon_space, side.y1 - RULES.licon_space,
+                                   RULES.licon, RULES.licon_space):
+                canvas.rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
+            for y in cut_positions(side.y0 + RULES.mcon_space, side.y1 - RULES.mcon_space,
+                                   RULES.mcon, RULES.mcon_space):
+                canvas.rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
+
+        implant = tech.NSDM if self.well == "nwell" else tech.PSDM
+        e = RULES.implant_enclosure
+        grown, shrunk = outer.grown(e), inner.grown(-e)
+        canvas.rect(implant, Rect(grown.x0, grown.y0, grown.x1, shrunk.y0))
+        canvas.rect(implant, Rect(grown.x0, shrunk.y1, grown.x1, grown.y1))
+        canvas.rect(implant, Rect(grown.x0, shrunk.y0, shrunk.x0, shrunk.y1))
+        canvas.rect(implant, Rect(shrunk.x1, shrunk.y0, grown.x1, shrunk.y1))
+        if self.well == "nwell":
+            canvas.rect(tech.NWELL, outer.grown(RULES.nwell_tap_enclosure))
+        if label:
+            canvas.label(tech.MET1, self.net, self.label_rect())
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        canvas = Canvas(layout, self.cell_name)
+        self.draw(canvas, label=True)
+        canvas.boundary(self.extent)
+        return canvas.cell

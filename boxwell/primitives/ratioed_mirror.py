@@ -1,0 +1,44 @@
+"""A 1:N current mirror of unit devices, the input in the middle and a dummy at each end."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..devices import Mosfet
+from .device_row import DeviceRow, Unit
+
+PORTS = ("in", "out", "s", "b")
+
+
+@dataclass(frozen=True)
+class RatioedMirror:
+    """The input is one unit device with its gate on its drain; the output is `ratio` units in parallel."""
+
+    device: Mosfet
+    ratio: int = 4
+    name: str = "ratioed_mirror"
+
+    def __post_init__(self) -> None:
+        if not isinstance(self.ratio, int) or isinstance(self.ratio, bool) or self.ratio < 1:
+            raise ValueError(f"{self.name}: ratio {self.ratio!r} is not a whole number of at least 1")
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return PORTS
+
+    def row(self) -> DeviceRow:
+        left = self.ratio // 2
+        units = [Unit(self.device, "b", "b", "b", "dummy_left")]
+        units += [Unit(self.device, "out", "in", "s", f"out{k + 1}") for k in range(left)]
+        units.append(Unit(self.device, "in", "in", "s", "in1"))
+        units += [Unit(self.device, "out", "in", "s", f"out{k + 1}") for k in range(left, self.ratio)]
+        units.append(Unit(self.device, "b", "b", "b", "dummy_right"))
+        return DeviceRow(self.name, tuple(units), "b", PORTS)
+
+    def spice(self) -> str:
+        return self.row().spice()
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        return self.row().layout(layout)

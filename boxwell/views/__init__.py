@@ -1,0 +1,1 @@
+"""Views of the generated cells: SPICE, GDS and LEF."""
