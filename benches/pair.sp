@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vref dref 0 {vdrain}
 xpair d1 d2 g1 g2 vdd vdd matched_pair
 
-* each gate is driven by a high-gain loop that holds its drain at vdrain while it sources ibias
+* each gate is driven by a high-gain loop that holds its drain at vdrain while the drain sources ibias
 i1 d1 0 {ibias}
 i2 d2 0 {ibias}
 e1 g1 0 d1 dref 1e4
@@ -16,8 +16,6 @@ e2 g2 0 d2 dref 1e4
 .control
 op
 let offset_mv = abs(v(g1) - v(g2)) * 1000
-let drain_error_mv = abs(v(d1) - v(d2)) * 1000
 print offset_mv
-echo "drain_error_mv: $&drain_error_mv"
 .endc
 .end
