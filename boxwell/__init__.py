@@ -1,1 +1,0 @@
-"""Generator of the boxwell-sense aging monitor and its primitive library."""

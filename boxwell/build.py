@@ -1,4 +1,4 @@
-"""Builds every view of the primitive library into a folder: python -m boxwell.build build"""
+"""Builds every view of the primitive library into a folder."""
 
 from __future__ import annotations
 
@@ -13,8 +13,7 @@ from .tech import KitError
 from .views import gds, lef, spice
 
 
-def cell_name(item) -> str:
-    return getattr(item, "cell_name", None) or item.name
+SUPPLIES = {"vdd": "POWER", "vss": "GROUND"}
 
 
 def build(out: Path) -> list[Path]:
@@ -24,7 +23,7 @@ def build(out: Path) -> list[Path]:
     try:
         subcircuits = []
         for item in items:
-            name = cell_name(item)
+            name = item.cell_name
             layout = gds.new_layout()
             cell = item.layout(layout)
             gds.normalise(cell)
@@ -34,7 +33,7 @@ def build(out: Path) -> list[Path]:
             (staging / "spice" / f"{name}.spice").write_text(
                 spice.library(f"{name}, written by boxwell.build", [text]))
             (staging / "lef").mkdir(parents=True, exist_ok=True)
-            (staging / "lef" / f"{name}.lef").write_text(lef.write_lef(cell))
+            (staging / "lef" / f"{name}.lef").write_text(lef.write_lef(cell, SUPPLIES))
             subcircuits.append(text)
         (staging / "spice" / "primitives.spice").write_text(
             spice.library("primitive library, written by boxwell.build", subcircuits))

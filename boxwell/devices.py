@@ -1,5 +1,3 @@
-"""Kit MOSFETs as SPICE lines and as drawn layout cells."""
-
 from __future__ import annotations
 
 import math
@@ -33,6 +31,34 @@ class DeviceLayout:
     diffusion: Rect
     implant: tuple[tech.Layer, Rect]
     extent: Rect                            # every drawn shape, wells and implants included
+
+
+@dataclass(frozen=True)
+class _Column:
+    terminal: str
+    x: float
+    contacts: tuple[float, ...]
+    li: Rect
+    mcons: tuple[float, ...]
+    met1: Rect
+
+
+@dataclass(frozen=True)
+class _Geometry:
+    diffusion: Rect
+    columns: tuple[_Column, ...]
+    gates: tuple[Rect, ...]
+    head: Rect
+    contact_y: tuple[float, float]
+    gate_contacts: tuple[float, ...]
+    gate_li: Rect
+    gate_mcons: tuple[float, ...]
+    gate: Rect
+    implant: Rect
+    marker: Rect
+    well: Rect | None
+    oxide: Rect | None
+    extent: Rect
 
 
 @dataclass(frozen=True)
@@ -90,19 +116,20 @@ class Mosfet:
     # layout
 
     def layout(self, layout: db.Layout) -> DeviceLayout:
-        existing = layout.cell(self.name)
-        canvas = Canvas(layout, self.name) if existing is None else None
-        geometry = self._geometry()
-        if canvas is not None:
-            self._draw(canvas, geometry)
+        g = self._geometry()
+        cell = layout.cell(self.name)
+        if cell is None:
+            canvas = Canvas(layout, self.name)
+            self._draw(canvas, g)
             cell = canvas.cell
-        else:
-            cell = existing
-        implant = (tech.PSDM if self.kind.polarity == "p" else tech.NSDM, geometry["implant"])
-        return DeviceLayout(cell, geometry["columns"], geometry["gate"], geometry["diffusion"], implant,
-                            geometry["extent"])
+        return DeviceLayout(cell, tuple((c.terminal, c.met1) for c in g.columns), g.gate, g.diffusion,
+                            (self._implant_layer, g.implant), g.extent)
 
-    def _geometry(self) -> dict:
+    @property
+    def _implant_layer(self) -> tech.Layer:
+        return tech.PSDM if self.kind.polarity == "p" else tech.NSDM
+
+    def _geometry(self) -> _Geometry:
         sd = RULES.sd_extension
         pitch = self.length + sd
         diffusion = Rect(0.0, 0.0, snap(self.fingers * pitch + sd), self.width)
@@ -117,7 +144,7 @@ class Mosfet:
             mcons = cut_positions(li.y0, li.y1, RULES.mcon, RULES.mcon_space)
             met1 = Rect(snap(x - RULES.mcon / 2 - 0.03), snap(mcons[0] - RULES.mcon / 2 - RULES.met1_mcon_enclosure),
                         snap(x + RULES.mcon / 2 + 0.03), snap(mcons[-1] + RULES.mcon / 2 + RULES.met1_mcon_enclosure))
-            columns.append(("s" if j % 2 == 0 else "d", x, contacts, li, mcons, met1))
+            columns.append(_Column("s" if j % 2 == 0 else "d", x, tuple(contacts), li, tuple(mcons), met1))
 
         gates = [Rect(snap(sd + k * pitch), -RULES.poly_endcap, snap(sd + k * pitch + self.length), 0.0)
                  for k in range(self.fingers)]
@@ -143,68 +170,54 @@ class Mosfet:
         implant = diffusion.grown(RULES.implant_enclosure)
         marker = diffusion.grown(RULES.lvtn_gate_enclosure)
         well = diffusion.grown(RULES.nwell_pdiff_enclosure) if kind.polarity == "p" else None
-        oxide = diffusion.grown(0.33) if kind.thick_oxide else None
+        oxide = diffusion.grown(RULES.hvi_enclosure) if kind.thick_oxide else None
         extent = implant.union(marker).union(Rect(head.x0, gates[0].y0, head.x1, head.y1)).union(gate_met1)
         for extra in (well, oxide):
             if extra is not None:
                 extent = extent.union(extra)
 
-        return {
-            "diffusion": diffusion,
-            "columns_full": columns,
-            "columns": tuple((terminal, met1) for terminal, _, _, _, _, met1 in columns),
-            "gates": gates,
-            "head": head,
-            "contact_y": (contact_y0, contact_y1),
-            "gate_contacts": gate_contacts,
-            "gate_li": gate_li,
-            "gate_mcons": gate_mcons,
-            "gate": gate_met1,
-            "implant": implant,
-            "marker": marker,
-            "well": well,
-            "oxide": oxide,
-            "extent": extent,
-        }
+        return _Geometry(diffusion, tuple(columns), tuple(gates), head, (contact_y0, contact_y1),
+                         tuple(gate_contacts), gate_li, tuple(gate_mcons), gate_met1, implant, marker, well,
+                         oxide, extent)
 
-    def _draw(self, canvas: Canvas, g: dict) -> None:
+    def _draw(self, canvas: Canvas, g: _Geometry) -> None:
         kind = self.kind
-        canvas.rect(tech.DIFF, g["diffusion"])
+        canvas.rect(tech.DIFF, g.diffusion)
 
         # gates and the poly head that joins them
-        for gate in g["gates"]:
-            canvas.rect(tech.POLY, Rect(gate.x0, gate.y0, gate.x1, g["head"].y0))
-        canvas.rect(tech.POLY, g["head"])
-        contact_y0, contact_y1 = g["contact_y"]
+        for gate in g.gates:
+            canvas.rect(tech.POLY, Rect(gate.x0, gate.y0, gate.x1, g.head.y0))
+        canvas.rect(tech.POLY, g.head)
+        contact_y0, contact_y1 = g.contact_y
         contact_middle = (contact_y0 + contact_y1) / 2
-        for x in g["gate_contacts"]:
+        for x in g.gate_contacts:
             canvas.rect(tech.LICON, centred(x, contact_middle, RULES.licon, RULES.licon))
-        first, last = g["gate_contacts"][0], g["gate_contacts"][-1]
+        first, last = g.gate_contacts[0], g.gate_contacts[-1]
         canvas.rect(tech.NPC, Rect(snap(first - RULES.licon / 2 - RULES.npc_licon_enclosure),
                                    snap(contact_y0 - RULES.npc_licon_enclosure),
                                    snap(last + RULES.licon / 2 + RULES.npc_licon_enclosure),
                                    snap(contact_y1 + RULES.npc_licon_enclosure)))
-        canvas.rect(tech.LI, g["gate_li"])
-        for x in g["gate_mcons"]:
+        canvas.rect(tech.LI, g.gate_li)
+        for x in g.gate_mcons:
             canvas.rect(tech.MCON, centred(x, contact_middle, RULES.mcon, RULES.mcon))
-        canvas.rect(tech.MET1, g["gate"])
+        canvas.rect(tech.MET1, g.gate)
 
         # source and drain columns
-        for _, x, contacts, li, mcons, met1 in g["columns_full"]:
-            for y in contacts:
-                canvas.rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
-            canvas.rect(tech.LI, li)
-            for y in mcons:
-                canvas.rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
-            canvas.rect(tech.MET1, met1)
+        for column in g.columns:
+            for y in column.contacts:
+                canvas.rect(tech.LICON, centred(column.x, y, RULES.licon, RULES.licon))
+            canvas.rect(tech.LI, column.li)
+            for y in column.mcons:
+                canvas.rect(tech.MCON, centred(column.x, y, RULES.mcon, RULES.mcon))
+            canvas.rect(tech.MET1, column.met1)
 
         # implants, threshold and oxide markers, well
-        canvas.rect(tech.PSDM if kind.polarity == "p" else tech.NSDM, g["implant"])
+        canvas.rect(self._implant_layer, g.implant)
         if kind.lvt or kind.native:
-            canvas.rect(tech.LVTN, g["marker"])
+            canvas.rect(tech.LVTN, g.marker)
         if kind.native:
-            canvas.rect(tech.LVID, g["marker"])
-        if g["oxide"] is not None:
-            canvas.rect(tech.HVI, g["oxide"])
-        if g["well"] is not None:
-            canvas.rect(tech.NWELL, g["well"])
+            canvas.rect(tech.LVID, g.marker)
+        if g.oxide is not None:
+            canvas.rect(tech.HVI, g.oxide)
+        if g.well is not None:
+            canvas.rect(tech.NWELL, g.well)

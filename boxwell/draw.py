@@ -1,5 +1,3 @@
-"""Shapes, contact arrays and labels on sky130A layers through klayout.db."""
-
 from __future__ import annotations
 
 import math
@@ -84,26 +82,6 @@ class Canvas:
 
     def place(self, child: db.Cell, dx: float, dy: float) -> None:
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(dx, dy))))
-
-    def bbox(self) -> Rect:
-        box = self.cell.dbbox()
-        return Rect(box.left, box.bottom, box.right, box.top)
-
-    # contacts
-
-    def licons(self, area: Rect) -> list[Rect]:
-        cuts = []
-        for x in cut_positions(area.x0, area.x1, RULES.licon, RULES.licon_space):
-            for y in cut_positions(area.y0, area.y1, RULES.licon, RULES.licon_space):
-                cuts.append(self.rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon)))
-        return cuts
-
-    def mcons(self, area: Rect) -> list[Rect]:
-        cuts = []
-        for x in cut_positions(area.x0, area.x1, RULES.mcon, RULES.mcon_space):
-            for y in cut_positions(area.y0, area.y1, RULES.mcon, RULES.mcon_space):
-                cuts.append(self.rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon)))
-        return cuts
 
     def via1(self, x: float, y: float) -> None:
         """One via between met1 and met2, with its landing pads on both metals."""

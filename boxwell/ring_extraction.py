@@ -1,9 +1,3 @@
-"""Stand-in for the LVS of a lone guard ring, which signoff refuses because the ring holds no device.
-
-Magic extracts the ring from its GDS as signoff does for other cells. The ring passes when the extracted
-netlist has exactly its supply as a port, no device and no other net.
-"""
-
 from __future__ import annotations
 
 import re
@@ -12,6 +6,10 @@ import tempfile
 from pathlib import Path
 
 from .tech import KitError, pdk_root
+
+
+# signoff's lvs refuses a schematic with no device, so a lone guard ring is extracted here with Magic
+# and passes when its netlist has its supply as the only port, no device and no other net
 
 
 def extract(gds: Path, cell: str) -> str:

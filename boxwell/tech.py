@@ -1,5 +1,3 @@
-"""sky130A layers, drawing rules and model bins used by the generator."""
-
 from __future__ import annotations
 
 import functools
@@ -90,7 +88,7 @@ class Rules:
     nwell_pdiff_enclosure: float = 0.18  # diff/tap.8
     nwell_tap_enclosure: float = 0.18    # diff/tap.10
     nwell_width: float = 0.84
-    hvi_enclosure: float = 0.18
+    hvi_enclosure: float = 0.33
     tap_width: float = 0.29
 
 

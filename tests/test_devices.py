@@ -38,10 +38,11 @@ def test_lengths_past_the_limits_are_refused(model, length):
 
 
 def test_width_outside_every_bin_is_refused():
-    with pytest.raises(KitError, match=r"no model bin holds W = 1500 um"):
-        Mosfet(PFET_LVT, 1500.0, 4.0)
-    with pytest.raises(KitError, match=r"W = 0.4 um is under 0.42 um"):
-        Mosfet(PFET_LVT, 0.4, 4.0)
+    assert Mosfet(PFET_LVT, 1010.0, 4.0).width == 1010.0
+    with pytest.raises(KitError, match=r"no model bin holds W = 1010.01 um, L = 4 um"):
+        Mosfet(PFET_LVT, 1010.01, 4.0)
+    with pytest.raises(KitError, match=r"W = 0.415 um is under 0.42 um"):
+        Mosfet(PFET_LVT, 0.415, 4.0)
 
 
 def test_unknown_model_is_refused():

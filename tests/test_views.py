@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
-from boxwell.build import build, cell_name
+from boxwell.build import build
 from boxwell.primitives.catalog import primitives
 from boxwell.tech import KitError
 from boxwell import tech
@@ -27,12 +27,12 @@ def test_lef_size_is_the_boundary_of_every_cell():
         text = lef.write_lef(cell)
         width, height = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", text).groups())
         box = cell.dbbox()
-        assert (width, height) == pytest.approx((box.width(), box.height()), abs=1e-6), cell_name(item)
+        assert (width, height) == pytest.approx((box.width(), box.height()), abs=1e-6), item.cell_name
 
 
 def test_nwell_ring_size_by_hand():
     # inner 10 x 6 um, ring 0.34 um a side, well 0.18 um past the ring: 11.04 x 7.04 um
-    ring = next(item for item in primitives() if cell_name(item) == "guard_ring_nwell")
+    ring = next(item for item in primitives() if item.cell_name == "guard_ring_nwell")
     text = lef.write_lef(built(ring))
     assert "SIZE 11.040 BY 7.040 ;" in text
 
@@ -40,7 +40,7 @@ def test_nwell_ring_size_by_hand():
 def test_lef_pins_are_the_ports():
     for item in primitives():
         text = lef.write_lef(built(item))
-        assert sorted(re.findall(r"^  PIN (\S+)$", text, re.MULTILINE)) == sorted(item.ports), cell_name(item)
+        assert sorted(re.findall(r"^  PIN (\S+)$", text, re.MULTILINE)) == sorted(item.ports), item.cell_name
 
 
 def test_a_label_without_its_pin_shape_is_refused():

@@ -1,1 +1,0 @@
-"""The primitive library: guard rings, matched pair and ratioed mirror."""

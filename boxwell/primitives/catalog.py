@@ -1,5 +1,3 @@
-"""The primitives at the sizes that the monitor uses, one instance of each for sign-off."""
-
 from __future__ import annotations
 
 from ..devices import Mosfet

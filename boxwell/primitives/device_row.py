@@ -1,10 +1,3 @@
-"""A row of kit devices inside a guard ring, wired through a met2 channel above and below the row.
-
-Sources and drains come down on met1 to the lower channel and gates go up to the upper one. A net with
-tracks in both channels is joined by a met1 riser left of the row. Every signal track runs out to the
-left edge, where it carries the port's label.
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -36,6 +29,8 @@ class Unit:
 
 @dataclass(frozen=True)
 class DeviceRow:
+    """Devices in a row inside a guard ring, sources and drains wired below the row and gates above it."""
+
     name: str
     units: tuple[Unit, ...]
     bulk: str
@@ -151,9 +146,7 @@ class DeviceRow:
         bottom = min(bottom, snap(lowest_device - CLEARANCE))
         top = max(top, snap(highest_device + CLEARANCE))
         ring = GuardRing(self.well, snap(right - left), snap(top - bottom), self.bulk)
-        ring_canvas_offset = (left, bottom)
-        shifted = _ShiftedCanvas(canvas, *ring_canvas_offset)
-        ring.draw(shifted, label=False)
+        ring.draw(canvas, label=False, dx=left, dy=bottom)
         ring_outer = ring.outer.moved(left, bottom)
         extent = ring.extent.moved(left, bottom)
         boundary = Rect(snap(extent.x0 - PIN_LENGTH), extent.y0, extent.x1, extent.y1)
@@ -179,14 +172,20 @@ class DeviceRow:
         return canvas.cell
 
 
-class _ShiftedCanvas:
-    """Draws into a canvas with an offset, so that a ring placed at its own origin lands in place."""
+class RowPrimitive:
+    """A primitive drawn as one device row, named by its `name` field."""
 
-    def __init__(self, canvas: Canvas, dx: float, dy: float):
-        self.canvas, self.dx, self.dy = canvas, dx, dy
+    name: str
 
-    def rect(self, layer: tech.Layer, rect: Rect) -> Rect:
-        return self.canvas.rect(layer, rect.moved(self.dx, self.dy))
+    def row(self) -> DeviceRow:
+        raise NotImplementedError
 
-    def label(self, layer: tech.Layer, text: str, rect: Rect) -> None:
-        self.canvas.label(layer, text, rect.moved(self.dx, self.dy))
+    @property
+    def cell_name(self) -> str:
+        return self.name
+
+    def spice(self) -> str:
+        return self.row().spice()
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        return self.row().layout(layout)

@@ -1,5 +1,3 @@
-"""Closed tap rings that tie a well or the substrate to its supply."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -78,42 +76,47 @@ class GuardRing:
     def spice(self) -> str:
         return spice.subcircuit(self.cell_name, self.ports, [])
 
-    def draw(self, canvas: Canvas, label: bool) -> None:
+    def draw(self, canvas: Canvas, label: bool, dx: float = 0.0, dy: float = 0.0) -> None:
+        """Draws the ring into a canvas with its inner corner at (dx, dy)."""
+
+        def rect(layer: tech.Layer, shape: Rect) -> None:
+            canvas.rect(layer, shape.moved(dx, dy))
+
         inner, outer = self.inner, self.outer
         bottom, top, left, right = self.sides()
         for side in (bottom, top, left, right):
-            canvas.rect(tech.TAP, side)
-            canvas.rect(tech.LI, side)
-            canvas.rect(tech.MET1, side)
+            rect(tech.TAP, side)
+            rect(tech.LI, side)
+            rect(tech.MET1, side)
 
         # contacts run the full length on the horizontal sides and stop short of them on the vertical sides
         margin = (RING_WIDTH - RULES.licon) / 2
         for side in (bottom, top):
             y = snap((side.y0 + side.y1) / 2)
             for x in cut_positions(side.x0 + margin, side.x1 - margin, RULES.licon, RULES.licon_space):
-                canvas.rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
+                rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
             for x in cut_positions(side.x0 + margin, side.x1 - margin, RULES.mcon, RULES.mcon_space):
-                canvas.rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
+                rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
         for side in (left, right):
             x = snap((side.x0 + side.x1) / 2)
             for y in cut_positions(side.y0 + RULES.licon_space, side.y1 - RULES.licon_space,
                                    RULES.licon, RULES.licon_space):
-                canvas.rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
+                rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
             for y in cut_positions(side.y0 + RULES.mcon_space, side.y1 - RULES.mcon_space,
                                    RULES.mcon, RULES.mcon_space):
-                canvas.rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
+                rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
 
         implant = tech.NSDM if self.well == "nwell" else tech.PSDM
         e = RULES.implant_enclosure
         grown, shrunk = outer.grown(e), inner.grown(-e)
-        canvas.rect(implant, Rect(grown.x0, grown.y0, grown.x1, shrunk.y0))
-        canvas.rect(implant, Rect(grown.x0, shrunk.y1, grown.x1, grown.y1))
-        canvas.rect(implant, Rect(grown.x0, shrunk.y0, shrunk.x0, shrunk.y1))
-        canvas.rect(implant, Rect(shrunk.x1, shrunk.y0, grown.x1, shrunk.y1))
+        rect(implant, Rect(grown.x0, grown.y0, grown.x1, shrunk.y0))
+        rect(implant, Rect(grown.x0, shrunk.y1, grown.x1, grown.y1))
+        rect(implant, Rect(grown.x0, shrunk.y0, shrunk.x0, shrunk.y1))
+        rect(implant, Rect(shrunk.x1, shrunk.y0, grown.x1, shrunk.y1))
         if self.well == "nwell":
-            canvas.rect(tech.NWELL, outer.grown(RULES.nwell_tap_enclosure))
+            rect(tech.NWELL, outer.grown(RULES.nwell_tap_enclosure))
         if label:
-            canvas.label(tech.MET1, self.net, self.label_rect())
+            canvas.label(tech.MET1, self.net, self.label_rect().moved(dx, dy))
 
     def layout(self, layout: db.Layout) -> db.Cell:
         canvas = Canvas(layout, self.cell_name)

@@ -1,19 +1,15 @@
-"""Two matched devices with a common source, interleaved A B B A between dummies."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from ..devices import Mosfet
-from .device_row import DeviceRow, Unit
+from .device_row import DeviceRow, RowPrimitive, Unit
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
 
 
 @dataclass(frozen=True)
-class MatchedPair:
+class MatchedPair(RowPrimitive):
     """Each side is `units` devices of the unit size; with an even count both sides share one centroid."""
 
     device: Mosfet
@@ -39,9 +35,3 @@ class MatchedPair:
             units.append(Unit(self.device, drain, gate, "s", f"{side}{order[:k + 1].count(side)}"))
         units.append(Unit(self.device, "b", "b", "b", "dummy_right"))
         return DeviceRow(self.name, tuple(units), "b", PORTS)
-
-    def spice(self) -> str:
-        return self.row().spice()
-
-    def layout(self, layout: db.Layout) -> db.Cell:
-        return self.row().layout(layout)

@@ -1,19 +1,15 @@
-"""A 1:N current mirror of unit devices, the input in the middle and a dummy at each end."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from ..devices import Mosfet
-from .device_row import DeviceRow, Unit
+from .device_row import DeviceRow, RowPrimitive, Unit
 
 PORTS = ("in", "out", "s", "b")
 
 
 @dataclass(frozen=True)
-class RatioedMirror:
+class RatioedMirror(RowPrimitive):
     """The input is one unit device with its gate on its drain; the output is `ratio` units in parallel."""
 
     device: Mosfet
@@ -36,9 +32,3 @@ class RatioedMirror:
         units += [Unit(self.device, "out", "in", "s", f"out{k + 1}") for k in range(left, self.ratio)]
         units.append(Unit(self.device, "b", "b", "b", "dummy_right"))
         return DeviceRow(self.name, tuple(units), "b", PORTS)
-
-    def spice(self) -> str:
-        return self.row().spice()
-
-    def layout(self, layout: db.Layout) -> db.Cell:
-        return self.row().layout(layout)

@@ -1,1 +1,0 @@
-"""Views of the generated cells: SPICE, GDS and LEF."""

@@ -1,5 +1,3 @@
-"""GDS of a generated cell, moved so that its boundary starts at the origin."""
-
 from __future__ import annotations
 
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""LEF abstracts taken from the drawn top cell: its boundary, its labelled pins and its metal."""
-
 from __future__ import annotations
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""SPICE subcircuits of the generated cells."""
-
 from __future__ import annotations
 
 from collections.abc import Iterable, Sequence
