@@ -1,5 +1,3 @@
-"""The Magic extraction that stands in for signoff's LVS of the lone guard rings."""
-
 import shutil
 import subprocess
 from pathlib import Path
