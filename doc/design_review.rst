@@ -86,9 +86,9 @@ Review of the plan
 Second review of the plan
 -------------------------
 
-These cases were found by reading the plan and the specification. Each part they name is not built yet, so
-each case is open. Its rule stands in the reason of that part's row in ``signoff/pending``, so that the part
-is built to it.
+These cases came from a second reading of the plan and the specification, and nothing was simulated for them.
+Each holds for the plan as written. Every part they name is not built yet, so each case is open, and its rule
+stands in the reason of that part's row in ``signoff/pending``, so that the part is built to it.
 
 .. list-table::
    :header-rows: 1
