@@ -9,11 +9,11 @@ iin vdd in {iin}
 * the output drain follows the input node through a unity buffer, and vsense reads the output current
 eout copy 0 in 0 1
 vsense copy out 0
-berror error 0 v = abs(i(vsense) / (ratio * iin) - 1) * 100
+bratio measured 0 v = i(vsense) / (ratio * iin)
 
 .control
 op
-let ratio_error_pct = v(error)
+let ratio_error_pct = abs(v(measured) - 1) * 100
 print ratio_error_pct
 .endc
 .end
