@@ -100,8 +100,9 @@ feeds 1 uA into ``in`` and holds ``out`` at the input voltage.
      - 6.2e-10 %
      - 1.9e-10 %
 
-Both figures are zero within the simulator's precision because the rows are defined without mismatch and the
-units of each side are the same drawn cell. They show that the extracted wiring adds no systematic error.
+Both figures are zero within the simulator's precision, because the rows are defined without mismatch and the
+units of each side are the same drawn cell. The extraction holds capacitance only, which a DC bench does not
+see, so the rows show that the extracted devices of each side agree in size and connection, and no more.
 
 .. list-table::
    :header-rows: 1
