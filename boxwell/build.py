@@ -31,12 +31,12 @@ def build(out: Path) -> list[Path]:
             text = item.spice()
             (staging / "spice").mkdir(parents=True, exist_ok=True)
             (staging / "spice" / f"{name}.spice").write_text(
-                spice.library(f"{name}, written by boxwell.build", [text]))
+                spice.library(name, [text]))
             (staging / "lef").mkdir(parents=True, exist_ok=True)
             (staging / "lef" / f"{name}.lef").write_text(lef.write_lef(cell, SUPPLIES))
             subcircuits.append(text)
         (staging / "spice" / "primitives.spice").write_text(
-            spice.library("primitive library, written by boxwell.build", subcircuits))
+            spice.library("primitive library", subcircuits))
 
         # nothing lands in the output folder unless every view was made
         out.mkdir(parents=True, exist_ok=True)
