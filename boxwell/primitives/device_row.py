@@ -9,7 +9,7 @@ from ..devices import DeviceLayout, Mosfet
 from ..draw import Canvas, Rect
 from ..tech import RULES, snap
 from ..views import spice
-from .guard_ring import RING_WIDTH, GuardRing
+from .guard_ring import GuardRing
 
 TRACK_PITCH = 0.6
 PAD = RULES.via + 2 * RULES.met_via_enclosure
@@ -155,8 +155,8 @@ class DeviceRow:
         for (channel, net), y in track_y.items():
             xs = track_x[(channel, net)]
             if net == self.bulk:
-                ring_left = snap(ring_outer.x0 + RING_WIDTH / 2)
-                ring_right = snap(ring_outer.x1 - RING_WIDTH / 2)
+                ring_left = snap(ring_outer.x0 + RULES.ring_width / 2)
+                ring_right = snap(ring_outer.x1 - RULES.ring_width / 2)
                 canvas.via1(ring_left, y)
                 canvas.via1(ring_right, y)
                 canvas.rect(tech.MET2, Rect(snap(ring_left - PAD / 2), snap(y - PAD / 2),

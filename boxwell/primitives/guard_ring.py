@@ -9,7 +9,6 @@ from ..draw import Canvas, Rect, centred, cut_positions
 from ..tech import RULES, snap
 from ..views import spice
 
-RING_WIDTH = 0.34
 
 
 @dataclass(frozen=True)
@@ -50,7 +49,7 @@ class GuardRing:
 
     @property
     def outer(self) -> Rect:
-        return self.inner.grown(RING_WIDTH)
+        return self.inner.grown(RULES.ring_width)
 
     @property
     def extent(self) -> Rect:
@@ -90,7 +89,7 @@ class GuardRing:
             rect(tech.MET1, side)
 
         # contacts run the full length on the horizontal sides and stop short of them on the vertical sides
-        margin = (RING_WIDTH - RULES.licon) / 2
+        margin = (RULES.ring_width - RULES.licon) / 2
         for side in (bottom, top):
             y = snap((side.y0 + side.y1) / 2)
             for x in cut_positions(side.x0 + margin, side.x1 - margin, RULES.licon, RULES.licon_space):
