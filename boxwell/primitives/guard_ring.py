@@ -10,7 +10,6 @@ from ..tech import RULES, snap
 from ..views import spice
 
 
-
 @dataclass(frozen=True)
 class GuardRing:
     """A ring of tap, licon, li, mcon and met1 around an inner area whose lower left corner is the origin.
