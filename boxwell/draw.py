@@ -60,28 +60,38 @@ def cut_positions(start: float, stop: float, size: float, space: float) -> list[
 
 
 class Canvas:
-    """A cell being drawn, with the layer indices of its layout."""
+    """A cell being drawn, with the layer indices of its layout and an origin for the shapes that follow."""
 
     def __init__(self, layout: db.Layout, name: str):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.origin = (0.0, 0.0)
+
+    def moved(self, dx: float, dy: float) -> "Canvas":
+        """The same cell, drawn into with its origin moved by (dx, dy)."""
+        view = object.__new__(Canvas)
+        view.layout, view.cell = self.layout, self.cell
+        view.origin = (snap(self.origin[0] + dx), snap(self.origin[1] + dy))
+        return view
 
     def index(self, layer: tech.Layer) -> int:
         return self.layout.layer(layer.number, layer.datatype)
 
     def rect(self, layer: tech.Layer, rect: Rect) -> Rect:
-        self.cell.shapes(self.index(layer)).insert(db.DBox(rect.x0, rect.y0, rect.x1, rect.y1))
+        shape = rect.moved(*self.origin)
+        self.cell.shapes(self.index(layer)).insert(db.DBox(shape.x0, shape.y0, shape.x1, shape.y1))
         return rect
 
     def label(self, layer: tech.Layer, text: str, rect: Rect) -> None:
         """A port: its text on the label purpose and its shape on the pin purpose."""
         label_layer, pin_layer = tech.LABELS[layer]
-        x, y = rect.centre
+        x, y = rect.moved(*self.origin).centre
         self.cell.shapes(self.index(label_layer)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
         self.rect(pin_layer, rect)
 
     def place(self, child: db.Cell, dx: float, dy: float) -> None:
-        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(dx, dy))))
+        x, y = snap(dx + self.origin[0]), snap(dy + self.origin[1])
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
 
     def via1(self, x: float, y: float) -> None:
         """One via between met1 and met2, with its landing pads on both metals."""

@@ -66,6 +66,7 @@ class Rules:
     licon_space: float = 0.17
     licon_gate_space: float = 0.06      # licon.11 is 0.055
     diff_licon_enclosure: float = 0.06   # licon.5a and licon.5c
+    tap_licon_end_enclosure: float = 0.12  # licon.7, in one direction
     poly_licon_enclosure: float = 0.08   # licon.8a
     poly_licon_diff_space: float = 0.25  # licon.9 plus psdm.5a is 0.235
     npc_licon_enclosure: float = 0.10

@@ -40,7 +40,8 @@ Review of the plan
      - A pfet_01v8 cut-off of L = 0.15 um leaks 50.4 nA at ff 125 C, the whole stress budget.
      - medium
      - pfet_01v8 cut-offs have L of at least 0.25 um, and the stress budget lists each cut-off.
-     - Open: the mode switches are not built yet.
+     - ``tests/test_primitives.py``: the CMOS switch refuses a pfet_01v8 of L = 0.245 um. Open for the stress
+       budget, because the mode switches are not built yet.
    * - R5
      - The native follower conducts microamps with its gate at vss, and an idle delay line leaks 1.9 uA at
        ff 125 C.
@@ -52,7 +53,8 @@ Review of the plan
      - medium
      - The follower uses L from 0.5 to 0.9 um, and the generator refuses other lengths.
      - ``tests/test_devices.py``: the native device is refused at L = 0.45, 0.495, 0.905 and 1 um and accepted
-       at 0.5 and 0.9 um.
+       at 0.5 and 0.9 um, and the ``native_nfet`` cell is refused at L = 0.45 and 1 um
+       (``tests/test_primitives.py``).
    * - R7
      - A self-biased loop without start-up stays at zero current after release from stress mode, while a DC
        operating point shows it biased.

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from typing import TYPE_CHECKING
 
 import klayout.db as db
 
@@ -10,6 +11,9 @@ from ..draw import Canvas, Rect
 from ..tech import RULES, snap
 from ..views import spice
 from .guard_ring import GuardRing
+
+if TYPE_CHECKING:
+    from .device_stack import DeviceStack
 
 TRACK_PITCH = 0.6
 PAD = RULES.via + 2 * RULES.met_via_enclosure
@@ -28,13 +32,25 @@ class Unit:
 
 
 @dataclass(frozen=True)
+class RowGeometry:
+    """Where a drawn row lies, and the met2 tracks of its signal ports, which run out to its left edge."""
+
+    boundary: Rect
+    tracks: dict[str, tuple[Rect, ...]]
+
+
+@dataclass(frozen=True)
 class DeviceRow:
-    """Devices in a row inside a guard ring, sources and drains wired below the row and gates above it."""
+    """Devices in a row inside a guard ring, sources and drains wired below the row and gates above it.
+
+    Nets named in `internal` are wired inside the row and get no pin.
+    """
 
     name: str
     units: tuple[Unit, ...]
     bulk: str
     ports: tuple[str, ...]
+    internal: tuple[str, ...] = ()
     gap: float = RULES.diff_space
 
     def __post_init__(self) -> None:
@@ -44,9 +60,17 @@ class DeviceRow:
         if len(polarities) != 1:
             raise ValueError(f"{self.name}: a row holds devices of one polarity, not {sorted(polarities)}")
         nets = {net for unit in self.units for net in (unit.drain, unit.gate, unit.source)} | {self.bulk}
-        missing = nets - set(self.ports)
+        missing = nets - set(self.ports) - set(self.internal)
         if missing:
-            raise ValueError(f"{self.name}: nets {sorted(missing)} are not ports")
+            raise ValueError(f"{self.name}: nets {sorted(missing)} are neither ports nor internal")
+        both = set(self.ports) & set(self.internal)
+        if both:
+            raise ValueError(f"{self.name}: nets {sorted(both)} are both ports and internal")
+        if self.bulk not in self.ports:
+            raise ValueError(f"{self.name}: the bulk {self.bulk} is not a port")
+        unused = set(self.ports) - nets
+        if unused:
+            raise ValueError(f"{self.name}: ports {sorted(unused)} reach no device")
         names = [unit.name for unit in self.units]
         if len(set(names)) != len(names):
             raise ValueError(f"{self.name}: device names repeat")
@@ -67,12 +91,22 @@ class DeviceRow:
 
     def layout(self, layout: db.Layout) -> db.Cell:
         canvas = Canvas(layout, self.name)
+        geometry = self.draw(canvas, pins=True)
+        canvas.boundary(geometry.boundary)
+        return canvas.cell
+
+    def geometry(self) -> RowGeometry:
+        """The row's outline and tracks, from a drawing into a scratch layout."""
+        return self.draw(Canvas(db.Layout(), self.name), pins=False)
+
+    def draw(self, canvas: Canvas, pins: bool) -> RowGeometry:
+        """Draws the row with its first device at the origin; without pins, only the bulk is labelled."""
 
         # devices, left to right
         placed: list[tuple[Unit, DeviceLayout, float]] = []
         x = 0.0
         for unit in self.units:
-            drawn = unit.device.layout(layout)
+            drawn = unit.device.layout(canvas.layout)
             canvas.place(drawn.cell, x, 0.0)
             placed.append((unit, drawn, x))
             x = snap(x + drawn.diffusion.width + self.gap)
@@ -151,7 +185,8 @@ class DeviceRow:
         extent = ring.extent.moved(left, bottom)
         boundary = Rect(snap(extent.x0 - PIN_LENGTH), extent.y0, extent.x1, extent.y1)
 
-        # tracks on met2: signal tracks out to the left edge, bulk tracks onto both sides of the ring
+        # tracks on met2: port tracks out to the left edge, bulk tracks onto both sides of the ring
+        tracks: dict[str, list[Rect]] = {}
         for (channel, net), y in track_y.items():
             xs = track_x[(channel, net)]
             if net == self.bulk:
@@ -162,22 +197,26 @@ class DeviceRow:
                 canvas.rect(tech.MET2, Rect(snap(ring_left - PAD / 2), snap(y - PAD / 2),
                                             snap(ring_right + PAD / 2), snap(y + PAD / 2)))
                 continue
-            track = Rect(boundary.x0, snap(y - PAD / 2), snap(max(xs) + PAD / 2), snap(y + PAD / 2))
+            start = boundary.x0 if net in self.ports else snap(min(xs) - PAD / 2)
+            track = Rect(start, snap(y - PAD / 2), snap(max(xs) + PAD / 2), snap(y + PAD / 2))
             canvas.rect(tech.MET2, track)
-            canvas.label(tech.MET2, net, Rect(track.x0, track.y0, snap(track.x0 + PIN_LENGTH), track.y1))
+            if net not in self.ports:
+                continue
+            tracks.setdefault(net, []).append(track)
+            if pins:
+                canvas.label(tech.MET2, net, Rect(track.x0, track.y0, snap(track.x0 + PIN_LENGTH), track.y1))
 
         label = ring.label_rect().moved(left, bottom)
         canvas.label(tech.MET1, self.bulk, label)
-        canvas.boundary(boundary)
-        return canvas.cell
+        return RowGeometry(boundary, {net: tuple(rects) for net, rects in tracks.items()})
 
 
-class RowPrimitive:
-    """A primitive drawn as one device row, named by its `name` field."""
+class Primitive:
+    """A primitive drawn from a plan of device rows, named by its `name` field."""
 
     name: str
 
-    def row(self) -> DeviceRow:
+    def plan(self) -> "DeviceRow | DeviceStack":
         raise NotImplementedError
 
     @property
@@ -185,7 +224,7 @@ class RowPrimitive:
         return self.name
 
     def spice(self) -> str:
-        return self.row().spice()
+        return self.plan().spice()
 
     def layout(self, layout: db.Layout) -> db.Cell:
-        return self.row().layout(layout)
+        return self.plan().layout(layout)

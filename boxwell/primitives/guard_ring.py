@@ -88,10 +88,12 @@ class GuardRing:
             rect(tech.MET1, side)
 
         # contacts run the full length on the horizontal sides and stop short of them on the vertical sides
+        # the tap must pass each contact by 0.12 um along the side, since across it passes by less
         margin = (RULES.ring_width - RULES.licon) / 2
+        end = RULES.tap_licon_end_enclosure
         for side in (bottom, top):
             y = snap((side.y0 + side.y1) / 2)
-            for x in cut_positions(side.x0 + margin, side.x1 - margin, RULES.licon, RULES.licon_space):
+            for x in cut_positions(side.x0 + end, side.x1 - end, RULES.licon, RULES.licon_space):
                 rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
             for x in cut_positions(side.x0 + margin, side.x1 - margin, RULES.mcon, RULES.mcon_space):
                 rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))

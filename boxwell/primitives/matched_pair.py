@@ -3,13 +3,13 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
-from .device_row import DeviceRow, RowPrimitive, Unit
+from .device_row import DeviceRow, Primitive, Unit
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
 
 
 @dataclass(frozen=True)
-class MatchedPair(RowPrimitive):
+class MatchedPair(Primitive):
     """Each side is `units` devices of the unit size; with an even count both sides share one centroid."""
 
     device: Mosfet
@@ -24,7 +24,7 @@ class MatchedPair(RowPrimitive):
     def ports(self) -> tuple[str, ...]:
         return PORTS
 
-    def row(self) -> DeviceRow:
+    def plan(self) -> DeviceRow:
         sides = {"a": ("d1", "g1"), "b": ("d2", "g2")}
         order: list[str] = []
         for k in range(self.units):

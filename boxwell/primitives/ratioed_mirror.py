@@ -3,13 +3,13 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
-from .device_row import DeviceRow, RowPrimitive, Unit
+from .device_row import DeviceRow, Primitive, Unit
 
 PORTS = ("in", "out", "s", "b")
 
 
 @dataclass(frozen=True)
-class RatioedMirror(RowPrimitive):
+class RatioedMirror(Primitive):
     """The input is one unit device with its gate on its drain; the output is `ratio` units in parallel."""
 
     device: Mosfet
@@ -24,7 +24,7 @@ class RatioedMirror(RowPrimitive):
     def ports(self) -> tuple[str, ...]:
         return PORTS
 
-    def row(self) -> DeviceRow:
+    def plan(self) -> DeviceRow:
         left = self.ratio // 2
         units = [Unit(self.device, "b", "b", "b", "dummy_left")]
         units += [Unit(self.device, "out", "in", "s", f"out{k + 1}") for k in range(left)]

@@ -6,8 +6,10 @@ and an 8-stage current-starved delay line turn into a pulse delay. Every cell is
 `boxwell` from frozen dataclasses that emit SPICE, GDS (through klayout.db) and LEF. Benches run in ngspice on
 the kit's `libs.tech/combined/sky130.lib.spice`.
 
-This release holds the generator base and the first primitives: the N-well and P-substrate guard rings, the
-matched pair and the ratioed mirror. The extractor, switches, follower, delay line and the monitor follow.
+This release holds the generator base and the primitive library: the N-well and P-substrate guard rings, the
+matched pair, the ratioed mirror, the stacked cascode, the CMOS switch, the current-starved inverter stage and
+the native device. `doc/primitives.rst` describes each cell and its sign-off figures. The extractor, switches,
+follower, delay line and the monitor follow.
 
 ## Commands
 
@@ -36,4 +38,4 @@ means that everything that failed stands in `signoff/pending` with its reason.
 | `benches/` | ngspice decks of the specification's rows |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` |
-| `doc/` | the design review table |
+| `doc/` | the primitive library reference and the design review table |
