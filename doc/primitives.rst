@@ -108,8 +108,9 @@ CMOS switch
 
 ``cmos_switch`` is a transmission gate between ``a`` and ``b``, closed for ``en`` = 1 and ``en_b`` = 0. The
 pfet is a pfet_01v8 of W = 1 um and L = 0.25 um, and the nfet an nfet_01v8_lvt of W = 1 um and L = 0.35 um.
-The pfet is off in one of the two modes, so the dataclass refuses a pfet_01v8 shorter than 0.25 um, which
-leaks 0.026 nA per um at ff 125 C against 50 nA per um at L = 0.15 um.
+The pfet is off in one of the two modes, so the dataclass refuses a pfet_01v8 shorter than 0.25 um. At ff
+125 C such a cut-off leaks 0.026 nA per um at L = 0.25 um against 50 nA per um at L = 0.15 um, by the leakage
+table in the boxwell-sense architecture, section "Operating modes". These leakages were not simulated here.
 
 .. list-table::
    :header-rows: 1

@@ -145,7 +145,7 @@ def test_native_cell_and_its_refusals():
             NativeDevice(Mosfet(NFET_NATIVE, 4.0, length))
 
 
-def test_unmodelled_sizes_are_refused_for_every_new_primitive():
+def test_unmodelled_lvt_sizes_are_refused():
     from boxwell.tech import KitError
     # lvt devices stop at 0.35 um, one grid step under is refused
     with pytest.raises(KitError, match="outside"):
