@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
-CONFIGS := signoff/primitives.toml
+VARIANTS := core always_on
 
 .PHONY: all views test unit signoff pending lock clean
 
@@ -23,7 +23,9 @@ unit: views
 
 # signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR
 signoff: views
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	signoff run signoff/primitives.toml
+	@set -e; for variant in $(VARIANTS); do \
+	  signoff run signoff/nbti_monitor.toml -D variant=$$variant -D top=nbti_monitor_$$variant; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

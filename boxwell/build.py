@@ -8,6 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .configurations import candidates, configurations
 from .primitives.catalog import primitives
 from .tech import KitError
 from .views import gds, lef, spice
@@ -37,6 +38,12 @@ def build(out: Path) -> list[Path]:
             subcircuits.append(text)
         (staging / "spice" / "primitives.spice").write_text(
             spice.library("primitive library", subcircuits))
+
+        # the monitors are schematics only until their layouts are drawn
+        for configuration in [*configurations(), *candidates()]:
+            monitor = configuration.monitor()
+            (staging / "spice" / f"{monitor.cell_name}.spice").write_text(
+                spice.library(f"{monitor.cell_name}, the {configuration.variant} monitor", [monitor.netlist()]))
 
         # nothing lands in the output folder unless every view was made
         out.mkdir(parents=True, exist_ok=True)

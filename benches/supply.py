@@ -1,0 +1,148 @@
+"""Static supply current in every mode and through both orders of the mode change, and the Vsg of the loop
+and mirror pfets outside measure mode."""
+
+from __future__ import annotations
+
+import sys
+
+from monitor_bench import BenchError, Monitor, inputs, main, one
+
+LOOP_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+CUT_OFF_V = 0.6
+# the project's own bounds outside measure mode, which no row of the specification holds: a loop or mirror
+# pfet's gate at its source potential (design review R13), and the idle current of the mode table
+LOOP_VSG_LIMIT_MV = 20.0
+IDLE_LIMIT_NA = 50.0
+DWELL_S = 10e-6
+# (ms, en_b) at each dwell: en_b changes first into measure mode and back, then ms first
+SEQUENCE = ((0, 1), (0, 0), (1, 0), (1, 1), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1))
+STATIC = (("stress", 0, 1, 0), ("stress", 0, 1, 1), ("stress", 0, 0, 0), ("stress", 0, 0, 1),
+          ("idle", 1, 1, 0), ("idle", 1, 1, 1))
+
+
+def mode(ms: int, en_b: int) -> str:
+    return "measure" if (ms, en_b) == (1, 0) else "idle" if ms else "stress"
+
+
+def level(value: int) -> str:
+    return "{vdd}" if value else "0"
+
+
+def wave(levels: list[int]) -> str:
+    points = [f"0 {level(levels[0])}"]
+    for index in range(1, len(levels)):
+        edge = index * DWELL_S
+        points += [f"{edge:g} {level(levels[index - 1])}", f"{edge + 10e-9:g} {level(levels[index])}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def stressing(vsg: list[tuple[str, str, float]]) -> tuple[tuple[str, str, float], tuple[str, str, float]]:
+    """The largest Vsg in the sense that stresses a pfet (design review R13), and the largest in either sense."""
+    if not vsg:
+        raise BenchError("no Vsg to judge")
+    return max(vsg, key=lambda item: item[2]), max(vsg, key=lambda item: abs(item[2]))
+
+
+def judge(loop_vsg_mv: float, idle_na: list[float]) -> None:
+    """The project's own bounds outside measure mode; tests/test_outside_measure.py applies them."""
+    if not loop_vsg_mv <= LOOP_VSG_LIMIT_MV:
+        raise BenchError(f"a loop or mirror pfet has Vsg {loop_vsg_mv:.1f} mV outside measure mode, "
+                         f"above {LOOP_VSG_LIMIT_MV:g} mV")
+    if not idle_na or not max(idle_na) <= IDLE_LIMIT_NA:
+        raise BenchError(f"idle current {max(idle_na, default=float('nan')):.1f} nA, above {IDLE_LIMIT_NA:g} nA")
+
+
+def bench(monitor: Monitor):
+    source = str(monitor.setting.netlist)
+    devices = monitor.devices()
+    loop = [device for device in devices if device.model == LOOP_MODEL]
+    if not loop:
+        raise BenchError(f"{source}: no {LOOP_MODEL} under {monitor.setting.top}")
+    ms_levels = [ms for ms, _ in SEQUENCE]
+    en_levels = [en_b for _, en_b in SEQUENCE]
+    sources = inputs(ms=f"dc {{vdd}} {wave(ms_levels)}", en_b=f"dc 0 {wave(en_levels)}")
+
+    control = ["op", "let vdd_now = v(vdd)", 'set vdd_now = "$&vdd_now"', *monitor.read_delvto()]
+    for shift in (0.0, 50.0):
+        control += [*monitor.shift(shift), "op", "let current = -i(vdd)", f"echo measure {shift:g} $&current"]
+    control += monitor.shift(0.0)
+    for name, ms, en_b, stress_b in STATIC:
+        control += [f"alter vms dc = {'$vdd_now' if ms else 0}",
+                    f"alter ven dc = {'$vdd_now' if en_b else 0}",
+                    f"alter vstress dc = {'$vdd_now' if stress_b else 0}",
+                    "op", "let current = -i(vdd)", f"echo static {name}_{ms}{en_b}{stress_b} $&current"]
+        for device in loop:
+            control += [f"let vsg = v({device.source}) - v({device.gate})",
+                        f"echo vsg {name}_{ms}{en_b}{stress_b} {device.name} $&vsg"]
+        for device in devices:
+            control += [f"let id = @{device.ngspice}[id]", f"let vds = v({device.drain}) - v({device.source})",
+                        f"echo leak {name}_{ms}{en_b}{stress_b} {device.name} $&id $&vds"]
+    # the default tolerances leave hundreds of nA of solver noise in the supply current after a mode change
+    control += ["alter vms dc = $vdd_now", "alter ven dc = 0", "alter vstress dc = 0",
+                "option method=gear reltol=1e-5 abstol=1e-15",
+                f"tran 20n {len(SEQUENCE) * DWELL_S:g}"]
+    for index in range(len(SEQUENCE)):
+        at = (index + 1) * DWELL_S - 0.1e-6
+        control += [f"meas tran dwell_i find i(vdd) at={at:g}", "let current = -dwell_i",
+                    f"meas tran dwell_v find v(vout) at={at:g}", "let vout_mv = 1000 * dwell_v",
+                    f"echo dwell {index} $&current $&vout_mv"]
+    deck = monitor.deck("supply bench: supply current in every mode and through both orders of change",
+                        sources, control)
+    output = monitor.run(deck, "supply")
+
+    figures, notes = [], []
+    measure = {float(words[1]): float(words[2]) for words in _lines(output, "measure")}
+    if sorted(measure) != [0.0, 50.0]:
+        raise BenchError(f"{source}: read {len(measure)} measure-mode currents, not 2")
+    for shift, current in sorted(measure.items()):
+        notes.append(f"measure mode, shift {shift:g} mV: {current * 1e6:.3f} uA")
+        figures.append(("measure_ua", current * 1e6))
+    static = {words[1]: float(words[2]) for words in _lines(output, "static")}
+    if len(static) != len(STATIC):
+        raise BenchError(f"{source}: read {len(static)} static states, not {len(STATIC)}")
+    for state, current in static.items():
+        notes.append(f"static {state} (ms en_b stress_b): {current * 1e9:.3f} nA")
+        figures.append(("stress_na" if state.startswith("stress") else "idle_na", current * 1e9))
+    dwells = [(int(words[1]), float(words[2]), float(words[3])) for words in _lines(output, "dwell")]
+    if [index for index, _, _ in dwells] != list(range(len(SEQUENCE))):
+        raise BenchError(f"{source}: read {len(dwells)} dwells of the mode sequence, not {len(SEQUENCE)}")
+    # each dwell's current, 9.9 us after its change, is judged as well, so that an order of change that
+    # leaves a path conducting fails
+    measured = [vout for index, _, vout in dwells if mode(*SEQUENCE[index]) == "measure"]
+    for index, current, vout in dwells:
+        ms, en_b = SEQUENCE[index]
+        which = mode(ms, en_b)
+        notes.append(f"dwell {index} ms {ms} en_b {en_b} ({which}): {current * 1e9:.3f} nA at its end, "
+                     f"vout {vout:.2f} mV")
+        if which == "measure":
+            figures.append(("measure_ua", current * 1e6))
+        else:
+            figures.append(("stress_na" if which == "stress" else "idle_na", current * 1e9))
+    figures.append(("order_mv", max(measured) - min(measured)))
+    vsg = [(words[1], words[2], float(words[3])) for words in _lines(output, "vsg")]
+    if len(vsg) != len(STATIC) * len(loop):
+        raise BenchError(f"{source}: read {len(vsg)} Vsg values, not {len(STATIC) * len(loop)}")
+    stressed, farthest = stressing(vsg)
+    notes += [f"vsg {state} {name}: {value * 1000:.3f} mV" for state, name, value in vsg]
+    notes.append(f"largest Vsg of a loop or mirror pfet outside measure mode: {stressed[1]} in {stressed[0]}, "
+                 f"{stressed[2] * 1000:.3f} mV; largest |Vsg|: {farthest[1]} in {farthest[0]}, "
+                 f"{farthest[2] * 1000:.3f} mV")
+    figures.append(("loop_vsg_mv", stressed[2] * 1000))
+    # the cut-offs, which hold at least half the supply across them outside measure mode (design review R4)
+    leaks = [(words[1], words[2], float(words[3]), float(words[4])) for words in _lines(output, "leak")]
+    if len(leaks) != len(STATIC) * len(devices):
+        raise BenchError(f"{source}: read {len(leaks)} device currents, not {len(STATIC) * len(devices)}")
+    for state in sorted({state for state, _, _, _ in leaks}):
+        here = sorted((item for item in leaks if item[0] == state and abs(item[3]) >= CUT_OFF_V),
+                      key=lambda item: -abs(item[2]))
+        notes += [f"leak {state} {name}: {current * 1e12:+.1f} pA across {vds * 1000:+.1f} mV"
+                  for _, name, current, vds in here]
+    return figures, notes
+
+
+def _lines(output: str, key: str) -> list[list[str]]:
+    return [line.split() for line in output.splitlines() if line.split()[:1] == [key]]
+
+
+if __name__ == "__main__":
+    sys.exit(main(bench))

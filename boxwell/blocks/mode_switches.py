@@ -1,0 +1,61 @@
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..devices import Mosfet
+from ..primitives.cmos_switch import CmosSwitch
+from .logic import LOGIC_PFET, Inverter, Nand2
+from .netlist import Block, Call, Device
+
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def default_switch() -> CmosSwitch:
+    return CmosSwitch(Mosfet(PFET, 1.0, 0.25), Mosfet(NFET_LVT, 1.0, 0.35), name="cmos_switch")
+
+
+@dataclass(frozen=True)
+class ModeDecoder(Block):
+    """meas = ms and not en_b; idle_b is low only for ms = 1 and en_b = 1."""
+
+    name: str = "mode_decoder"
+    inverter: Inverter = field(default_factory=Inverter)
+    nand: Nand2 = field(default_factory=Nand2)
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return ("ms", "en_b", "meas", "meas_b", "ms_b", "idle_b", "vdd", "vss")
+
+    def parts(self) -> tuple[Call, ...]:
+        inv, nand = self.inverter, self.nand
+        return (Call("ms_inv", inv, ("ms", "ms_b", "vdd", "vss")),
+                Call("en_inv", inv, ("en_b", "en", "vdd", "vss")),
+                Call("meas_nand", nand, ("ms", "en", "meas_b", "vdd", "vss")),
+                Call("meas_inv", inv, ("meas_b", "meas", "vdd", "vss")),
+                Call("idle_nand", nand, ("ms", "en_b", "idle_b", "vdd", "vss")))
+
+
+@dataclass(frozen=True)
+class ModeSwitches(Block):
+    """Connects the DUT gate to stress_b in stress mode, to the DUT drain in measure mode and to vdd when idle.
+
+    Outside measure mode the DUT drain is held at vdd, so the DUT carries no current and every
+    device whose gate sits on the drain has its gate at its source potential.
+    """
+
+    name: str = "mode_switches"
+    decoder: ModeDecoder = field(default_factory=ModeDecoder)
+    switch: CmosSwitch = field(default_factory=default_switch)
+    pull_up: Mosfet = LOGIC_PFET
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return ("ms", "en_b", "stress_b", "dut_gate", "dut_drain", "meas", "meas_b", "vdd", "vss")
+
+    def parts(self) -> tuple[Device | Call, ...]:
+        return (Call("decoder", self.decoder, ("ms", "en_b", "meas", "meas_b", "ms_b", "idle_b", "vdd", "vss")),
+                Call("ms_switch", self.switch, ("stress_b", "dut_gate", "ms_b", "ms", "vdd", "vss")),
+                Call("en_switch", self.switch, ("dut_drain", "dut_gate", "meas", "meas_b", "vdd", "vss")),
+                Device("gate_up", self.pull_up, "dut_gate", "idle_b", "vdd", "vdd"),
+                Device("drain_up", self.pull_up, "dut_drain", "meas", "vdd", "vdd"))

@@ -1,0 +1,105 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import Protocol
+
+from ..devices import Mosfet
+from ..views import spice
+
+
+class Cell(Protocol):
+    @property
+    def cell_name(self) -> str: ...
+
+    @property
+    def ports(self) -> tuple[str, ...]: ...
+
+    def spice(self) -> str: ...
+
+
+@dataclass(frozen=True)
+class Device:
+    """A kit MOSFET placed in a block."""
+
+    name: str
+    device: Mosfet
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        return (self.drain, self.gate, self.source, self.bulk)
+
+    def lines(self) -> list[str]:
+        return self.device.spice(self.name, *self.nets)
+
+
+@dataclass(frozen=True)
+class Call:
+    """An instance of another cell, its nets in the order of that cell's ports."""
+
+    name: str
+    cell: Cell
+    nets: tuple[str, ...]
+
+    def lines(self) -> list[str]:
+        return [f"X{self.name} {' '.join(self.nets)} {self.cell.cell_name}"]
+
+
+class Block:
+    """A cell made of kit devices and calls of other cells, emitted as SPICE."""
+
+    name: str
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        raise NotImplementedError
+
+    def parts(self) -> tuple[Device | Call, ...]:
+        raise NotImplementedError
+
+    @property
+    def cell_name(self) -> str:
+        return self.name
+
+    def check(self) -> None:
+        parts = self.parts()
+        names = [part.name.lower() for part in parts]
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise ValueError(f"{self.name}: instance names used twice: {', '.join(repeated)}")
+        used: dict[str, int] = {}
+        for part in parts:
+            if isinstance(part, Call) and len(part.nets) != len(part.cell.ports):
+                raise ValueError(f"{self.name}: {part.name} gives {len(part.nets)} nets to "
+                                 f"{part.cell.cell_name}, which has {len(part.cell.ports)} ports")
+            for net in part.nets:
+                used[net] = used.get(net, 0) + 1
+        unused = [port for port in self.ports if port not in used]
+        if unused:
+            raise ValueError(f"{self.name}: ports that nothing uses: {', '.join(unused)}")
+        dangling = sorted(net for net, count in used.items() if count == 1 and net not in self.ports)
+        if dangling:
+            raise ValueError(f"{self.name}: nets with one terminal only: {', '.join(dangling)}")
+
+    def spice(self) -> str:
+        self.check()
+        lines = [line for part in self.parts() for line in part.lines()]
+        return spice.subcircuit(self.cell_name, self.ports, lines)
+
+    def cells(self) -> list[Cell]:
+        """Every cell that this block calls, deepest first, each once."""
+        found: list[Cell] = []
+        for part in self.parts():
+            if isinstance(part, Call):
+                below = part.cell.cells() if isinstance(part.cell, Block) else []
+                for cell in [*below, part.cell]:
+                    if all(cell.cell_name != seen.cell_name for seen in found):
+                        found.append(cell)
+        return found
+
+    def netlist(self) -> str:
+        """This block's subcircuit with every subcircuit below it."""
+        return "\n".join([cell.spice() for cell in self.cells()] + [self.spice()])

@@ -6,17 +6,20 @@ and an 8-stage current-starved delay line turn into a pulse delay. Every cell is
 `boxwell` from frozen dataclasses that emit SPICE, GDS (through klayout.db) and LEF. Benches run in ngspice on
 the kit's `libs.tech/combined/sky130.lib.spice`.
 
-This release holds the generator base and the primitive library: the N-well and P-substrate guard rings, the
-matched pair, the ratioed mirror, the stacked cascode, the CMOS switch, the current-starved inverter stage and
-the native device. `doc/primitives.rst` describes each cell and its sign-off figures. The extractor, switches,
-follower, delay line and the monitor follow.
+This release holds the generator base, the primitive library and the extractor at schematic level. The
+primitives are the N-well and P-substrate guard rings, the matched pair, the ratioed mirror, the stacked
+cascode, the CMOS switch, the current-starved inverter stage and the native device, and `doc/primitives.rst`
+describes each cell and its sign-off figures. The monitor's mode switches, extractor and DUT bias are built as
+SPICE in two configurations, the core-logic monitor (DUT W = 1 um, L = 0.15 um) and the always-on monitor
+(L = 0.18 um), and `doc/monitor_study.rst` gives their figures at every corner. The follower, the delay line,
+the monitor's layout and the DLL follow.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | builds every view into `build/` (GDS, SPICE and LEF of each cell) |
-| `make test` | runs the unit tests, then `signoff run` on each configuration, then prints `signoff/pending` |
+| `make` | builds every view into `build/`: GDS, SPICE and LEF of each primitive, and the SPICE of both monitors |
+| `make test` | runs the unit tests, then `signoff run` on the primitives and on both monitor variants, then prints `signoff/pending` |
 
 `make` makes a virtual environment in `.venv` from `/usr/bin/python3` and installs `requirements.txt` into it.
 `make lock` copies the locked specification into `signoff/` while working. CI runs `.ci/run`, which calls the
@@ -34,8 +37,8 @@ means that everything that failed stands in `signoff/pending` with its reason.
 
 | folder | contents |
 |---|---|
-| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `views/` |
-| `benches/` | ngspice decks of the specification's rows |
+| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `blocks/`, `configurations.py`, `views/` |
+| `benches/` | ngspice decks of the primitive rows, and the monitor's command benches with their shared module `monitor_bench.py` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | unit tests, with own inputs in `tests/cases/` |
-| `doc/` | the primitive library reference and the design review table |
+| `tests/` | unit tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
+| `doc/` | the primitive library reference, the extractor study and the design review table |
