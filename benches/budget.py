@@ -14,8 +14,8 @@ def bench(monitor: Monitor):
     source = str(monitor.setting.netlist)
     dut = monitor.dut
     # the DUT current comes from the one nfet that joins the DUT's drain to vss
-    sinks = [device for device in monitor.devices()
-             if device.model.startswith("sky130_fd_pr__nfet") and device.drain == dut.drain and device.source == "vss"]
+    sinks = [device for device in monitor.devices() if device.model.startswith("sky130_fd_pr__nfet")
+             and device.drain == dut.drain and device.source == "vss"]
     if len(sinks) != 1:
         raise BenchError(f"{source}: needs one sink on {dut.drain}, found {len(sinks)}")
     sink = sinks[0]

@@ -228,7 +228,6 @@ class Setting:
     netlist: Path
     folder: Path
     top: str
-    corner: str
 
     @classmethod
     def from_environment(cls, top: str) -> "Setting":
@@ -236,7 +235,7 @@ class Setting:
         if missing:
             raise BenchError(f"not set: {', '.join(missing)}")
         return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                   Path(os.environ["SIGNOFF_DIR"]), top, os.environ.get("SIGNOFF_CORNER", "?"))
+                   Path(os.environ["SIGNOFF_DIR"]), top)
 
     def netlist_text(self) -> str:
         try:
@@ -334,11 +333,9 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=600)
+                                env=environment)
     except FileNotFoundError:
         raise BenchError("ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{path}: ngspice ran out of time") from None
     output = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(output)
     errors = [line for line in output.splitlines()

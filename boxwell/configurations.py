@@ -35,7 +35,7 @@ class Configuration:
             mirror=Mosfet(PFET_LVT, 4.0, 16.0), ptat_unit=Mosfet(NFET_LVT, 10.0, 8.0),
             ptat_wide=Mosfet(NFET_LVT, 10.0, 8.0, fingers=10), cascode=Mosfet(NFET_LVT, 20.0, 5.0),
             triode=Mosfet(NFET_LVT, 13.0, 10.4), sink=Mosfet(NFET_LVT, self.sink_width, 8.0),
-            start_load=Mosfet(PFET, 0.42, 8.0), start_load_count=1, start_sense=Mosfet(NFET_LVT, 10.0, 1.0),
+            start_load=Mosfet(PFET, 0.42, 8.0), start_sense=Mosfet(NFET_LVT, 10.0, 1.0),
             start_inject=Mosfet(NFET_LVT, 1.0, 1.0), cut_pfet=cut_pfet, cut_nfet=cut_nfet,
             name=f"dut_bias_{self.variant}")
         extractor = Extractor(dut=self.dut, bias=bias, copy=Mosfet(PFET_LVT, 1.25, 20.0), cut_nfet=cut_nfet,

@@ -66,6 +66,14 @@ def test_block_refuses_a_call_with_the_wrong_number_of_nets():
         block.spice()
 
 
+def test_netlist_refuses_two_different_cells_of_one_name():
+    first = Loose((Device("n", UNIT, "a", "a", "b", "b"),), name="inner")
+    second = Loose((Device("n", UNIT, "b", "b", "a", "a"),), name="inner")
+    block = Loose((Call("x", first, ("a", "b")), Call("y", second, ("a", "b"))))
+    with pytest.raises(ValueError, match="two different cells are named inner"):
+        block.netlist()
+
+
 def test_extractor_refuses_a_dut_of_another_model():
     extractor = configurations()[0].monitor().extractor
     with pytest.raises(ValueError, match="DUT must be"):

@@ -20,8 +20,8 @@ class SpecificCurrentBias(Block):
     nfet cut at a node near 0.5 V barely conducts at ss -40 C.
 
     The loop has a zero-current state. SU_INJECT pulls the mirror's gate towards vss until
-    SU_SENSE, a copy of Q3, carries more than the weak start load and turns it off. Outside measure mode every branch is cut and every pfet
-    gate of the mirror is held at vdd.
+    SU_SENSE, a copy of Q3, carries more than the weak start load and turns it off. Outside
+    measure mode every branch is cut and every pfet gate of the mirror is held at vdd.
     """
 
     mirror: Mosfet           # P0, P1, P2
@@ -31,7 +31,6 @@ class SpecificCurrentBias(Block):
     triode: Mosfet           # C1
     sink: Mosfet
     start_load: Mosfet
-    start_load_count: int    # start loads in series, so that their current is small beside the sense device
     start_sense: Mosfet
     start_inject: Mosfet
     cut_pfet: Mosfet
@@ -60,8 +59,7 @@ class SpecificCurrentBias(Block):
             # DUT current
             Device("m6", self.sink, "out", "h", "vss", "vss"),
             # start-up
-            *(Device(f"su_load{k}", self.start_load, "st" if k == self.start_load_count - 1 else f"sl{k}", "meas_b",
-                     f"sl{k - 1}" if k else "vdd", "vdd") for k in range(self.start_load_count)),
+            Device("su_load", self.start_load, "st", "meas_b", "vdd", "vdd"),
             Device("su_sense", self.start_sense, "st", "h", "vss", "vss"),
             Device("off_st", self.cut_nfet, "st", "meas_b", "vss", "vss"),
             Device("su_inject", self.start_inject, "d", "st", "vss", "vss"),

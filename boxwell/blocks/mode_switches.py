@@ -3,16 +3,10 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..devices import Mosfet
+from ..primitives.catalog import switch as catalog_switch
 from ..primitives.cmos_switch import CmosSwitch
 from .logic import LOGIC_PFET, Inverter, Nand2
 from .netlist import Block, Call, Device
-
-NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
-PFET = "sky130_fd_pr__pfet_01v8"
-
-
-def default_switch() -> CmosSwitch:
-    return CmosSwitch(Mosfet(PFET, 1.0, 0.25), Mosfet(NFET_LVT, 1.0, 0.35), name="cmos_switch")
 
 
 @dataclass(frozen=True)
@@ -46,7 +40,7 @@ class ModeSwitches(Block):
 
     name: str = "mode_switches"
     decoder: ModeDecoder = field(default_factory=ModeDecoder)
-    switch: CmosSwitch = field(default_factory=default_switch)
+    switch: CmosSwitch = field(default_factory=catalog_switch)
     pull_up: Mosfet = LOGIC_PFET
 
     @property

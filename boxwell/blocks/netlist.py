@@ -89,17 +89,19 @@ class Block:
         lines = [line for part in self.parts() for line in part.lines()]
         return spice.subcircuit(self.cell_name, self.ports, lines)
 
-    def cells(self) -> list[Cell]:
-        """Every cell that this block calls, deepest first, each once."""
+    def netlist(self) -> str:
+        """This block's subcircuit with every subcircuit below it."""
+        texts: dict[str, str] = {}
+        for cell in self._calls():
+            text = cell.spice()
+            if texts.setdefault(cell.cell_name, text) != text:
+                raise ValueError(f"{self.name}: two different cells are named {cell.cell_name}")
+        return "\n".join([*texts.values(), self.spice()])
+
+    def _calls(self) -> list[Cell]:
+        """Every cell called below this block, deepest first, repeats included."""
         found: list[Cell] = []
         for part in self.parts():
             if isinstance(part, Call):
-                below = part.cell.cells() if isinstance(part.cell, Block) else []
-                for cell in [*below, part.cell]:
-                    if all(cell.cell_name != seen.cell_name for seen in found):
-                        found.append(cell)
+                found += [*(part.cell._calls() if isinstance(part.cell, Block) else []), part.cell]
         return found
-
-    def netlist(self) -> str:
-        """This block's subcircuit with every subcircuit below it."""
-        return "\n".join([cell.spice() for cell in self.cells()] + [self.spice()])

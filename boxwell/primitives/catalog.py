@@ -15,6 +15,11 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 NFET_NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 
 
+def switch() -> CmosSwitch:
+    """The MS and En gates."""
+    return CmosSwitch(Mosfet(PFET, 1.0, 0.25), Mosfet(NFET_LVT, 1.0, 0.35), name="cmos_switch")
+
+
 def primitives() -> list:
     # loop pair: two units a side of W = 2 um, L = 4 um, so 16 um2 a side (design review R11)
     pair = MatchedPair(Mosfet(PFET_LVT, 2.0, 4.0), units=2, name="matched_pair")
@@ -22,8 +27,6 @@ def primitives() -> list:
     mirror = RatioedMirror(Mosfet(NFET_LVT, 2.0, 4.0), ratio=4, name="ratioed_mirror")
     # current sink with the mirror's unit as its lower device
     cascode = StackedCascode(Mosfet(NFET_LVT, 2.0, 4.0), Mosfet(NFET_LVT, 2.0, 1.0), name="stacked_cascode")
-    # MS and En gates
-    switch = CmosSwitch(Mosfet(PFET, 1.0, 0.25), Mosfet(NFET_LVT, 1.0, 0.35), name="cmos_switch")
     # delay line stage, starved on both sides
     stage = StarvedInverter(Mosfet(PFET_LVT, 2.0, 1.0), Mosfet(PFET_LVT, 1.0, 0.35),
                             Mosfet(NFET_LVT, 1.0, 0.35), Mosfet(NFET_LVT, 2.0, 1.0), name="starved_inverter")
@@ -31,4 +34,4 @@ def primitives() -> list:
     native = NativeDevice(Mosfet(NFET_NATIVE, 4.0, 0.5), name="native_nfet")
     nwell_ring = GuardRing("nwell", 10.0, 6.0, "vdd", name="guard_ring_nwell")
     psub_ring = GuardRing("psub", 10.0, 6.0, "vss", name="guard_ring_psub")
-    return [pair, mirror, cascode, switch, stage, native, nwell_ring, psub_ring]
+    return [pair, mirror, cascode, switch(), stage, native, nwell_ring, psub_ring]
