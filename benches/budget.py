@@ -13,9 +13,12 @@ DIBL_MV_PER_MV = 0.16
 def bench(monitor: Monitor):
     source = str(monitor.setting.netlist)
     dut = monitor.dut
-    # the DUT current comes from the one nfet that joins the DUT's drain to vss
-    sinks = [device for device in monitor.devices() if device.model.startswith("sky130_fd_pr__nfet")
-             and device.drain == dut.drain and device.source == "vss"]
+    # the DUT current comes from the one nfet that joins the DUT's drain to vss, or to the drain of an nfet to vss
+    # when the sink is cascoded
+    nfets = [device for device in monitor.devices() if device.model.startswith("sky130_fd_pr__nfet")]
+    grounded = {device.drain for device in nfets if device.source == "vss"}
+    sinks = [device for device in nfets
+             if device.drain == dut.drain and (device.source == "vss" or device.source in grounded)]
     if len(sinks) != 1:
         raise BenchError(f"{source}: needs one sink on {dut.drain}, found {len(sinks)}")
     sink = sinks[0]

@@ -278,6 +278,7 @@ class Monitor:
             reference,
             ".control",
             "set noaskquit",
+            "set num_threads=1",
             *control,
             ".endc",
             ".end",
@@ -317,13 +318,17 @@ class Monitor:
         return "1000 * (v(vdd_ref) - v(ref))"
 
 
-def inputs(ms: str = "{vdd}", en_b: str = "0", stress_b: str = "0") -> list[str]:
-    """The supplies and the three mode inputs, measure mode unless told otherwise."""
-    return ["vdd vdd 0 {vdd}",
-            "vss vss 0 0",
-            f"vms ms 0 {ms}",
-            f"ven en_b 0 {en_b}",
-            f"vstress stress_b 0 {stress_b}"]
+def inputs(ms: str = "{vdd}", en_b: str = "0", stress_b: str = "0", pulse: str | None = "0") -> list[str]:
+    """The supplies, the three mode inputs and the pulse, measure mode with the line idle unless told otherwise.
+
+    With pulse None the bench drives the pulse pin itself.
+    """
+    lines = ["vdd vdd 0 {vdd}",
+             "vss vss 0 0",
+             f"vms ms 0 {ms}",
+             f"ven en_b 0 {en_b}",
+             f"vstress stress_b 0 {stress_b}"]
+    return lines if pulse is None else [*lines, f"vpulse pulse 0 {pulse}"]
 
 
 def run(deck: str, folder: Path, name: str = "run") -> str:

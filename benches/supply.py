@@ -8,6 +8,7 @@ import sys
 from monitor_bench import BenchError, Monitor, inputs, main, one
 
 LOOP_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+LINE = "xline"
 CUT_OFF_V = 0.6
 # the project's own bounds outside measure mode, which no row of the specification holds: a loop or mirror
 # pfet's gate at its source potential (design review R13), and the idle current of the mode table
@@ -58,6 +59,9 @@ def bench(monitor: Monitor):
     loop = [device for device in devices if device.model == LOOP_MODEL]
     if not loop:
         raise BenchError(f"{source}: no {LOOP_MODEL} under {monitor.setting.top}")
+    # the level shifter and the output inverter are logic at vdd; their Vsg is printed and not judged
+    logic = [device for device in devices if device.model != LOOP_MODEL and "pfet" in device.model
+             and LINE in device.path]
     ms_levels = [ms for ms, _ in SEQUENCE]
     en_levels = [en_b for _, en_b in SEQUENCE]
     sources = inputs(ms=f"dc {{vdd}} {wave(ms_levels)}", en_b=f"dc 0 {wave(en_levels)}")
@@ -74,6 +78,9 @@ def bench(monitor: Monitor):
         for device in loop:
             control += [f"let vsg = v({device.source}) - v({device.gate})",
                         f"echo vsg {name}_{ms}{en_b}{stress_b} {device.name} $&vsg"]
+        for device in logic:
+            control += [f"let vsg = v({device.source}) - v({device.gate})",
+                        f"echo logic_vsg {name}_{ms}{en_b}{stress_b} {device.name} $&vsg"]
         for device in devices:
             control += [f"let id = @{device.ngspice}[id]", f"let vds = v({device.drain}) - v({device.source})",
                         f"echo leak {name}_{ms}{en_b}{stress_b} {device.name} $&id $&vds"]
@@ -128,6 +135,12 @@ def bench(monitor: Monitor):
                  f"{stressed[2] * 1000:.3f} mV; largest |Vsg|: {farthest[1]} in {farthest[0]}, "
                  f"{farthest[2] * 1000:.3f} mV")
     figures.append(("loop_vsg_mv", stressed[2] * 1000))
+    logic_vsg = [(words[1], words[2], float(words[3])) for words in _lines(output, "logic_vsg")]
+    if len(logic_vsg) != len(STATIC) * len(logic):
+        raise BenchError(f"{source}: read {len(logic_vsg)} Vsg values of the line's logic, "
+                         f"not {len(STATIC) * len(logic)}")
+    notes += [f"vsg of line logic, not judged, {state} {name}: {value * 1000:.3f} mV"
+              for state, name, value in logic_vsg]
     # the cut-offs, which hold at least half the supply across them outside measure mode (design review R4)
     leaks = [(words[1], words[2], float(words[3]), float(words[4])) for words in _lines(output, "leak")]
     if len(leaks) != len(STATIC) * len(devices):

@@ -3,14 +3,18 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .blocks.bias import SpecificCurrentBias
+from .blocks.delay_line import DelayLine
 from .blocks.extractor import Extractor
+from .blocks.follower import Follower
 from .blocks.mode_switches import ModeSwitches
 from .blocks.monitor import Monitor
 from .devices import Mosfet
+from .primitives.catalog import stage
 
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+NFET_NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 
 CORE_DUT = Mosfet(PFET, 1.0, 0.15)
 
@@ -29,26 +33,34 @@ class Configuration:
         return f"nbti_monitor_{self.variant}"
 
     def monitor(self) -> Monitor:
-        cut_pfet = Mosfet(PFET, 2.0, 0.25)
+        cut_pfet = Mosfet(PFET, 8.0, 0.25)
         cut_nfet = Mosfet(NFET_LVT, 1.0, 0.35)
         bias = SpecificCurrentBias(
-            mirror=Mosfet(PFET_LVT, 4.0, 16.0), ptat_unit=Mosfet(NFET_LVT, 10.0, 8.0),
-            ptat_wide=Mosfet(NFET_LVT, 10.0, 8.0, fingers=10), cascode=Mosfet(NFET_LVT, 20.0, 5.0),
-            triode=Mosfet(NFET_LVT, 13.0, 10.4), sink=Mosfet(NFET_LVT, self.sink_width, 8.0),
+            mirror=Mosfet(PFET_LVT, 8.0, 8.0), ptat_unit=Mosfet(NFET_LVT, 10.0, 8.0),
+            ptat_wide=Mosfet(NFET_LVT, 10.0, 8.0, fingers=10), ptat_cascode=Mosfet(NFET_LVT, 16.0, 1.0),
+            cascode=Mosfet(NFET_LVT, 2.5, 8.0), triode=Mosfet(NFET_LVT, 3.0, 8.0),
+            sink=Mosfet(NFET_LVT, self.sink_width, 8.0), sink_cascode=Mosfet(NFET_LVT, 48.0, 1.0),
             start_load=Mosfet(PFET, 0.42, 8.0), start_sense=Mosfet(NFET_LVT, 10.0, 1.0),
             start_inject=Mosfet(NFET_LVT, 1.0, 1.0), cut_pfet=cut_pfet, cut_nfet=cut_nfet,
             name=f"dut_bias_{self.variant}")
         extractor = Extractor(dut=self.dut, bias=bias, copy=Mosfet(PFET_LVT, 1.25, 20.0), cut_nfet=cut_nfet,
                               source_cut=Mosfet(PFET, 10.0, 0.25), name=f"extractor_{self.variant}")
-        return Monitor(ModeSwitches(), extractor, name=self.top)
+        follower = Follower(follower=Mosfet(NFET_NATIVE, 4.0, 0.5), cascode=Mosfet(NFET_NATIVE, 16.0, 0.5),
+                            sink=Mosfet(NFET_LVT, 2.0, 1.0),
+                            drain_cut=Mosfet(PFET, 4.0, 0.25), cut_nfet=cut_nfet)
+        line = DelayLine(stage=stage(), ramp_cap=Mosfet(NFET_LVT, 1.0, 1.0), detector=Mosfet(NFET_LVT, 2.0, 0.35),
+                         detector_load=Mosfet(PFET_LVT, 2.0, 1.0), load_feed=Mosfet(NFET_LVT, 2.0, 1.0),
+                         cut_nfet=cut_nfet, shift_nfet=Mosfet(NFET_LVT, 1.0, 0.35),
+                         shift_load=Mosfet(PFET, 0.42, 1.0))
+        return Monitor(ModeSwitches(), extractor, follower, line, name=self.top)
 
 
 def configurations() -> list[Configuration]:
     # the sink widths centre the DUT current on its criterion, 100 nA x W/L, over the corners (c = 1)
-    return [Configuration("core", CORE_DUT, 8.38),
-            Configuration("always_on", Mosfet(PFET, 1.0, 0.18), 7.09)]
+    return [Configuration("core", CORE_DUT, 9.63),
+            Configuration("always_on", Mosfet(PFET, 1.0, 0.18), 8.02)]
 
 
 def candidates() -> list[Configuration]:
     """The always-on DUT lengths that the study tried (design review R8), built beside the products."""
-    return [Configuration("always_on_l025", Mosfet(PFET, 1.0, 0.25), 5.54)]
+    return [Configuration("always_on_l025", Mosfet(PFET, 1.0, 0.25), 6.05)]

@@ -21,7 +21,7 @@ import monitor_bench  # noqa: E402
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
-MONITOR_PORTS = ("vdd", "vss", "ms", "en_b", "stress_b", "vout")
+MONITOR_PORTS = ("vdd", "vss", "ms", "en_b", "stress_b", "pulse", "vout", "delayed")
 
 
 @dataclass(frozen=True)
@@ -78,6 +78,43 @@ def test_extractor_refuses_a_dut_of_another_model():
     extractor = configurations()[0].monitor().extractor
     with pytest.raises(ValueError, match="DUT must be"):
         replace(extractor, dut=Mosfet(PFET_LVT, 1.0, 0.35))
+
+
+def test_follower_refuses_a_device_that_is_not_native():
+    follower = configurations()[0].monitor().follower
+    with pytest.raises(ValueError, match="follower must be a native device"):
+        replace(follower, follower=Mosfet(NFET_LVT, 4.0, 0.5))
+
+
+def test_follower_refuses_a_drain_cut_off_that_leaks():
+    follower = configurations()[0].monitor().follower
+    with pytest.raises(ValueError, match="drain cut-off"):
+        replace(follower, drain_cut=Mosfet(PFET, 4.0, 0.15))
+
+
+def test_native_follower_refuses_lengths_that_the_kit_does_not_model():
+    for length in (0.45, 1.0):
+        with pytest.raises(Exception, match="outside 0.5 to 0.9 um"):
+            Mosfet("sky130_fd_pr__nfet_03v3_nvt", 4.0, length)
+
+
+def test_delay_line_refuses_an_lvt_pfet_as_the_level_shifter_load():
+    line = configurations()[0].monitor().line
+    with pytest.raises(ValueError, match="level shifter's load"):
+        replace(line, shift_load=Mosfet(PFET_LVT, 0.42, 1.0))
+
+
+def test_delay_line_stages_sit_in_wells_on_the_rail():
+    # the rail is at vss outside measure mode, so every pfet of the line, n-well included, is then at vss
+    text = configurations()[0].monitor().line.spice()
+    stages = [line.split() for line in text.splitlines() if line.startswith("Xstage")]
+    assert len(stages) == 8
+    for words in stages:
+        assert words[-1] == "starved_inverter"
+        assert words[3:8] == ["vss", "nbias", "rail", "rail", "vss"]
+    for line in text.splitlines():
+        if f" {PFET_LVT} " in line:
+            assert line.split()[3:5] == ["rail", "rail"], line
 
 
 def test_extractor_refuses_a_bias_block_with_other_ports():

@@ -18,7 +18,7 @@ import tempco  # noqa: E402
 
 TOP = "nbti_monitor_core"
 SOURCES = ["vdd vdd 0 1.2", "vss vss 0 0", "vms ms 0 1.2", "ven en_b 0 0", "vstress stress_b 0 0",
-           f"xmon vdd vss ms en_b stress_b vout {TOP}"]
+           "vpulse pulse 0 0", f"xmon vdd vss ms en_b stress_b pulse vout delayed {TOP}"]
 
 
 @pytest.fixture(scope="module")

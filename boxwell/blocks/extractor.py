@@ -8,7 +8,7 @@ from .netlist import Block, Call, Cell, Device
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
-BIAS_PORTS = ("out", "meas", "meas_b", "vdd", "vss")
+BIAS_PORTS = ("out", "nbias", "meas", "meas_b", "vdd", "vss")
 
 
 @dataclass(frozen=True)
@@ -38,12 +38,12 @@ class Extractor(Block):
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return ("dut_gate", "dut_drain", "vout", "meas", "meas_b", "vdd", "vss")
+        return ("dut_gate", "dut_drain", "vout", "nbias", "meas", "meas_b", "vdd", "vss")
 
     def parts(self) -> tuple[Device | Call, ...]:
         return (
             Device("m1", self.dut, "dut_drain", "dut_gate", "vdd", "vdd"),
-            Call("bias", self.bias, ("dut_drain", "meas", "meas_b", "vdd", "vss")),
+            Call("bias", self.bias, ("dut_drain", "nbias", "meas", "meas_b", "vdd", "vss")),
             Device("cut_m2", self.source_cut, "s2", "meas_b", "vdd", "vdd"),
             Device("m2", self.copy, "vout", "dut_drain", "s2", "vdd"),
             Device("m5", self.copy, "vout", "dut_drain", "s2", "vdd"),

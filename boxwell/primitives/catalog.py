@@ -20,6 +20,12 @@ def switch() -> CmosSwitch:
     return CmosSwitch(Mosfet(PFET, 1.0, 0.25), Mosfet(NFET_LVT, 1.0, 0.35), name="cmos_switch")
 
 
+def stage() -> StarvedInverter:
+    """The delay line's stage, starved on both sides."""
+    return StarvedInverter(Mosfet(PFET_LVT, 2.0, 1.0), Mosfet(PFET_LVT, 1.0, 0.35),
+                           Mosfet(NFET_LVT, 1.0, 0.35), Mosfet(NFET_LVT, 2.0, 1.0), name="starved_inverter")
+
+
 def primitives() -> list:
     # loop pair: two units a side of W = 2 um, L = 4 um, so 16 um2 a side (design review R11)
     pair = MatchedPair(Mosfet(PFET_LVT, 2.0, 4.0), units=2, name="matched_pair")
@@ -27,11 +33,8 @@ def primitives() -> list:
     mirror = RatioedMirror(Mosfet(NFET_LVT, 2.0, 4.0), ratio=4, name="ratioed_mirror")
     # current sink with the mirror's unit as its lower device
     cascode = StackedCascode(Mosfet(NFET_LVT, 2.0, 4.0), Mosfet(NFET_LVT, 2.0, 1.0), name="stacked_cascode")
-    # delay line stage, starved on both sides
-    stage = StarvedInverter(Mosfet(PFET_LVT, 2.0, 1.0), Mosfet(PFET_LVT, 1.0, 0.35),
-                            Mosfet(NFET_LVT, 1.0, 0.35), Mosfet(NFET_LVT, 2.0, 1.0), name="starved_inverter")
     # follower
     native = NativeDevice(Mosfet(NFET_NATIVE, 4.0, 0.5), name="native_nfet")
     nwell_ring = GuardRing("nwell", 10.0, 6.0, "vdd", name="guard_ring_nwell")
     psub_ring = GuardRing("psub", 10.0, 6.0, "vss", name="guard_ring_psub")
-    return [pair, mirror, cascode, switch(), stage, native, nwell_ring, psub_ring]
+    return [pair, mirror, cascode, switch(), stage(), native, nwell_ring, psub_ring]

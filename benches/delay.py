@@ -1,0 +1,113 @@
+"""The 8-stage delay against the DUT shift, and its change over the supply range at zero shift."""
+
+from __future__ import annotations
+
+import os
+import sys
+
+from monitor_bench import SHIFTS_MV, BenchError, Monitor, inputs, main, one
+
+SUPPLIES_V = (1.14, 1.26)
+PULSE_AT_S = 10e-9
+EDGE_S = 0.1e-9
+WINDOW_S = 1e-6
+# the time base that the counter reads the delay against, one DLL tap
+TAP_NS = 2.5
+
+
+def sources() -> list[str]:
+    # the pulse is a logic input, so it swings to the supply under test
+    pulse = f"v = v(vdd) * min(max((time - {PULSE_AT_S:g}) / {EDGE_S:g}, 0), 1)"
+    return [*inputs(pulse=None), f"bpulse pulse 0 {pulse}"]
+
+
+def case(label: str) -> list[str]:
+    """A transient from the operating point, and the delay on the rising edge if the pulse got through."""
+    return ["op",
+            "let ref_mv = 1000 * (v(vdd_ref) - v(ref))",
+            "let vout_mv = 1000 * v(vout)",
+            f"echo point {label} $&ref_mv $&vout_mv",
+            f"tran 0.5n {WINDOW_S:g}",
+            "let half = v(vdd)[0] / 2",
+            "if v(delayed)[length(v(delayed)) - 1] < half",
+            f"  echo missed {label}",
+            "else",
+            "  meas tran delay_s trig v(pulse) val=half rise=1 targ v(delayed) val=half rise=1",
+            "  let delay_ns = 1e9 * delay_s",
+            f"  echo delay {label} $&delay_ns",
+            "end"]
+
+
+def least_squares(xs: list[float], ys: list[float]) -> tuple[float, float]:
+    """Slope and intercept of the straight line through the points."""
+    n = len(xs)
+    if n < 2 or len(ys) != n:
+        raise BenchError(f"cannot fit a line through {n} points")
+    mean_x, mean_y = sum(xs) / n, sum(ys) / n
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise BenchError("cannot fit a line through points at one abscissa")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def figures(delay_ns: dict[float, float], vth_mv: dict[float, float], supply_ns: dict[float, float]):
+    """The four delay figures from the shift sweep and the two supplies."""
+    shifts = sorted(delay_ns)
+    if shifts != sorted(SHIFTS_MV) or sorted(vth_mv) != shifts:
+        raise BenchError(f"need the delay and |Vth| at shifts {list(SHIFTS_MV)}, got {shifts} and {sorted(vth_mv)}")
+    if sorted(supply_ns) != sorted(SUPPLIES_V):
+        raise BenchError(f"need the delay at {list(SUPPLIES_V)} V, got {sorted(supply_ns)}")
+    delays = [delay_ns[s] for s in shifts]
+    monotonic = int(all(high > low for low, high in zip(delays, delays[1:])))
+    span = delays[-1] - delays[0]
+    if span == 0:
+        raise BenchError("the delay does not move over the shift sweep")
+    slope, intercept = least_squares([vth_mv[s] for s in shifts], delays)
+    residual = max(abs(d - (slope * vth_mv[s] + intercept)) for s, d in zip(shifts, delays))
+    per_shift, _ = least_squares(shifts, delays)
+    low, high = min(SUPPLIES_V), max(SUPPLIES_V)
+    supply_change = (supply_ns[high] - supply_ns[low]) / ((high - low) * 1000)
+    if per_shift == 0:
+        raise BenchError("the delay has no slope against the shift")
+    return [("monotonic", monotonic),
+            ("fit_residual_pct", 100 * residual / abs(span)),
+            ("line_mv_per_mv", abs(supply_change / per_shift)),
+            ("taps_per_sweep", span / TAP_NS)]
+
+
+def bench(monitor: Monitor):
+    source = str(monitor.setting.netlist)
+    where = os.environ.get("SIGNOFF_CORNER") or str(monitor.setting.header)
+    control = ["op", *monitor.read_delvto()]
+    for shift in SHIFTS_MV:
+        control += [*monitor.shift(shift), *case(f"shift {shift:g} 1.2")]
+    control += monitor.shift(0.0)
+    for supply in SUPPLIES_V:
+        control += [f"alter vdd dc = {supply}", *case(f"shift 0 {supply:g}")]
+    deck = monitor.deck("delay bench: the pulse through the delay line over the DUT shifts and the supply",
+                        sources(), control)
+    output = monitor.run(deck, "delay")
+    one(output, "dut_delvto", source)
+
+    rows = [line.split() for line in output.splitlines()]
+    missed = [words for words in rows if words[:1] == ["missed"]]
+    if missed:
+        shift, supply = missed[0][2], missed[0][3]
+        raise BenchError(f"{where}: the pulse did not reach delayed within {WINDOW_S * 1e9:g} ns "
+                         f"at a shift of {shift} mV and vdd {supply} V")
+    delays = {(float(w[2]), float(w[3])): float(w[4]) for w in rows if w[:2] == ["delay", "shift"]}
+    points = {(float(w[2]), float(w[3])): (float(w[4]), float(w[5])) for w in rows if w[:2] == ["point", "shift"]}
+    expected = [(s, 1.2) for s in SHIFTS_MV] + [(0.0, v) for v in SUPPLIES_V]
+    if sorted(delays) != sorted(expected) or sorted(points) != sorted(expected):
+        raise BenchError(f"{source}: read {len(delays)} delays and {len(points)} points, not {len(expected)}")
+    delay_ns = {s: delays[(s, 1.2)] for s in SHIFTS_MV}
+    vth_mv = {s: points[(s, 1.2)][0] for s in SHIFTS_MV}
+    supply_ns = {v: delays[(0.0, v)] for v in SUPPLIES_V}
+    notes = [f"shift {s:g} mV, vdd {v:g} V: delay {delays[(s, v)]:.3f} ns, reference {points[(s, v)][0]:.2f} mV, "
+             f"vout {points[(s, v)][1]:.2f} mV" for s, v in expected]
+    return figures(delay_ns, vth_mv, supply_ns), notes
+
+
+if __name__ == "__main__":
+    sys.exit(main(bench))

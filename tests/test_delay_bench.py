@@ -1,0 +1,120 @@
+import sys
+
+import pytest
+
+from boxwell.configurations import configurations
+from tests.conftest import ROOT
+from tests.test_monitor_bench import kit_header
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+import delay  # noqa: E402
+import monitor_bench  # noqa: E402
+from monitor_bench import BenchError  # noqa: E402
+
+SHIFTS = (0.0, 10.0, 25.0, 40.0, 50.0)
+# the core DUT's reference moves about 0.8 mV per mV of shift
+VTH = {s: 650.0 + 0.8 * s for s in SHIFTS}
+
+
+def straight(start=100.0, per_mv=0.2):
+    return {s: start + per_mv * s for s in SHIFTS}
+
+
+def figure(figures, name):
+    return dict(figures)[name]
+
+
+def test_straight_delay_has_no_residual_and_its_taps():
+    figures = delay.figures(straight(), VTH, {1.14: 100.0, 1.26: 100.0})
+    assert figure(figures, "monotonic") == 1
+    assert figure(figures, "fit_residual_pct") == pytest.approx(0.0, abs=1e-9)
+    assert figure(figures, "line_mv_per_mv") == pytest.approx(0.0, abs=1e-9)
+    assert figure(figures, "taps_per_sweep") == pytest.approx(10.0 / 2.5)
+
+
+@pytest.mark.parametrize("supplies", [{1.14: 100.0, 1.26: 109.6}, {1.14: 109.6, 1.26: 100.0}])
+def test_line_figure_is_the_supply_change_over_the_slope_against_the_shift(supplies):
+    # 9.6 ns over 120 mV against 0.2 ns per mV of shift: 0.4 mV/mV in either sense
+    figures = delay.figures(straight(), VTH, supplies)
+    assert figure(figures, "line_mv_per_mv") == pytest.approx(0.4)
+
+
+def test_line_figure_just_past_the_limit():
+    figures = delay.figures(straight(), VTH, {1.14: 100.0, 1.26: 109.7})
+    assert figure(figures, "line_mv_per_mv") > 0.4
+
+
+def test_line_figure_grows_as_the_slope_falls():
+    steep = delay.figures(straight(per_mv=0.2), VTH, {1.14: 100.0, 1.26: 104.0})
+    shallow = delay.figures(straight(per_mv=0.1), VTH, {1.14: 100.0, 1.26: 104.0})
+    assert figure(shallow, "line_mv_per_mv") == pytest.approx(2 * figure(steep, "line_mv_per_mv"))
+
+
+@pytest.mark.parametrize("dip", [10.0, 25.0, 40.0])
+def test_a_step_that_falls_is_not_monotonic(dip):
+    delays = straight()
+    before = SHIFTS[SHIFTS.index(dip) - 1]
+    delays[dip] = delays[before] - 0.1
+    assert figure(delay.figures(delays, VTH, {1.14: 100.0, 1.26: 100.0}), "monotonic") == 0
+
+
+def test_a_flat_step_is_not_monotonic():
+    delays = straight()
+    delays[25.0] = delays[10.0]
+    assert figure(delay.figures(delays, VTH, {1.14: 100.0, 1.26: 100.0}), "monotonic") == 0
+
+
+def test_a_falling_delay_is_not_monotonic_and_keeps_its_figures():
+    delays = {s: 100.0 - 0.2 * s for s in SHIFTS}
+    figures = delay.figures(delays, VTH, {1.14: 100.0, 1.26: 100.0})
+    assert figure(figures, "monotonic") == 0
+    assert figure(figures, "taps_per_sweep") == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("where", [0.0, 25.0, 50.0])
+def test_fit_residual_is_the_largest_in_percent_of_the_span(where):
+    delays = straight()
+    delays[where] += 0.3
+    # a 0.3 ns bump on a 10 ns span; the fit takes part of it, so the residual is under 3 %
+    residual = figure(delay.figures(delays, VTH, {1.14: 100.0, 1.26: 100.0}), "fit_residual_pct")
+    assert 1.0 < residual < 3.0
+
+
+def test_fit_residual_of_a_bent_delay_against_a_hand_calculation():
+    # the line takes 0.1 ns/mV whole; the fit of 0.004 x^2 (0, 0.4, 2.5, 6.4, 10 ns) has a slope of
+    # 340 / 1700 = 0.2 and an intercept of 3.86 - 0.2 x 25 = -1.14, so the largest residual is
+    # 2.5 - 3.86 = -1.36 ns at 25 mV, on a span of 15 ns
+    delays = {s: 100.0 + 0.1 * s + 0.004 * s * s for s in SHIFTS}
+    residual = figure(delay.figures(delays, {s: s for s in SHIFTS}, {1.14: 100.0, 1.26: 100.0}),
+                      "fit_residual_pct")
+    assert residual == pytest.approx(100 * 1.36 / 15.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("missing", ["shift", "supply", "vth"])
+def test_missing_points_fail(missing):
+    delays, vth, supplies = straight(), dict(VTH), {1.14: 100.0, 1.26: 100.0}
+    {"shift": delays, "supply": supplies, "vth": vth}[missing].popitem()
+    with pytest.raises(BenchError):
+        delay.figures(delays, vth, supplies)
+
+
+def test_delay_that_does_not_move_fails():
+    with pytest.raises(BenchError, match="does not move"):
+        delay.figures({s: 100.0 for s in SHIFTS}, VTH, {1.14: 100.0, 1.26: 100.0})
+
+
+def test_pulse_that_never_arrives_fails_with_the_corner_and_the_shift(tmp_path, monkeypatch, capsys):
+    text = configurations()[0].monitor().netlist()
+    # the level shifter's nfet is tied off, so delayed never rises
+    broken = text.replace("Xshift_n shifted tap8 vss vss", "Xshift_n shifted vss vss vss")
+    assert broken != text
+    (tmp_path / "cells.spice").write_text(broken)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    status = monitor_bench.main(delay.bench, ["nbti_monitor_core"])
+    out, err = capsys.readouterr()
+    assert status == 1 and " = " not in out
+    assert "nokit_corner" in err and "shift of 0 mV" in err and "did not reach delayed" in err
