@@ -10,15 +10,18 @@ from monitor_bench import SHIFTS_MV, BenchError, Monitor, inputs, main, one
 SUPPLIES_V = (1.14, 1.26)
 PULSE_AT_S = 10e-9
 EDGE_S = 0.1e-9
-WINDOW_S = 1e-6
+WINDOW_S = 600e-9
+# the output edge falls within one time step, so the step bounds the error of each delay
+STEP_S = 0.2e-9
 # the time base that the counter reads the delay against, one DLL tap
 TAP_NS = 2.5
 
 
 def sources() -> list[str]:
-    # the pulse is a logic input, so it swings to the supply under test
-    pulse = f"v = v(vdd) * min(max((time - {PULSE_AT_S:g}) / {EDGE_S:g}, 0), 1)"
-    return [*inputs(pulse=None), f"bpulse pulse 0 {pulse}"]
+    # the pulse is a logic input, so it swings to the supply under test; the ramp's corners are breakpoints,
+    # so the time step lands on both ends of the edge
+    return [*inputs(pulse=None), f"vedge edge 0 pwl(0 0 {PULSE_AT_S:g} 0 {PULSE_AT_S + EDGE_S:g} 1)",
+            "bpulse pulse 0 v = v(vdd) * v(edge)"]
 
 
 def case(label: str) -> list[str]:
@@ -27,7 +30,7 @@ def case(label: str) -> list[str]:
             "let ref_mv = 1000 * (v(vdd_ref) - v(ref))",
             "let vout_mv = 1000 * v(vout)",
             f"echo point {label} $&ref_mv $&vout_mv",
-            f"tran 0.5n {WINDOW_S:g}",
+            f"tran {STEP_S:g} {WINDOW_S:g}",
             "let half = v(vdd)[0] / 2",
             "if v(delayed)[length(v(delayed)) - 1] < half",
             f"  echo missed {label}",
@@ -81,10 +84,10 @@ def bench(monitor: Monitor):
     where = os.environ.get("SIGNOFF_CORNER") or str(monitor.setting.header)
     control = ["op", *monitor.read_delvto()]
     for shift in SHIFTS_MV:
-        control += [*monitor.shift(shift), *case(f"shift {shift:g} 1.2")]
+        control += [*monitor.shift(shift), *case(f"sweep {shift:g}")]
     control += monitor.shift(0.0)
     for supply in SUPPLIES_V:
-        control += [f"alter vdd dc = {supply}", *case(f"shift 0 {supply:g}")]
+        control += [f"alter vdd dc = {supply}", *case(f"supply {supply:g}")]
     deck = monitor.deck("delay bench: the pulse through the delay line over the DUT shifts and the supply",
                         sources(), control)
     output = monitor.run(deck, "delay")
@@ -93,19 +96,21 @@ def bench(monitor: Monitor):
     rows = [line.split() for line in output.splitlines()]
     missed = [words for words in rows if words[:1] == ["missed"]]
     if missed:
-        shift, supply = missed[0][2], missed[0][3]
-        raise BenchError(f"{where}: the pulse did not reach delayed within {WINDOW_S * 1e9:g} ns "
-                         f"at a shift of {shift} mV and vdd {supply} V")
-    delays = {(float(w[2]), float(w[3])): float(w[4]) for w in rows if w[:2] == ["delay", "shift"]}
-    points = {(float(w[2]), float(w[3])): (float(w[4]), float(w[5])) for w in rows if w[:2] == ["point", "shift"]}
-    expected = [(s, 1.2) for s in SHIFTS_MV] + [(0.0, v) for v in SUPPLIES_V]
+        kind, value = missed[0][1], missed[0][2]
+        case_name = f"a shift of {value} mV" if kind == "sweep" else f"zero shift and vdd {value} V"
+        raise BenchError(f"{where}: the pulse did not reach delayed within {WINDOW_S * 1e9:g} ns at {case_name}")
+    delays = {(w[1], float(w[2])): float(w[3]) for w in rows if w[:1] == ["delay"] and len(w) == 4}
+    points = {(w[1], float(w[2])): (float(w[3]), float(w[4])) for w in rows if w[:1] == ["point"] and len(w) == 5}
+    expected = [("sweep", s) for s in SHIFTS_MV] + [("supply", v) for v in SUPPLIES_V]
     if sorted(delays) != sorted(expected) or sorted(points) != sorted(expected):
         raise BenchError(f"{source}: read {len(delays)} delays and {len(points)} points, not {len(expected)}")
-    delay_ns = {s: delays[(s, 1.2)] for s in SHIFTS_MV}
-    vth_mv = {s: points[(s, 1.2)][0] for s in SHIFTS_MV}
-    supply_ns = {v: delays[(0.0, v)] for v in SUPPLIES_V}
-    notes = [f"shift {s:g} mV, vdd {v:g} V: delay {delays[(s, v)]:.3f} ns, reference {points[(s, v)][0]:.2f} mV, "
-             f"vout {points[(s, v)][1]:.2f} mV" for s, v in expected]
+    delay_ns = {s: delays[("sweep", s)] for s in SHIFTS_MV}
+    vth_mv = {s: points[("sweep", s)][0] for s in SHIFTS_MV}
+    supply_ns = {v: delays[("supply", v)] for v in SUPPLIES_V}
+    notes = [f"shift {s:g} mV: delay {delays[('sweep', s)]:.3f} ns, reference {points[('sweep', s)][0]:.2f} mV, "
+             f"vout {points[('sweep', s)][1]:.2f} mV" for s in SHIFTS_MV]
+    notes += [f"zero shift, vdd {v:g} V: delay {delays[('supply', v)]:.3f} ns, vout {points[('supply', v)][1]:.2f} mV"
+              for v in SUPPLIES_V]
     return figures(delay_ns, vth_mv, supply_ns), notes
 
 

@@ -8,6 +8,7 @@ from .blocks.extractor import Extractor
 from .blocks.follower import Follower
 from .blocks.mode_switches import ModeSwitches
 from .blocks.monitor import Monitor
+from .blocks.subtraction_line import SubtractionLine
 from .devices import Mosfet
 from .primitives.catalog import stage
 
@@ -27,6 +28,8 @@ class Configuration:
     dut: Mosfet
     # W of the bias sink at L = 8 um, which sets the DUT current (design review R9)
     sink_width: float
+    # "rail" or "subtraction", the scheme of the delay line
+    line: str = "rail"
 
     @property
     def top(self) -> str:
@@ -48,10 +51,22 @@ class Configuration:
         follower = Follower(follower=Mosfet(NFET_NATIVE, 4.0, 0.5), cascode=Mosfet(NFET_NATIVE, 16.0, 0.5),
                             sink=Mosfet(NFET_LVT, 2.0, 1.0),
                             drain_cut=Mosfet(PFET, 4.0, 0.25), cut_nfet=cut_nfet)
-        line = DelayLine(stage=stage(), ramp_cap=Mosfet(NFET_LVT, 1.0, 1.0), detector=Mosfet(NFET_LVT, 2.0, 0.35),
-                         detector_load=Mosfet(PFET_LVT, 2.0, 1.0), load_feed=Mosfet(NFET_LVT, 2.0, 1.0),
-                         cut_nfet=cut_nfet, shift_nfet=Mosfet(NFET_LVT, 1.0, 0.35),
-                         shift_load=Mosfet(PFET, 0.42, 1.0))
+        if self.line == "subtraction":
+            line = SubtractionLine(
+                replica=self.dut, replica_sink=bias.sink, replica_sink_cascode=bias.sink_cascode,
+                copy=extractor.copy, source_cut=extractor.source_cut, follower=follower,
+                converter=Mosfet(NFET_LVT, 0.63, 8.0), limiter=Mosfet(NFET_LVT, 0.63, 4.0),
+                mirror=Mosfet(PFET_LVT, 2.0, 4.0), reference_n=Mosfet(NFET_LVT, 0.5, 4.0),
+                reference_p=Mosfet(PFET_LVT, 0.63, 4.0), stage=stage(), stage_cap=Mosfet(NFET_LVT, 2.0, 1.0),
+                top_switch=Mosfet(PFET, 4.0, 0.25), pull_up=Mosfet(PFET, 1.0, 0.25), cut_nfet=cut_nfet,
+                name=f"subtraction_line_{self.variant}")
+        elif self.line == "rail":
+            line = DelayLine(stage=stage(), ramp_cap=Mosfet(NFET_LVT, 1.0, 1.0),
+                             detector=Mosfet(NFET_LVT, 2.0, 0.35), detector_load=Mosfet(PFET_LVT, 2.0, 1.0),
+                             load_feed=Mosfet(NFET_LVT, 2.0, 1.0), cut_nfet=cut_nfet,
+                             shift_nfet=Mosfet(NFET_LVT, 1.0, 0.35), shift_load=Mosfet(PFET, 0.42, 1.0))
+        else:
+            raise ValueError(f"{self.variant}: no delay line scheme {self.line!r}")
         return Monitor(ModeSwitches(), extractor, follower, line, name=self.top)
 
 
@@ -62,5 +77,7 @@ def configurations() -> list[Configuration]:
 
 
 def candidates() -> list[Configuration]:
-    """The always-on DUT lengths that the study tried (design review R8), built beside the products."""
-    return [Configuration("always_on_l025", Mosfet(PFET, 1.0, 0.25), 6.05)]
+    """The always-on DUT lengths that the study tried (design review R8), and the core monitor with the
+    current subtraction line, built beside the products."""
+    return [Configuration("always_on_l025", Mosfet(PFET, 1.0, 0.25), 6.05),
+            Configuration("core_subtraction", CORE_DUT, 9.63, line="subtraction")]

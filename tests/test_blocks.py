@@ -111,10 +111,40 @@ def test_delay_line_stages_sit_in_wells_on_the_rail():
     assert len(stages) == 8
     for words in stages:
         assert words[-1] == "starved_inverter"
-        assert words[3:8] == ["vss", "nbias", "rail", "rail", "vss"]
+        # both pull-up pfets take the trigger, so two off devices stand in series while the ramp falls
+        assert words[3] == words[1]
+        assert words[4:8] == ["nbias", "rail", "rail", "vss"]
     for line in text.splitlines():
         if f" {PFET_LVT} " in line:
             assert line.split()[3:5] == ["rail", "rail"], line
+
+
+def subtraction_line():
+    [configuration] = [c for c in candidates() if c.line == "subtraction"]
+    return configuration.monitor().line
+
+
+def test_subtraction_line_takes_the_place_of_the_delay_line():
+    assert subtraction_line().ports == configurations()[0].monitor().line.ports
+
+
+def test_subtraction_line_refuses_a_native_converter_and_a_short_cut_off():
+    line = subtraction_line()
+    with pytest.raises(ValueError, match="converter must be a sky130_fd_pr__nfet_01v8_lvt"):
+        replace(line, converter=Mosfet("sky130_fd_pr__nfet_03v3_nvt", 0.63, 0.5))
+    with pytest.raises(ValueError, match="top_switch is off in a mode"):
+        replace(line, top_switch=Mosfet(PFET, 4.0, 0.15))
+
+
+def test_subtraction_line_stages_run_from_the_switched_top():
+    text = subtraction_line().spice()
+    stages = [line.split() for line in text.splitlines() if line.startswith("Xstage")]
+    assert len(stages) == 9
+    for words in stages:
+        assert words[3:8] == ["vbp", "vbn", "top", "top", "vss"]
+    assert stages[7][2] == "delayed"
+    switches = [line.split() for line in text.splitlines() if line.split()[1:2] == ["top"]]
+    assert sorted(words[2] for words in switches) == ["meas_b", "meas_b"]
 
 
 def test_extractor_refuses_a_bias_block_with_other_ports():

@@ -1,3 +1,4 @@
+import re
 import sys
 
 import pytest
@@ -117,4 +118,48 @@ def test_pulse_that_never_arrives_fails_with_the_corner_and_the_shift(tmp_path, 
     status = monitor_bench.main(delay.bench, ["nbti_monitor_core"])
     out, err = capsys.readouterr()
     assert status == 1 and " = " not in out
-    assert "nokit_corner" in err and "shift of 0 mV" in err and "did not reach delayed" in err
+    assert "nokit_corner" in err and "a shift of 0 mV" in err and "did not reach delayed" in err
+
+
+def run_deck(folder, name, lines):
+    import os
+    import subprocess
+    (folder / f"{name}.sp").write_text("\n".join([f"* {name}", *lines, ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def test_every_ramp_discharges_with_the_pulse_held_high_at_ff_125(tmp_path):
+    # the pull-ups' leakage once held every ramp at 88 mV here, and with mismatch stalled the line
+    text = configurations()[0].monitor().netlist()
+    lines = [f".include {kit_header(tmp_path, process='ff', temperature=125)}", text,
+             "vdd vdd 0 1.2", "vss vss 0 0", "vms ms 0 1.2", "ven en_b 0 0", "vstress stress_b 0 0",
+             "vpulse pulse 0 1.2", "xmon vdd vss ms en_b stress_b pulse vout delayed nbti_monitor_core",
+             ".control", "set num_threads=1", "op", "let rail = v(xmon.rail)", "echo rail $&rail"]
+    lines += [f"echo level {k} $&v(xmon.xline.ramp{k}) $&v(xmon.xline.tap{k})" for k in range(1, 9)]
+    lines += ["echo delayed $&v(delayed)", ".endc"]
+    out = run_deck(tmp_path, "held", lines)
+    rail = float(re.search(r"^rail (\S+)", out, re.M).group(1))
+    levels = [tuple(map(float, m)) for m in re.findall(r"^level \d (\S+) (\S+)", out, re.M)]
+    assert len(levels) == 8 and rail > 0.5
+    assert max(ramp for ramp, _ in levels) < 0.02
+    assert min(tap for _, tap in levels) > 0.95 * rail
+    assert float(re.search(r"^delayed (\S+)", out, re.M).group(1)) > 1.1
+
+
+@pytest.mark.parametrize("process, temperature", [("ss", -40), ("ff", -40)])
+def test_no_false_pulse_on_entry_to_measure_mode(tmp_path, process, temperature):
+    # the rail rises faster than the ramps' reset, so the taps rose through the line for up to 143 ns
+    # after entry at ss -40 C and 1.14 V; delayed is gated with the pulse, which is held low here
+    text = configurations()[0].monitor().netlist()
+    lines = [f".include {kit_header(tmp_path, process=process, temperature=temperature)}", text,
+             "vdd vdd 0 1.14", "vss vss 0 0", "vms ms 0 pwl(0 0 1u 0 1.01u 1.14)", "ven en_b 0 0",
+             "vstress stress_b 0 0", "vpulse pulse 0 0",
+             "xmon vdd vss ms en_b stress_b pulse vout delayed nbti_monitor_core",
+             ".control", "set num_threads=1", "tran 5n 4u", "meas tran peak max v(delayed)",
+             "meas tran tap_peak max v(xmon.xline.tap8)", "echo peaks $&peak $&tap_peak", ".endc"]
+    out = run_deck(tmp_path, "entry", lines)
+    peak, tap_peak = map(float, re.search(r"^peaks (\S+) (\S+)", out, re.M).groups())
+    assert peak < 0.1, f"delayed rose to {peak:.3f} V with no pulse (tap8 peaked at {tap_peak:.3f} V)"

@@ -12,6 +12,7 @@ from tests.test_monitor_bench import kit_header
 sys.path.insert(0, str(ROOT / "benches"))
 
 import aging  # noqa: E402
+import delay  # noqa: E402
 import line  # noqa: E402
 import monitor_bench  # noqa: E402
 import tempco  # noqa: E402
@@ -91,3 +92,42 @@ def test_tempco_agrees_with_runs_at_each_temperature(core_netlist, tmp_path, mon
         errors[temperature] = result["error"]
     slopes = [abs(errors[b] - errors[a]) / (b - a) for a, b in zip(tempco.TEMPERATURES_C, tempco.TEMPERATURES_C[1:])]
     assert figures[0] == pytest.approx(max(slopes), abs=0.002)
+
+
+def test_delay_line_figure_agrees_with_separate_runs_at_each_supply(core_netlist, tmp_path, monkeypatch, capsys):
+    # ss 125 C gives the largest supply term of the seven corners
+    corner = {"process": "ss", "temperature": 125}
+    out, figures = bench_figures(delay, core_netlist, tmp_path / "bench", monkeypatch, capsys, **corner)
+    sweep = {float(s): float(r) for s, r in
+             re.findall(r"^shift (\S+) mV: delay \S+ ns, reference (\S+) mV", out, re.MULTILINE)}
+    supplies = {float(v): float(d) for v, d in re.findall(r"^zero shift, vdd (\S+) V: delay (\S+) ns", out, re.MULTILINE)}
+    bench_change = supplies[1.26] - supplies[1.14]
+    reference_per_shift = (sweep[50.0] - sweep[0.0]) / 50
+
+    # each supply in its own run, with the pulse from a plain source; the |Vth| step is a source in series
+    # with the DUT's gate instead of a delvto
+    series = core_netlist.replace("Xm1 dut_drain dut_gate vdd vdd", "Xm1 dut_drain inner_gate vdd vdd")
+    series = series.replace(".ends extractor_core", "vshift inner_gate dut_gate {step}\n.ends extractor_core")
+    assert series.count("inner_gate") == 2
+    delays = {}
+    for name, supply, step in (("low", 1.14, 0.0), ("high", 1.26, 0.0), ("base", 1.2, 0.0), ("step", 1.2, 0.04)):
+        folder = tmp_path / name
+        folder.mkdir()
+        lines = [f".include {kit_header(folder, **corner)}", series.replace("{step}", f"{step:g}"),
+                 f"vdd vdd 0 {supply}", "vss vss 0 0", f"vms ms 0 {supply}", "ven en_b 0 0", "vstress stress_b 0 0",
+                 f"vpulse pulse 0 pulse(0 {supply} 10n 0.1n 0.1n 2u 4u)",
+                 f"xmon vdd vss ms en_b stress_b pulse vout delayed {TOP}",
+                 ".control", "set num_threads=1", "tran 0.2n 1u",
+                 f"meas tran delay trig v(pulse) val={supply / 2} rise=1 targ v(delayed) val={supply / 2} rise=1",
+                 "print delay",
+                 ".endc"]
+        delays[name] = spice(folder, "run", lines)["delay"] * 1e9
+    # the source lowers the diode node by 40 mV below the gate that the DUT's current needs, as a |Vth| 40 mV
+    # higher would
+    per_vth = (delays["step"] - delays["base"]) / 40
+    assert per_vth > 0
+    second = (delays["high"] - delays["low"]) / 120 / (per_vth * reference_per_shift)
+    assert delays["high"] - delays["low"] == pytest.approx(bench_change, rel=0.2)
+    assert (delays["high"] - delays["low"]) * bench_change > 0
+    assert dict(zip(["monotonic", "fit_residual_pct", "line_mv_per_mv", "taps_per_sweep"], figures))[
+        "line_mv_per_mv"] == pytest.approx(abs(second), rel=0.25)

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from ..devices import Mosfet
 from ..primitives.starved_inverter import StarvedInverter
-from .logic import Inverter
+from .logic import Nand2, Nor2
 from .netlist import Block, Call, Device
 
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -20,11 +20,14 @@ class DelayLine(Block):
     In each stage the starved inverter discharges its ramp node from the rail at the current that nbias sets,
     and a detector, an nfet against a small current load from the rail, raises the tap once the ramp falls
     below its threshold. A stage's delay is therefore the ramp capacitance times the rail less that threshold,
-    over the current, and only the falling edge of the ramp is slow. The pull-up of the starved inverter is
-    left unstarved (its vbp at vss), so the ramp node is reset to the rail between pulses.
+    over the current, and only the falling edge of the ramp is slow. Both pfets of the starved inverter take
+    the trigger on their gates, so the ramp is reset to the rail between pulses, and while it falls two off
+    pfets in series hold their leakage well under the starving current at ff 125 C.
 
     The rail is the follower's output, so vdd reaches the delay only through the follower and the bias.
-    Outside measure mode the rail is at vss, and every pfet of the line, n-wells included, sits at vss.
+    Outside measure mode the rail is at vss, and every pfet of the line, n-wells included, sits at vss. The
+    level shifter's load is cut there too, and delayed is the shifted tap gated with pulse and meas, so it
+    stays low while the line settles after measure mode is entered.
     """
 
     stage: StarvedInverter
@@ -34,9 +37,10 @@ class DelayLine(Block):
     load_feed: Mosfet         # nfet on nbias that sets the load current
     cut_nfet: Mosfet
     shift_nfet: Mosfet
-    shift_load: Mosfet        # pfet_01v8 from vdd with its gate at vss
+    shift_load: Mosfet        # pfet_01v8 from vdd, on in measure mode
     name: str = "delay_line"
-    output: Inverter = field(default_factory=Inverter)
+    arm: Nand2 = field(default_factory=Nand2)
+    output: Nor2 = field(default_factory=Nor2)
 
     def __post_init__(self) -> None:
         for role in ("ramp_cap", "detector", "load_feed", "cut_nfet", "shift_nfet"):
@@ -62,12 +66,14 @@ class DelayLine(Block):
         for k in range(1, STAGES + 1):
             trigger = "pulse" if k == 1 else f"tap{k - 1}"
             ramp, tap = f"ramp{k}", f"tap{k}"
-            parts += [Call(f"stage{k}", self.stage, (trigger, ramp, "vss", "nbias", "rail", "rail", "vss")),
+            parts += [Call(f"stage{k}", self.stage, (trigger, ramp, trigger, "nbias", "rail", "rail", "vss")),
                       Device(f"cap{k}", self.ramp_cap, "vss", ramp, "vss", "vss"),
                       Device(f"detect{k}", self.detector, tap, ramp, "vss", "vss"),
                       Device(f"load{k}", self.detector_load, tap, "vbp", "rail", "rail")]
-        # level shifter to vdd
+        # level shifter to vdd, and the output gated with pulse and meas
         parts += [Device("shift_n", self.shift_nfet, "shifted", f"tap{STAGES}", "vss", "vss"),
-                  Device("shift_load", self.shift_load, "shifted", "vss", "vdd", "vdd"),
-                  Call("out_inv", self.output, ("shifted", "delayed", "vdd", "vss"))]
+                  Device("shift_load", self.shift_load, "shifted", "meas_b", "vdd", "vdd"),
+                  Device("off_shifted", self.cut_nfet, "shifted", "meas_b", "vss", "vss"),
+                  Call("arm", self.arm, ("pulse", "meas", "armed_b", "vdd", "vss")),
+                  Call("out_nor", self.output, ("shifted", "armed_b", "delayed", "vdd", "vss"))]
         return tuple(parts)

@@ -44,3 +44,20 @@ class Nand2(Block):
                 Device("pb", self.pfet, "y", "b", "vdd", "vdd"),
                 Device("na", self.nfet, "y", "a", "mid", "vss"),
                 Device("nb", self.nfet, "mid", "b", "vss", "vss"))
+
+
+@dataclass(frozen=True)
+class Nor2(Block):
+    name: str = "logic_nor2"
+    pfet: Mosfet = LOGIC_PFET
+    nfet: Mosfet = LOGIC_NFET
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return ("a", "b", "y", "vdd", "vss")
+
+    def parts(self) -> tuple[Device, ...]:
+        return (Device("pa", self.pfet, "mid", "a", "vdd", "vdd"),
+                Device("pb", self.pfet, "y", "b", "mid", "vdd"),
+                Device("na", self.nfet, "y", "a", "vss", "vss"),
+                Device("nb", self.nfet, "y", "b", "vss", "vss"))
