@@ -34,11 +34,11 @@ def bench(monitor: Monitor):
                     "let total = -i(vdd)", f"let follower = @{follower.ngspice}[id]",
                     "let line = " + " + ".join(f"abs(@{placed.ngspice}[id])" for placed in line),
                     f"echo point {shift:g} $&v(vout) $&v({RAIL}) $&total $&follower $&line"]
-    # the ramp of the first stage, halfway down from the rail, and the level at which its tap fires
+    # the ramp of the first stage halfway down, and the level at which its detector lets the tap rise
     control += [*monitor.shift(0.0), f"save v(pulse) v({RAIL}) v(xmon.xline.ramp1) v(xmon.xline.tap1) "
-                f"@{starve.ngspice}[id]", f"tran 0.5n {WINDOW_S:g}",
-                f"let half = v({RAIL})[0] / 2",
-                "meas tran fired find v(xmon.xline.ramp1) when v(xmon.xline.tap1) = half rise=1",
+                f"@{starve.ngspice}[id]", f"tran 0.2n {WINDOW_S:g}",
+                f"let tenth = v({RAIL})[0] / 10",
+                "meas tran fired find v(xmon.xline.ramp1) when v(xmon.xline.tap1) = tenth rise=1",
                 "let middle = (v(xmon.xline.ramp1)[0] + fired) / 2",
                 f"meas tran ramp_a find @{starve.ngspice}[id] when v(xmon.xline.ramp1) = middle fall=1",
                 "echo tap_fired $&fired", "echo ramp_current $&ramp_a"]
@@ -54,7 +54,8 @@ def bench(monitor: Monitor):
     notes = [f"shift {s:g} mV: vout {p[0] * 1000:.1f} mV, rail {p[1] * 1000:.1f} mV, supply {p[2] * 1e6:.3f} uA, "
              f"follower {p[3] * 1e6:.3f} uA, of which the line draws {p[4] * 1e6:.3f} uA"
              for s, p in sorted(points.items())]
-    notes.append(f"tap 1 fires with its ramp at {fired * 1000:.1f} mV; ramp current {ramp_a * 1e6:.3f} uA")
+    notes.append(f"tap 1 passes a tenth of the rail with its ramp at {fired * 1000:.1f} mV; "
+                 f"ramp current {ramp_a * 1e6:.3f} uA")
     figures = [("vf_mv", rail0 * 1000), ("follower_gain", (rail50 - rail0) / (vout50 - vout0)),
                ("margin_mv", (rail0 - fired) * 1000), ("ramp_ua", ramp_a * 1e6),
                ("total_ua", total * 1e6), ("follower_ua", follower_a * 1e6), ("line_ua", line_a * 1e6),

@@ -28,13 +28,17 @@ Review of the plan
        carries the DUT's delvto (offset under 0.01 mV on an ideal copy); the reference of an L = 0.5 um
        device moves by the shift within 0.5 mV. The kit's pfet_01v8 at L = 0.15 um moves its diode-connected
        |Vgs| by only 0.81 mV per mV of delvto, so the benches read both delvto values back within 0.5 mV and
-       require the reference to move by 0.5 to 1.5 times the shift (extractor study, benches).
+       require the reference to move by 0.5 to 1.5 times the shift (monitor study, benches).
    * - R2
      - A follower that sources the converter's current makes the delay fall as Vout rises.
      - high
      - The follower has its own bias sink, and the converter is a pfet_01v8_lvt with its gate on the follower
        output.
-     - Open: the follower and the delay line are not built yet.
+     - The follower has its own sink, and the line runs from the follower's output as its rail, each stage a
+       ramp that falls from the rail to a threshold referred to vss, so the delay rises with Vout and no pfet
+       converter is needed. vcdl.monotonic is 1 at every corner of both variants and over 40 mismatch samples
+       at ff 125 C (study and sample runs). The fault ``follower_wire`` fails vth_error on both variants
+       (sign-off run).
    * - R3
      - A core DUT whose drain is not at its gate moves its |Vgs| at the criterion by 0.12 to 0.16 mV per mV of
        Vsd.
@@ -48,14 +52,17 @@ Review of the plan
      - pfet_01v8 cut-offs have L of at least 0.25 um, and the stress budget lists each cut-off.
      - ``tests/test_primitives.py``: the CMOS switch refuses a pfet_01v8 of L = 0.245 um.
        ``tests/test_blocks.py`` holds every pfet_01v8 of the monitor but the DUT at L = 0.25 um or more. The
-       supply bench lists each cut-off's leakage, and supply.stress_na is at most 6.38 nA at ff 125 C (sign-off
-       run). Open for the follower and the delay line.
+       supply bench lists each cut-off's leakage, and supply.stress_na is at most 11.0 nA at ff 125 C with the
+       follower and the delay line in place (study run).
    * - R5
      - The native follower conducts microamps with its gate at vss, and an idle delay line leaks 1.9 uA at
        ff 125 C.
      - high
      - An nfet_01v8_lvt cut-off in series with the follower and a cut-off in the delay line's bias branch.
-     - Open: the follower and the delay line are not built yet.
+     - The follower's drain is cut from vdd by a pfet_01v8 of L = 0.25 um, because an nfet in its drain or
+       source would need a gate well above the rail, and its sink and the line's load bias are cut at vss by
+       nfet_01v8_lvt devices, with the rail held at vss. supply.stress_na is at most 11.0 nA at ff 125 C,
+       1.04 nA in the static states, with stress_b at both levels (study run).
    * - R6
      - A follower of L = 2 um stops ngspice, because the kit models nfet_03v3_nvt only from 0.5 to 0.908 um.
      - medium
@@ -70,7 +77,8 @@ Review of the plan
      - Start-up devices in the extractor and the follower bias, and a 10 us measure window.
      - The extract bench judges Vout 10 us after release from the stress state and prints its movement over
        the last microsecond, at most 0.53 mV (sign-off run). The bias block's start-up is SU_LOAD, SU_SENSE and
-       SU_INJECT. Open for the follower's bias.
+       SU_INJECT, and the follower and the line take their bias from it. ``tests/test_delay_bench.py`` enters
+       measure mode at ss and ff -40 C and 1.14 V and requires ``delayed`` to stay low with no pulse.
    * - R8
      - An always-on DUT of L = 0.25 um on the core loop current errs by 26 to 41 mV, and L = 0.35 um has no
        headroom at 1.14 V.
@@ -78,66 +86,101 @@ Review of the plan
      - The DUT current scales with W/L, and the candidates are L = 0.18 and 0.25 um.
      - ``tests/test_blocks.py``: the two configurations differ only in the DUT and M6. Both lengths were tried
        at ss -40 C and 1.14 V and neither holds every row. L = 0.18 um is taken, and its aging_gain at
-       ss -40 C stays open (extractor study, always-on length).
+       ss -40 C stays open (monitor study, always-on length).
    * - R9
      - A DUT current 30 % off its target errs by 21 to 26 mV at ss 125 C.
      - high
      - The DUT current holds within -12 % and +14 % at 125 C and 15 % at 27 C, set by a named block with a
        corner table.
-     - The budget bench prints the DUT current at every corner; it holds -10.4 % to +11.7 % on the core and
-       -10.1 % to +12.6 % on the always-on monitor (budget run), and vth_error holds on both.
+     - The budget bench prints the DUT current at every corner; it holds -10.2 % to +10.9 % on the core and
+       -10.2 % to +11.5 % on the always-on monitor (study run), and vth_error holds on both.
    * - R10
      - One combined monitor bench took about 100 s a corner, 57 minutes a variant on 2 cores.
      - high
      - One bench per row family, each with its own time, and a CI split.
-     - The primitive benches are one deck a row, and the monitor has one command bench per row family, each
-       under a second except supply at about 3 s a corner. The delay bench comes with the delay line.
+     - The primitive benches are one deck a row, and the monitor has one command bench per row family. On one
+       core each takes under 2 s a corner, except supply at 5.8 to 6.6 s and vcdl at 13.1 to 14.7 s (monitor study,
+       benches). CI's wall time is in each closing note.
    * - R11
      - Loop devices of 8 um2 give a mismatch sigma of 7.3 to 7.8 mV against an 8 mV limit.
      - medium
      - A design sigma of 6.5 mV, with pfet_01v8_lvt loop devices and mirrors of 16 um2 or more.
      - ``tests/test_primitives.py`` holds each side of the matched pair at 16 um2 or more. mismatch_sigma is
-       5.63 mV on the core and 5.74 mV on the always-on monitor (sign-off run), and the shares bench lists each
-       device's share. M2 to M5 are 25 um2 each.
+       4.41 mV on the core and 4.45 mV on the always-on monitor (mismatch run), and the shares bench
+       lists each device's share. M2 to M5 are 25 um2 each.
 
 Second review of the plan
 -------------------------
 
 These cases came from a second reading of the plan and the specification, and nothing was simulated for them.
-Each holds for the plan as written. Where a part that a case names is not built yet, the case is open for that
-part, and its rule stands in the reason of the part's row in ``signoff/pending``, so that the part is built to
-it.
+Each holds for the plan as written, which numbers them R12 to R14.
 
 .. list-table::
    :header-rows: 1
    :widths: 5 40 25 30
 
-   * - case
+   * - id
      - failing case
      - rule for the part
      - status
-   * - 1
+   * - R12
      - The delay line's converter is a pfet_01v8_lvt with its source at vdd, so its drive is vdd - Vout plus the
        follower's Vgs. A fall of vdd from 1.20 V to 1.14 V takes 36 to 60 mV off that drive, as much as a
        full 50 mV aging shift, while every delay row runs at 1.2 V and line_sensitivity looks only at Vout.
      - The stage current is set from Vout referred to vss, with the delay still rising with Vout, and a bench
        reports the delay from 1.14 V to 1.26 V as equivalent mV of |Vth|.
-     - Open: the follower and the delay line are not built yet.
-   * - 2
+     - The line runs from the follower's rail and each stage ends its ramp at a threshold referred to vss.
+       vcdl.line_mv_per_mv is at most 0.048 mV/mV on the core and 0.030 mV/mV on the always-on
+       monitor over the seven corners (study run), and at most 0.054 mV/mV at 1.14 V and 1.26 V (supply-range run), and
+       ``tests/test_second_simulations.py`` checks the figure against separate runs at each supply.
+   * - R13
      - In stress mode the follower output falls towards vss, which puts the converter pfet's gate at 0 V with
        its source at vdd: full NBTI stress at all times, so the converter ages faster than the DUT and adds to
        the reading.
      - In stress mode the gates of the converter and of every loop and mirror pfet are held at their source
        potential, and the supply bench checks each one's Vsg in that mode.
-     - The supply bench prints the Vsg of M2 to M5 and P0 to P2 in every state outside measure mode; the
-       largest in the stressing sense is 0.0001 mV (sign-off run). Open for the follower and the delay line.
-   * - 3
+     - The supply bench prints the Vsg of every pfet_01v8_lvt, the line's among them, in every state outside
+       measure mode, and ``tests/test_outside_measure.py`` holds the largest in the stressing sense to 20 mV.
+       It is at most 0.002 mV (study run). The line has no converter pfet, and its rail, n-wells and load gates
+       are at vss outside measure mode. The level shifter's load is cut there too (F5 below).
+   * - R14
      - The mode table defines only two of the four states of ms and en_b. With ms = 0, en_b = 0 and
        stress_b = 0 the MS and En switches together turn the DUT fully on from vdd into the stress_b driver.
      - The En switch closes and the extractor is enabled only when ms = 1 and en_b = 0. All four states and
        both orders of switching are benched.
      - ``tests/test_blocks.py`` runs the decoder through all four states. The supply bench judges the current
        in all six states outside measure mode and after each change of both orders (sign-off run).
+
+Review of the changes for R12 to R14
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - A delay that subtracts a converter's current from a fixed bias barely moves at ss 125 C (0.58 mV/mV)
+       and bends at ff -40 C (8.3 % fit residual), because the converter's current varies 6.6 times across
+       corners.
+     - high
+     - Try at least two schemes at every corner: stages on a follower-driven rail with a starving current
+       referred to vss, and a subtraction whose bias tracks the converter.
+     - Both are built and run on the same benches at every corner. The rail scheme is in both monitors; the
+       subtraction scheme is the candidate ``nbti_monitor_core_subtraction`` (monitor study, delay schemes).
+       The rail scheme's fit residual is at most 1.07 % (study run).
+   * - R16
+     - A stage of 20 fF needs about 5 uA for 2.5 ns, not 1.4 uA, and the follower and line bias then exceed the
+       10 uA planned.
+     - medium
+     - Size the stage load, the DLL replica and the measure-current budget from the simulated stage current.
+     - The rail bench prints the ramp current and the split of the supply current at every corner, and
+       supply.measure_ua with the follower and the line in place is at most 7.97 uA (study run). The
+       sensor's stages run at 0.3 to 0.44 uA with about 16 fF a stage; the DLL replica is sized with the DLL.
 
 Review of the extractor study
 -----------------------------
@@ -162,9 +205,10 @@ the copy that it has now, and a second reviewer worked cases E7 to E10 on it.
        the always-on monitor, from the bias mirror's headroom, the sink's Vds and the pfet mirror's Vsd.
      - high
      - Run the error and gain rows at 1.14 V and 1.26 V in the study, and give the copy more headroom.
-     - The copy now feeds ``vout`` straight from M2 and M5. The core holds both rows over the supply range at
-       every corner; the always-on monitor misses at ss -40 C and 1.14 V (29.8 mV) and its aging_gain at
-       ss -40 C stays open (supply-range run).
+     - The copy now feeds ``vout`` straight from M2 and M5. Over the supply range the core holds vth_error at
+       every corner and aging_gain at every corner but ss -40 C and 1.14 V (0.887), and the always-on
+       monitor misses both at ss -40 C and 1.14 V (23.70 mV and a gain of 0.601); its aging_gain at ss -40 C and 1.2 V stays open
+       (supply-range run, see E7 and E8).
    * - E2
      - At ss 125 C Vout had not settled when the window ended, because 60 nA slewed some 4 pF of mirror gates,
        and the half-settled value cancelled the static error.
@@ -203,15 +247,19 @@ the copy that it has now, and a second reviewer worked cases E7 to E10 on it.
        supply limits.
      - Open. The mirror chain that fed ``vout`` from a wide pfet had the headroom but not the accuracy (E3). A
        pfet_01v8 copy near the criterion density has a DIBL that the unequal Vsd of M2 and M3 turns into
-       error. The always-on aging_gain row stays on ``signoff/pending``.
+       error. The always-on aging_gain row stays on ``signoff/pending``. Since the fix of E8 the core also
+       misses aging_gain at ss -40 C and 1.14 V (0.887), outside the locked corners.
    * - E8
      - The DUT current moves with the supply through the bias mirror's diode node, which follows vdd: from
        -16.6 % at 1.14 V to -0.9 % at 1.26 V at ss -40 C, and +14.6 % at ff 125 C and 1.26 V, outside the
        window of R9.
      - medium
      - Cascode the bias mirror or give Q4 the Vds of Q3, and run the budget bench at the supply limits.
-     - Open. line_sensitivity holds at every corner (0.119 mV/mV at most on the core), and R9's window holds
-       at 1.2 V.
+     - Fixed. A cascode on Q4 holds its drain, C1 and C2 run in strong inversion, and M6 has a cascode of its
+       own, so Q3's current moves by under 0.8 % from 1.14 V to 1.26 V at every corner (a helper's runs on
+       the bias alone) and line.sensitivity is at most 0.027 on the core and 0.115 on the always-on monitor mV/mV (study run). The DUT current is now
+       highest at cold corners, which takes the core's aging_gain at ss -40 C and 1.14 V from 0.908 to
+       0.887 (E7).
    * - E9
      - The Vsg check of R13, the idle current and Vout's settling were printed but judged by nothing. With the
        DUT drain's pull-up left out, M2 and M5 sat at 368 mV of Vsg in idle at ss -40 C and every row passed.
@@ -228,3 +276,62 @@ the copy that it has now, and a second reviewer worked cases E7 to E10 on it.
      - Find the cause in the kit before relying on the nominal headroom of L = 0.18 um.
      - Open. The reference carries the DUT's own delvto, so the errors are unaffected; the always-on Vout then
        sits higher than the nominal runs show, which adds to E7.
+
+Review of the follower and the delay line
+-----------------------------------------
+
+The follower, the delay line and the change of the DUT bias for E8 depart from the plan: the follower's drain is
+cut by a pfet and cascoded, each stage ends its ramp at a detector's threshold, and the bias has two cascodes.
+A reviewer who had no part in them worked cases F1 to F5 with short runs on the first version, in which the
+stages' pull-ups were one pfet each and ``delayed`` came straight from the level shifter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+   * - F1
+     - Over 40 mismatch samples at ff 125 C the pulse never reached ``delayed`` in 16, four of them only after a
+       shift of 25 mV or more. Each stage's pull-up, one pfet_01v8_lvt of L = 0.35 um with Vsg near zero,
+       leaked as much as the starving nfet carried, so the ramps stopped above the detectors' threshold (88 mV
+       even in the nominal sample).
+     - high
+     - Stack two off pfets, and check the ramps with the pulse held high.
+     - Fixed. Both pfets of the starved inverter take the trigger. The 40 samples at ff 125 C all pass, with
+       every sample monotonic, a fit residual of at most 1.01 % and a line figure of at most 0.026 mV/mV (sample run). ``tests/test_delay_bench.py`` holds every ramp under 20 mV with the pulse
+       held high at ff 125 C, which the first version fails at 86 mV.
+   * - F2
+     - Entering measure mode at ss -40 C with the pulse low, ``delayed`` rose for 102 to 143 ns, because the
+       rail rose faster than the ramps were reset and the loads pulled every tap up.
+     - medium
+     - Hold ``delayed`` low until the line has settled.
+     - Fixed. ``delayed`` is the shifted tap gated with pulse and meas. ``tests/test_delay_bench.py`` enters
+       measure mode at ss and ff -40 C and 1.14 V with the pulse low and requires ``delayed`` to stay under
+       0.1 V, which the first version fails at 1.15 and 1.20 V.
+   * - F3
+     - The always-on monitor errs by 23.7 mV at ss -40 C and 1.14 V after a 50 mV shift, because M2 and M5 are
+       in triode there.
+     - medium
+     - Give M2 and M5 headroom, or record the row as open.
+     - Open, part of E7. The locked corners are at 1.2 V, where vth_error holds. The reason of the row
+       vth_error in ``signoff/pending`` names this case.
+   * - F4
+     - A pulse launched 3 us after release from stress reads 9 to 28 mV of |Vth| low, and 0.9 to 4.9 mV low at
+       5 us, because nbias and the line settle more slowly than Vout.
+     - low
+     - Start the pulse late in the measure window, and say so.
+     - The study gives the rule that the pulse starts at least 8 us after measure mode is entered. At 7 us the
+       reading was within 0.84 mV and at 10 us within 0.07 mV (reviewer's runs on the first version). The vcdl
+       bench starts from an operating point.
+   * - F5
+     - The level shifter's pfet load had its gate at vss in every mode, so it aged in stress and idle. A 50 mV
+       shift of it read as up to 1.84 mV less aging, at ss 125 C.
+     - low
+     - Cut it outside measure mode.
+     - Fixed. Its gate is on meas_b, and ``shifted`` is held at vss outside measure mode. The supply bench
+       prints its Vsg in every state.
+

@@ -95,7 +95,7 @@ def test_tempco_agrees_with_runs_at_each_temperature(core_netlist, tmp_path, mon
 
 
 def test_delay_line_figure_agrees_with_separate_runs_at_each_supply(core_netlist, tmp_path, monkeypatch, capsys):
-    # ss 125 C gives the largest supply term of the seven corners
+    # at ss 125 C the supply moves the delay by about 0.8 ns, well clear of the time step
     corner = {"process": "ss", "temperature": 125}
     out, figures = bench_figures(delay, core_netlist, tmp_path / "bench", monkeypatch, capsys, **corner)
     sweep = {float(s): float(r) for s, r in

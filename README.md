@@ -6,13 +6,13 @@ and an 8-stage current-starved delay line turn into a pulse delay. Every cell is
 `boxwell` from frozen dataclasses that emit SPICE, GDS (through klayout.db) and LEF. Benches run in ngspice on
 the kit's `libs.tech/combined/sky130.lib.spice`.
 
-This release holds the generator base, the primitive library and the extractor at schematic level. The
+This release holds the generator base, the primitive library and the whole monitor at schematic level. The
 primitives are the N-well and P-substrate guard rings, the matched pair, the ratioed mirror, the stacked
 cascode, the CMOS switch, the current-starved inverter stage and the native device, and `doc/primitives.rst`
-describes each cell and its sign-off figures. The monitor's mode switches, extractor and DUT bias are built as
-SPICE in two configurations, the core-logic monitor (DUT W = 1 um, L = 0.15 um) and the always-on monitor
-(L = 0.18 um), and `doc/monitor_study.rst` gives their figures at every corner. The follower, the delay line,
-the monitor's layout and the DLL follow.
+describes each cell and its sign-off figures. The monitor's mode switches, extractor, DUT bias, native follower
+and 8-stage delay line are built as SPICE in two configurations, the core-logic monitor (DUT W = 1 um,
+L = 0.15 um) and the always-on monitor (L = 0.18 um), and `doc/monitor_study.rst` gives their figures at every
+corner. The monitor's layout and the DLL follow.
 
 ## Commands
 
@@ -41,4 +41,4 @@ means that everything that failed stands in `signoff/pending` with its reason.
 | `benches/` | ngspice decks of the primitive rows, and the monitor's command benches with their shared module `monitor_bench.py` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | the primitive library reference, the extractor study and the design review table |
+| `doc/` | the primitive library reference, the monitor study and the design review table |
