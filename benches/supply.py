@@ -59,7 +59,7 @@ def bench(monitor: Monitor):
     loop = [device for device in devices if device.model == LOOP_MODEL]
     if not loop:
         raise BenchError(f"{source}: no {LOOP_MODEL} under {monitor.setting.top}")
-    # the level shifter and the output inverter are logic at vdd; their Vsg is printed and not judged
+    # the level shifter's load and the output gates are logic at vdd; their Vsg is printed and not judged
     logic = [device for device in devices if device.model != LOOP_MODEL and "pfet" in device.model
              and LINE in device.path]
     ms_levels = [ms for ms, _ in SEQUENCE]
