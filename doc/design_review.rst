@@ -99,8 +99,8 @@ Review of the plan
      - high
      - One bench per row family, each with its own time, and a CI split.
      - The primitive benches are one deck a row, and the monitor has one command bench per row family. On one
-       core each takes under 2 s a corner, except supply at 5.8 to 6.6 s and vcdl at 13.1 to 14.7 s (monitor study,
-       benches). CI's wall time is in each closing note.
+       core each takes under 2 s a corner, except supply at 5.8 to 6.6 s and vcdl at 13.1 to 14.7 s (monitor
+       study, benches). CI's wall time is in each closing note.
    * - R11
      - Loop devices of 8 um2 give a mismatch sigma of 7.3 to 7.8 mV against an 8 mV limit.
      - medium
@@ -130,8 +130,8 @@ Each holds for the plan as written, which numbers them R12 to R14.
      - The stage current is set from Vout referred to vss, with the delay still rising with Vout, and a bench
        reports the delay from 1.14 V to 1.26 V as equivalent mV of |Vth|.
      - The line runs from the follower's rail and each stage ends its ramp at a threshold referred to vss.
-       vcdl.line_mv_per_mv is at most 0.048 mV/mV on the core and 0.030 mV/mV on the always-on
-       monitor over the seven corners (study run), and at most 0.054 mV/mV at 1.14 V and 1.26 V (supply-range run), and
+       vcdl.line_mv_per_mv is at most 0.048 mV/mV on the core and 0.030 mV/mV on the always-on monitor over the
+       seven corners (study run), and at most 0.054 mV/mV at 1.14 V and 1.26 V (supply-range run), and
        ``tests/test_second_simulations.py`` checks the figure against separate runs at each supply.
    * - R13
      - In stress mode the follower output falls towards vss, which puts the converter pfet's gate at 0 V with
@@ -206,9 +206,9 @@ the copy that it has now, and a second reviewer worked cases E7 to E10 on it.
      - high
      - Run the error and gain rows at 1.14 V and 1.26 V in the study, and give the copy more headroom.
      - The copy now feeds ``vout`` straight from M2 and M5. Over the supply range the core holds vth_error at
-       every corner and aging_gain at every corner but ss -40 C and 1.14 V (0.887), and the always-on
-       monitor misses both at ss -40 C and 1.14 V (23.70 mV and a gain of 0.601); its aging_gain at ss -40 C and 1.2 V stays open
-       (supply-range run, see E7 and E8).
+       every corner and aging_gain at every corner but ss -40 C and 1.14 V (0.887), and the always-on monitor
+       misses both at ss -40 C and 1.14 V (23.70 mV and a gain of 0.601); its aging_gain at ss -40 C and 1.2 V
+       stays open (supply-range run, see E7 and E8).
    * - E2
      - At ss 125 C Vout had not settled when the window ended, because 60 nA slewed some 4 pF of mirror gates,
        and the half-settled value cancelled the static error.
@@ -256,10 +256,10 @@ the copy that it has now, and a second reviewer worked cases E7 to E10 on it.
      - medium
      - Cascode the bias mirror or give Q4 the Vds of Q3, and run the budget bench at the supply limits.
      - Fixed. A cascode on Q4 holds its drain, C1 and C2 run in strong inversion, and M6 has a cascode of its
-       own, so Q3's current moves by under 0.8 % from 1.14 V to 1.26 V at every corner (a helper's runs on
-       the bias alone) and line.sensitivity is at most 0.027 on the core and 0.115 on the always-on monitor mV/mV (study run). The DUT current is now
-       highest at cold corners, which takes the core's aging_gain at ss -40 C and 1.14 V from 0.908 to
-       0.887 (E7).
+       own, so Q3's current moves by under 0.8 % from 1.14 V to 1.26 V at every corner (a helper's runs on the
+       bias alone) and line.sensitivity is at most 0.027 mV/mV on the core and 0.115 mV/mV on the always-on
+       monitor (study run). The DUT current is now highest at cold corners, which takes the core's aging_gain
+       at ss -40 C and 1.14 V from 0.908 to 0.887 (E7).
    * - E9
      - The Vsg check of R13, the idle current and Vout's settling were printed but judged by nothing. With the
        DUT drain's pull-up left out, M2 and M5 sat at 368 mV of Vsg in idle at ss -40 C and every row passed.
@@ -302,8 +302,9 @@ stages' pull-ups were one pfet each and ``delayed`` came straight from the level
      - high
      - Stack two off pfets, and check the ramps with the pulse held high.
      - Fixed. Both pfets of the starved inverter take the trigger. The 40 samples at ff 125 C all pass, with
-       every sample monotonic, a fit residual of at most 1.01 % and a line figure of at most 0.026 mV/mV (sample run). ``tests/test_delay_bench.py`` holds every ramp under 20 mV with the pulse
-       held high at ff 125 C, which the first version fails at 86 mV.
+       every sample monotonic, a fit residual of at most 1.01 % and a line figure of at most 0.026 mV/mV
+       (sample run). ``tests/test_delay_bench.py`` holds every ramp under 20 mV with the pulse held high at ff
+       125 C, which the first version fails at 86 mV.
    * - F2
      - Entering measure mode at ss -40 C with the pulse low, ``delayed`` rose for 102 to 143 ns, because the
        rail rose faster than the ramps were reset and the loads pulled every tap up.
