@@ -25,9 +25,9 @@ class DelayLine(Block):
     pfets in series hold their leakage well under the starving current at ff 125 C.
 
     The rail is the follower's output, so vdd reaches the delay only through the follower and the bias.
-    Outside measure mode the rail is at vss, and every pfet of the line, n-wells included, sits at vss. The
-    level shifter's load is cut there too, and delayed is the shifted tap gated with pulse and meas, so it
-    stays low while the line settles after measure mode is entered.
+    Outside measure mode the rail is at vss, and every pfet of the stages and loads, n-wells included, sits
+    at vss. The level shifter's load is cut there too, and delayed is the shifted tap gated with pulse and
+    meas, so it stays low while the line settles after measure mode is entered.
     """
 
     stage: StarvedInverter
