@@ -12,18 +12,19 @@ from monitor_bench import BenchError, Monitor, main, one
 RAIL = "xmon.rail"
 
 
-def device(monitor: Monitor, suffix: str):
-    found = [placed for placed in monitor.devices() if placed.name.endswith(suffix)]
+def device(devices: list, suffix: str, source: str):
+    found = [placed for placed in devices if placed.name.endswith(suffix)]
     if len(found) != 1:
-        raise BenchError(f"{monitor.setting.netlist}: needs one device named *{suffix}, found {len(found)}")
+        raise BenchError(f"{source}: needs one device named *{suffix}, found {len(found)}")
     return found[0]
 
 
 def bench(monitor: Monitor):
     source = str(monitor.setting.netlist)
-    follower = device(monitor, ".xfollower.xmf")
-    starve = device(monitor, ".xline.xstage1.xnstarve")
-    line = [placed for placed in monitor.devices() if ".xline." in placed.name
+    devices = monitor.devices()
+    follower = device(devices, ".xfollower.xmf", source)
+    starve = device(devices, ".xline.xstage1.xnstarve", source)
+    line = [placed for placed in devices if ".xline." in placed.name
             and re.search(r"\.x(feed|load\d)$", placed.name)]
     if len(line) != 9:
         raise BenchError(f"{source}: needs the load bias and eight detector loads, found {len(line)}")

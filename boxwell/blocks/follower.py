@@ -3,12 +3,11 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
+from ..primitives.cmos_switch import OFF_PFET_MIN_LENGTH
 from .netlist import Block, Device
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
-# a pfet_01v8 that is off in either mode leaks 50 nA per um at L = 0.15 um and ff 125 C
-OFF_PFET_MIN_LENGTH = 0.25
 
 
 @dataclass(frozen=True)

@@ -3,8 +3,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
+from ..primitives.cmos_switch import OFF_PFET_MIN_LENGTH
 from ..primitives.starved_inverter import StarvedInverter
-from .follower import OFF_PFET_MIN_LENGTH, Follower
+from .follower import Follower
 from .netlist import Block, Call, Device
 
 PFET = "sky130_fd_pr__pfet_01v8"
