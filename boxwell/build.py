@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .configurations import candidates, configurations
+from .configurations import candidates, configurations, laid_out_blocks
 from .primitives.catalog import primitives
 from .tech import KitError
 from .views import gds, lef, spice
@@ -17,29 +17,34 @@ from .views import gds, lef, spice
 SUPPLIES = {"vdd": "POWER", "vss": "GROUND"}
 
 
+def _views(item, netlist: str, staging: Path) -> None:
+    """GDS, SPICE and LEF of one laid-out cell."""
+    name = item.cell_name
+    layout = gds.new_layout()
+    cell = item.layout(layout)
+    gds.normalise(cell)
+    gds.write(cell, staging / "gds" / f"{name}.gds")
+    (staging / "spice").mkdir(parents=True, exist_ok=True)
+    (staging / "spice" / f"{name}.spice").write_text(spice.library(name, [netlist]))
+    (staging / "lef").mkdir(parents=True, exist_ok=True)
+    (staging / "lef" / f"{name}.lef").write_text(lef.write_lef(cell, SUPPLIES))
+
+
 def build(out: Path) -> list[Path]:
-    items = primitives()
     staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out.parent if out.parent.exists() else None))
     written = []
     try:
         subcircuits = []
-        for item in items:
-            name = item.cell_name
-            layout = gds.new_layout()
-            cell = item.layout(layout)
-            gds.normalise(cell)
-            gds.write(cell, staging / "gds" / f"{name}.gds")
+        for item in primitives():
             text = item.spice()
-            (staging / "spice").mkdir(parents=True, exist_ok=True)
-            (staging / "spice" / f"{name}.spice").write_text(
-                spice.library(name, [text]))
-            (staging / "lef").mkdir(parents=True, exist_ok=True)
-            (staging / "lef" / f"{name}.lef").write_text(lef.write_lef(cell, SUPPLIES))
+            _views(item, text, staging)
             subcircuits.append(text)
         (staging / "spice" / "primitives.spice").write_text(
             spice.library("primitive library", subcircuits))
+        for block in laid_out_blocks():
+            _views(block, block.netlist(), staging)
 
-        # the monitors are schematics only until their layouts are drawn
+        # the monitors are schematics, with the layouts of the blocks drawn so far beside them
         for configuration in [*configurations(), *candidates()]:
             monitor = configuration.monitor()
             (staging / "spice" / f"{monitor.cell_name}.spice").write_text(

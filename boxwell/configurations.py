@@ -81,3 +81,13 @@ def candidates() -> list[Configuration]:
     current subtraction line, built beside the products."""
     return [Configuration("always_on_l025", Mosfet(PFET, 1.0, 0.25), 6.05),
             Configuration("core_subtraction", CORE_DUT, 9.63, line="subtraction")]
+
+
+def laid_out_blocks() -> list:
+    """The blocks of the monitors that have a layout, each once, since both variants share them."""
+    found: dict[str, object] = {}
+    for configuration in configurations():
+        line = configuration.monitor().line
+        if found.setdefault(line.cell_name, line) != line:
+            raise ValueError(f"the variants hold two different cells named {line.cell_name}")
+    return list(found.values())

@@ -2,8 +2,16 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
+from ..dense_rows import Chain, draw_row, head_top, routed_nets
 from ..devices import Mosfet
+from ..draw import Canvas, Rect
+from ..primitives.guard_ring import GuardRing
 from ..primitives.starved_inverter import StarvedInverter
+from ..route import Router
+from .. import tech
+from ..tech import RULES, snap
 from .logic import Nand2, Nor2
 from .netlist import Block, Call, Device
 
@@ -77,3 +85,111 @@ class DelayLine(Block):
                   Call("arm", self.arm, ("pulse", "meas", "armed_b", "vdd", "vss")),
                   Call("out_nor", self.output, ("shifted", "armed_b", "delayed", "vdd", "vss"))]
         return tuple(parts)
+
+    # layout
+
+    def chains(self) -> dict[str, list[Chain]]:
+        """The rows of the layout: stage pfets with the loads in the rail's N-well, every nfet on the
+        substrate, and the level shifter's load with the logic pfets in an N-well on vdd."""
+        devices = {device.name: device for device in self.devices()}
+
+        def chain(*names: str) -> Chain:
+            return Chain(tuple(devices[name] for name in names))
+
+        rail = [chain(f"stage{k}/pinv", f"stage{k}/pstarve", f"load{k}") for k in range(1, STAGES + 1)]
+        substrate = [chain(f"stage{k}/ninv", f"stage{k}/nstarve", f"cap{k}", f"detect{k}")
+                     for k in range(1, STAGES + 1)]
+        rail.append(chain("load_ref"))
+        substrate.append(chain("cut_feed", "feed", "off_vbp"))
+        substrate.append(chain("shift_n", "off_shifted", "out_nor/na", "out_nor/nb", "arm/nb", "arm/na"))
+        supply = [chain("shift_load", "arm/pa", "arm/pb", "out_nor/pa", "out_nor/pb")]
+        drawn = [device.name for rows in (rail, substrate, supply) for c in rows for device in c.devices]
+        if sorted(drawn) != sorted(devices):
+            raise ValueError(f"{self.name}: the rows do not hold every device once")
+        return {"rail": rail, "substrate": substrate, "vdd": supply}
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        canvas = Canvas(layout, self.name)
+        rows = self.chains()
+        everything = [c for chains in rows.values() for c in chains]
+        routed = routed_nets(everything, {"rail", "vdd", "vss"}, set(self.ports))
+        gap = RULES.diff_space
+        ring = RULES.ring_width
+        well = RULES.nwell_tap_enclosure
+
+        # heights, bottom up from the inner edge of the substrate ring
+        n_top = snap(gap + max(c.height for c in rows["substrate"]))
+        well_bottom = snap(n_top + head_top() + MIDDLE)
+        p_top = snap(well_bottom + ring + gap + max(c.height for c in rows["rail"]))
+        well_top = snap(p_top + head_top() + ABOVE)
+        inner_top = snap(well_top + ring + well + NWELL_TO_PTAP)
+
+        # columns, left to right: the stages, the load bias, then the logic in its own well
+        x0 = snap(NWELL_TO_PTAP + well + ring + gap)
+        pitch = snap(max(max(c.length for c in rows["substrate"][:STAGES]),
+                         max(c.length for c in rows["rail"][:STAGES])) + gap)
+        substrate = [(c, snap(x0 + k * pitch)) for k, c in enumerate(rows["substrate"][:STAGES])]
+        rail = [(c, snap(x0 + k * pitch)) for k, c in enumerate(rows["rail"][:STAGES])]
+        bias_x = snap(x0 + STAGES * pitch)
+        rail.append((rows["rail"][STAGES], bias_x))
+        substrate.append((rows["substrate"][STAGES], bias_x))
+        rail_right = snap(max(x + c.length for c, x in rail) + gap)
+        supply_left = snap(rail_right + ring + well + NWELL_SPACE + well + ring)
+        supply = [(rows["vdd"][0], snap(supply_left + gap))]
+        logic_x = snap(max(x + c.length for c, x in substrate) + gap)
+        substrate.append((rows["substrate"][STAGES + 1], logic_x))
+        supply_right = snap(max(x + c.length for c, x in supply) + gap)
+        inner_right = snap(max(supply_right + ring + well + NWELL_TO_PTAP,
+                               max(x + c.length for c, x in substrate) + gap))
+
+        # rings: substrate round everything, and one for each N-well with met1 on its top side only
+        rings = [
+            (GuardRing("psub", inner_right, inner_top, "vss"), 0.0, 0.0),
+            (GuardRing("nwell", snap(rail_right - x0 + gap), snap(well_top - well_bottom - ring), "rail",
+                       metal=("top",), label_side="top"), snap(x0 - gap), snap(well_bottom + ring)),
+            (GuardRing("nwell", snap(supply_right - supply_left), snap(well_top - well_bottom - ring), "vdd",
+                       metal=("top",), label_side="top"), supply_left, snap(well_bottom + ring)),
+        ]
+        for guard, dx, dy in rings:
+            guard.draw(canvas, label=True, dx=dx, dy=dy)
+
+        # rows, with supply columns taken down on li into the ring below them
+        into = ring / 2
+        drawn = [draw_row(canvas, substrate, n_top, routed, {"vss": snap(-into)}),
+                 draw_row(canvas, rail, p_top, routed, {"rail": snap(well_bottom + into)}),
+                 draw_row(canvas, supply, p_top, routed, {"vdd": snap(well_bottom + into)})]
+
+        # signal nets on met1 and met2 inside the substrate ring
+        router = Router(Rect(0.0, 0.0, inner_right, inner_top))
+        for guard, dx, dy in rings:
+            for side in guard.metal_rects():
+                router.obstacle(0, side.moved(dx, dy), guard.net)
+        for row in drawn:
+            for terminal in row.terminals:
+                router.terminal(terminal.net, terminal.met1)
+        router.route(sorted(routed, key=lambda net: _span(router.terminals.get(net, []))))
+        router.draw(canvas)
+
+        # signal ports on the met1 of their first terminal
+        for port in self.ports:
+            if port in ("rail", "vdd", "vss"):
+                continue
+            canvas.label(tech.MET1, port, router.terminals[port][0])
+        canvas.boundary(rings[0][0].extent)
+        return canvas.cell
+
+
+def _span(rects: list[Rect]) -> float:
+    if not rects:
+        return 0.0
+    box = rects[0]
+    for rect in rects[1:]:
+        box = box.union(rect)
+    return box.width + box.height
+
+
+# room above the substrate row's heads and above the rail row's heads, for met1 and met2 tracks
+MIDDLE = 0.8
+ABOVE = 0.6
+NWELL_TO_PTAP = 0.13
+NWELL_SPACE = 1.27

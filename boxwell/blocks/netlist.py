@@ -98,6 +98,24 @@ class Block:
                 raise ValueError(f"{self.name}: two different cells are named {cell.cell_name}")
         return "\n".join([*texts.values(), self.spice()])
 
+    def devices(self) -> tuple[Device, ...]:
+        """Every kit device below this block, named by its path, with inner nets of a call as call/net."""
+        found: list[Device] = []
+        for part in self.parts():
+            if isinstance(part, Device):
+                found.append(part)
+                continue
+            outer = dict(zip(part.cell.ports, part.nets))
+            if isinstance(part.cell, Block):
+                inner = list(part.cell.devices())
+            else:
+                inner = [Device(unit.name, unit.device, unit.drain, unit.gate, unit.source, bulk)
+                         for unit, bulk in part.cell.units()]
+            for device in inner:
+                nets = [outer.get(net, f"{part.name}/{net}") for net in device.nets]
+                found.append(Device(f"{part.name}/{device.name}", device.device, *nets))
+        return tuple(found)
+
     def _calls(self) -> list[Cell]:
         """Every cell called below this block, deepest first, repeats included."""
         found: list[Cell] = []

@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from typing import TYPE_CHECKING
 
 import klayout.db as db
 
@@ -11,9 +10,6 @@ from ..draw import Canvas, Rect
 from ..tech import RULES, snap
 from ..views import spice
 from .guard_ring import GuardRing
-
-if TYPE_CHECKING:
-    from .device_stack import DeviceStack
 
 TRACK_PITCH = 0.6
 PAD = RULES.via + 2 * RULES.met_via_enclosure
@@ -209,22 +205,3 @@ class DeviceRow:
         label = ring.label_rect().moved(left, bottom)
         canvas.label(tech.MET1, self.bulk, label)
         return RowGeometry(boundary, {net: tuple(rects) for net, rects in tracks.items()})
-
-
-class Primitive:
-    """A primitive drawn from a plan of device rows, named by its `name` field."""
-
-    name: str
-
-    def plan(self) -> "DeviceRow | DeviceStack":
-        raise NotImplementedError
-
-    @property
-    def cell_name(self) -> str:
-        return self.name
-
-    def spice(self) -> str:
-        return self.plan().spice()
-
-    def layout(self, layout: db.Layout) -> db.Cell:
-        return self.plan().layout(layout)

@@ -9,13 +9,15 @@ from ..draw import Canvas, Rect, centred, cut_positions
 from ..tech import RULES, snap
 from ..views import spice
 
+SIDES = ("bottom", "top", "left", "right")
+
 
 @dataclass(frozen=True)
 class GuardRing:
     """A ring of tap, licon, li, mcon and met1 around an inner area whose lower left corner is the origin.
 
     An N-well ring is n-tap in an N-well that covers the ring and all inside it. A P-substrate ring is
-    p-tap on the substrate.
+    p-tap on the substrate. Sides left out of `metal` have no mcon and met1, so met1 can cross them.
     """
 
     well: str               # "nwell" or "psub"
@@ -23,6 +25,8 @@ class GuardRing:
     inner_height: float
     net: str
     name: str = ""
+    metal: tuple[str, ...] = SIDES
+    label_side: str = "bottom"
 
     def __post_init__(self) -> None:
         if self.well not in ("nwell", "psub"):
@@ -33,6 +37,8 @@ class GuardRing:
                 raise ValueError(f"guard ring: {field} {value!r} is under 1 um")
         if not self.net:
             raise ValueError("guard ring: no supply net")
+        if not set(self.metal) <= set(SIDES) or self.label_side not in self.metal:
+            raise ValueError(f"guard ring: metal on {self.metal} and a label on {self.label_side!r}")
 
     @property
     def cell_name(self) -> str:
@@ -67,9 +73,15 @@ class GuardRing:
         ]
 
     def label_rect(self) -> Rect:
-        bottom = self.sides()[0]
-        middle = (bottom.x0 + bottom.x1) / 2
-        return Rect(snap(middle - 0.3), bottom.y0, snap(middle + 0.3), bottom.y1)
+        side = self.sides()[SIDES.index(self.label_side)]
+        x, y = side.centre
+        if side.width > side.height:
+            return Rect(snap(x - 0.3), side.y0, snap(x + 0.3), side.y1)
+        return Rect(side.x0, snap(y - 0.3), side.x1, snap(y + 0.3))
+
+    def metal_rects(self) -> list[Rect]:
+        """The met1 of the ring, relative to its inner corner."""
+        return [side for name, side in zip(SIDES, self.sides()) if name in self.metal]
 
     def spice(self) -> str:
         return spice.subcircuit(self.cell_name, self.ports, [])
@@ -82,29 +94,32 @@ class GuardRing:
 
         inner, outer = self.inner, self.outer
         bottom, top, left, right = self.sides()
-        for side in (bottom, top, left, right):
+        for name, side in zip(SIDES, (bottom, top, left, right)):
             rect(tech.TAP, side)
             rect(tech.LI, side)
-            rect(tech.MET1, side)
+            if name in self.metal:
+                rect(tech.MET1, side)
 
         # contacts run the full length on the horizontal sides and stop short of them on the vertical sides
         # the tap must pass each contact by 0.12 um along the side, since across it passes by less
         margin = (RULES.ring_width - RULES.licon) / 2
         end = RULES.tap_licon_end_enclosure
-        for side in (bottom, top):
+        for name, side in (("bottom", bottom), ("top", top)):
             y = snap((side.y0 + side.y1) / 2)
             for x in cut_positions(side.x0 + end, side.x1 - end, RULES.licon, RULES.licon_space):
                 rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
-            for x in cut_positions(side.x0 + margin, side.x1 - margin, RULES.mcon, RULES.mcon_space):
-                rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
-        for side in (left, right):
+            if name in self.metal:
+                for x in cut_positions(side.x0 + margin, side.x1 - margin, RULES.mcon, RULES.mcon_space):
+                    rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
+        for name, side in (("left", left), ("right", right)):
             x = snap((side.x0 + side.x1) / 2)
             for y in cut_positions(side.y0 + RULES.licon_space, side.y1 - RULES.licon_space,
                                    RULES.licon, RULES.licon_space):
                 rect(tech.LICON, centred(x, y, RULES.licon, RULES.licon))
-            for y in cut_positions(side.y0 + RULES.mcon_space, side.y1 - RULES.mcon_space,
-                                   RULES.mcon, RULES.mcon_space):
-                rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
+            if name in self.metal:
+                for y in cut_positions(side.y0 + RULES.mcon_space, side.y1 - RULES.mcon_space,
+                                       RULES.mcon, RULES.mcon_space):
+                    rect(tech.MCON, centred(x, y, RULES.mcon, RULES.mcon))
 
         implant = tech.NSDM if self.well == "nwell" else tech.PSDM
         e = RULES.implant_enclosure

@@ -3,7 +3,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
-from .device_row import DeviceRow, Primitive, Unit
+from .base import Primitive
+from .device_row import DeviceRow, Unit
 from .device_stack import DeviceStack
 
 PORTS = ("in", "out", "vbp", "vbn", "top", "vdd", "vss")

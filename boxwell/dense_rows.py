@@ -1,0 +1,280 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import TYPE_CHECKING
+
+from . import tech
+from .draw import Canvas, Rect, centred, cut_positions
+from .tech import RULES, snap
+
+if TYPE_CHECKING:
+    from .blocks.netlist import Device
+
+END_COLUMN = RULES.sd_extension
+# a column between gates of two widths is widened so that the wide diffusion keeps 0.25 um past its gate
+# and stays 0.08 um from the narrow gate's poly
+STEP_COLUMN = 0.37
+STEP_INSET = 0.08
+HEAD_GAP = 0.30
+STRIP = RULES.mcon + 2 * 0.03
+MCON_END = RULES.mcon / 2 + RULES.met1_mcon_enclosure
+
+
+@dataclass(frozen=True)
+class Terminal:
+    net: str
+    met1: Rect
+
+
+@dataclass(frozen=True)
+class ChainDrawing:
+    """What a drawn chain exposes: met1 terminals of routed nets, its diffusion and its head band."""
+
+    terminals: tuple[Terminal, ...]
+    diffusion: Rect
+    extent: Rect
+
+
+@dataclass(frozen=True)
+class Chain:
+    """Devices of one model in a row on one diffusion, each sharing a source or drain column with the next.
+
+    The diffusion tops line up and the gate heads sit above them, with adjacent gates of one net under one
+    poly head. Columns of a supply net come out on li, downwards; columns and heads of routed nets come out
+    on met1.
+    """
+
+    devices: tuple[Device, ...]
+
+    def __post_init__(self) -> None:
+        if not self.devices:
+            raise ValueError("a chain needs at least one device")
+        models = {device.device.model for device in self.devices}
+        if len(models) != 1:
+            raise ValueError(f"a chain holds devices of one model, not {sorted(models)}")
+        for device in self.devices:
+            if device.device.fingers != 1:
+                raise ValueError(f"{device.name}: a chain draws single fingers, not {device.device.fingers}")
+        self.columns()
+
+    @property
+    def name(self) -> str:
+        return self.devices[0].name
+
+    @property
+    def kind(self) -> tech.DeviceKind:
+        return self.devices[0].device.kind
+
+    @property
+    def bulk(self) -> str:
+        bulks = {device.bulk for device in self.devices}
+        if len(bulks) != 1:
+            raise ValueError(f"chain {self.name}: bulks {sorted(bulks)} differ")
+        return bulks.pop()
+
+    def columns(self) -> tuple[str, ...]:
+        """The net of each source or drain column, left to right."""
+        first = self.devices[0]
+        if len(self.devices) == 1:
+            return (first.source, first.drain)
+        following = {self.devices[1].source, self.devices[1].drain}
+        if first.drain in following:
+            nets = [first.source, first.drain]
+        elif first.source in following:
+            nets = [first.drain, first.source]
+        else:
+            raise ValueError(f"{first.name} and {self.devices[1].name} share no source or drain")
+        for device in self.devices[1:]:
+            if device.source == nets[-1]:
+                nets.append(device.drain)
+            elif device.drain == nets[-1]:
+                nets.append(device.source)
+            else:
+                raise ValueError(f"{device.name} does not continue the diffusion at {nets[-1]}")
+        return tuple(nets)
+
+    def _layout(self) -> tuple[list[tuple[float, float]], list[tuple[float, float, float]]]:
+        """Gate x ranges, and each column's x range with the centre of its contacts."""
+        widths = [device.device.width for device in self.devices]
+        gates, columns = [], []
+        x = 0.0
+        for k in range(len(self.devices) + 1):
+            left = widths[k - 1] if k > 0 else None
+            right = widths[k] if k < len(widths) else None
+            stepped = left is not None and right is not None and abs(left - right) > 1e-9
+            width = STEP_COLUMN if stepped else END_COLUMN
+            x0, x1 = x, snap(x + width)
+            if stepped and left < right:
+                centre = (x0 + STEP_INSET + x1) / 2
+            elif stepped:
+                centre = (x0 + x1 - STEP_INSET) / 2
+            else:
+                centre = (x0 + x1) / 2
+            columns.append((x0, x1, snap(centre)))
+            x = x1
+            if k < len(self.devices):
+                gates.append((x, snap(x + self.devices[k].device.length)))
+                x = gates[-1][1]
+        return gates, columns
+
+    @property
+    def length(self) -> float:
+        return self._layout()[1][-1][1]
+
+    @property
+    def height(self) -> float:
+        return max(device.device.width for device in self.devices)
+
+    def head_groups(self) -> list[tuple[int, int]]:
+        """Runs of adjacent gates on one net, as first and last index."""
+        groups: list[tuple[int, int]] = []
+        for k, device in enumerate(self.devices):
+            if groups and self.devices[groups[-1][1]].gate == device.gate:
+                groups[-1] = (groups[-1][0], k)
+            else:
+                groups.append((k, k))
+        return groups
+
+    def draw(self, canvas: Canvas, x: float, top: float, routed: set[str],
+             supplies: dict[str, float]) -> ChainDrawing:
+        """Draws the chain with its left edge at x and its diffusion top at top.
+
+        A column on a net of `supplies` gets li down to the y given for it, a column or head on a net of
+        `routed` gets met1, and any other net stays on diffusion and poly.
+        """
+        gates, columns = self._layout()
+        nets = self.columns()
+        widths = [device.device.width for device in self.devices]
+        terminals: list[Terminal] = []
+
+        def rect(layer: tech.Layer, shape: Rect) -> Rect:
+            canvas.rect(layer, shape.moved(x, top))
+            return shape
+
+        # diffusion: gates, then columns at the height of their wider neighbour
+        for (x0, x1), width in zip(gates, widths):
+            rect(tech.DIFF, Rect(x0, -width, x1, 0.0))
+        for k, (x0, x1, centre) in enumerate(columns):
+            left = widths[k - 1] if k > 0 else widths[0]
+            right = widths[k] if k < len(widths) else widths[-1]
+            narrow, wide = min(left, right), max(left, right)
+            rect(tech.DIFF, Rect(x0, -narrow, x1, 0.0))
+            if wide > narrow:
+                inset = Rect(x0 + STEP_INSET, -wide, x1, 0.0) if left < right else Rect(x0, -wide, x1 - STEP_INSET, 0.0)
+                rect(tech.DIFF, Rect(snap(inset.x0), inset.y0, snap(inset.x1), inset.y1))
+
+            contacts = cut_positions(-wide + RULES.diff_licon_enclosure, -RULES.diff_licon_enclosure,
+                                     RULES.licon, RULES.licon_space)
+            for y in contacts:
+                rect(tech.LICON, centred(centre, y, RULES.licon, RULES.licon))
+            li = Rect(snap(centre - RULES.licon / 2), snap(contacts[0] - RULES.licon / 2 - RULES.li_licon_enclosure),
+                      snap(centre + RULES.licon / 2), snap(contacts[-1] + RULES.licon / 2 + RULES.li_licon_enclosure))
+            net = nets[k]
+            if net in supplies:
+                li = Rect(li.x0, snap(supplies[net] - top), li.x1, li.y1)
+            rect(tech.LI, li)
+            if net in routed:
+                mcons = cut_positions(li.y0, li.y1, RULES.mcon, RULES.mcon_space)
+                for y in mcons:
+                    rect(tech.MCON, centred(centre, y, RULES.mcon, RULES.mcon))
+                strip = Rect(snap(centre - STRIP / 2), snap(mcons[0] - MCON_END), snap(centre + STRIP / 2),
+                             snap(mcons[-1] + MCON_END))
+                terminals.append(Terminal(net, rect(tech.MET1, strip).moved(x, top)))
+
+        # poly: gates up to one head for each run of gates on one net
+        contact_y0 = HEAD_GAP
+        contact_y1 = snap(HEAD_GAP + RULES.licon)
+        middle = (contact_y0 + contact_y1) / 2
+        head_y0 = snap(contact_y0 - RULES.poly_licon_enclosure)
+        head_y1 = snap(contact_y1 + RULES.poly_licon_enclosure)
+        for (x0, x1), width in zip(gates, widths):
+            rect(tech.POLY, Rect(x0, snap(-width - RULES.poly_endcap), x1, head_y0))
+        head_contacts: list[float] = []
+        heads: list[Rect] = []
+        for first, last in self.head_groups():
+            x0, x1 = gates[first][0], gates[last][1]
+            narrowest = RULES.licon + 2 * RULES.poly_licon_enclosure
+            if x1 - x0 < narrowest:
+                mid = (x0 + x1) / 2
+                x0, x1 = snap(mid - narrowest / 2), snap(mid + narrowest / 2)
+            head = rect(tech.POLY, Rect(x0, head_y0, x1, head_y1))
+            heads.append(head)
+            contacts = cut_positions(x0 + RULES.poly_licon_enclosure, x1 - RULES.poly_licon_enclosure,
+                                     RULES.licon, RULES.licon_space)
+            head_contacts += contacts
+            for cx in contacts:
+                rect(tech.LICON, centred(cx, middle, RULES.licon, RULES.licon))
+            li = rect(tech.LI, Rect(snap(contacts[0] - RULES.licon / 2 - RULES.li_licon_enclosure),
+                                    snap(contact_y0 - 0.03),
+                                    snap(contacts[-1] + RULES.licon / 2 + RULES.li_licon_enclosure),
+                                    snap(contact_y1 + 0.03)))
+            net = self.devices[first].gate
+            if net in supplies:
+                raise ValueError(f"chain {self.name}: a gate on the supply {net} is not drawn")
+            if net in routed:
+                mcons = cut_positions(li.x0, li.x1, RULES.mcon, RULES.mcon_space)
+                for cx in mcons:
+                    rect(tech.MCON, centred(cx, middle, RULES.mcon, RULES.mcon))
+                pad = Rect(snap(mcons[0] - MCON_END), li.y0, snap(mcons[-1] + MCON_END), li.y1)
+                terminals.append(Terminal(net, rect(tech.MET1, pad).moved(x, top)))
+        rect(tech.NPC, Rect(snap(min(head_contacts) - RULES.licon / 2 - RULES.npc_licon_enclosure),
+                            snap(contact_y0 - RULES.npc_licon_enclosure),
+                            snap(max(head_contacts) + RULES.licon / 2 + RULES.npc_licon_enclosure),
+                            snap(contact_y1 + RULES.npc_licon_enclosure)))
+
+        diffusion = Rect(0.0, -self.height, self.length, 0.0).moved(x, top)
+        extent = diffusion.union(Rect(min(h.x0 for h in heads), -self.height, max(h.x1 for h in heads),
+                                      head_y1).moved(x, top))
+        return ChainDrawing(tuple(terminals), diffusion, extent)
+
+
+def head_top() -> float:
+    """The top of a chain's poly heads above its diffusion."""
+    return snap(HEAD_GAP + RULES.licon + RULES.poly_licon_enclosure)
+
+
+@dataclass(frozen=True)
+class RowDrawing:
+    chains: tuple[ChainDrawing, ...]
+    diffusion: Rect
+    extent: Rect
+
+    @property
+    def terminals(self) -> tuple[Terminal, ...]:
+        return tuple(terminal for chain in self.chains for terminal in chain.terminals)
+
+
+def draw_row(canvas: Canvas, placed: list[tuple[Chain, float]], top: float, routed: set[str],
+             supplies: dict[str, float]) -> RowDrawing:
+    """Chains of one polarity at the given x, diffusion tops at top, under one implant and one marker."""
+    kinds = {chain.kind for chain, _ in placed}
+    polarities = {kind.polarity for kind in kinds}
+    if len(polarities) != 1:
+        raise ValueError(f"a row holds chains of one polarity, not {sorted(polarities)}")
+    drawn = tuple(chain.draw(canvas, x, top, routed, supplies) for chain, x in placed)
+    diffusion = drawn[0].diffusion
+    extent = drawn[0].extent
+    for chain in drawn[1:]:
+        diffusion = diffusion.union(chain.diffusion)
+        extent = extent.union(chain.extent)
+    implant = tech.PSDM if polarities == {"p"} else tech.NSDM
+    canvas.rect(implant, diffusion.grown(RULES.implant_enclosure))
+    lvt = {kind.lvt or kind.native for kind in kinds}
+    if lvt == {True}:
+        canvas.rect(tech.LVTN, diffusion.grown(RULES.lvtn_gate_enclosure))
+    elif lvt != {False}:
+        raise ValueError("a row holds low-threshold and standard devices together")
+    if any(kind.thick_oxide for kind in kinds):
+        raise ValueError("thick-oxide devices are not drawn in rows yet")
+    return RowDrawing(drawn, diffusion, extent)
+
+
+def routed_nets(chains: list[Chain], supplies: set[str], ports: set[str]) -> set[str]:
+    """Nets that leave the diffusion: ports, gate nets and nets of more than one column."""
+    columns: dict[str, int] = {}
+    for chain in chains:
+        for net in chain.columns():
+            columns[net] = columns.get(net, 0) + 1
+    nets = {device.gate for chain in chains for device in chain.devices}
+    nets |= {net for net, count in columns.items() if count > 1}
+    return (nets | ports) - supplies

@@ -1,0 +1,31 @@
+from __future__ import annotations
+
+import klayout.db as db
+
+from .device_row import DeviceRow, Unit
+from .device_stack import DeviceStack
+
+
+class Primitive:
+    """A primitive drawn from a plan of device rows, named by its `name` field."""
+
+    name: str
+
+    def plan(self) -> DeviceRow | DeviceStack:
+        raise NotImplementedError
+
+    @property
+    def cell_name(self) -> str:
+        return self.name
+
+    def spice(self) -> str:
+        return self.plan().spice()
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        return self.plan().layout(layout)
+
+    def units(self) -> tuple[tuple[Unit, str], ...]:
+        """Every device of the plan with its bulk net, for a block that draws them in rows of its own."""
+        plan = self.plan()
+        rows = plan.rows if isinstance(plan, DeviceStack) else (plan,)
+        return tuple((unit, row.bulk) for row in rows for unit in row.units)

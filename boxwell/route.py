@@ -1,0 +1,289 @@
+from __future__ import annotations
+
+import heapq
+from dataclasses import dataclass
+
+import klayout.db as db
+import numpy as np
+
+from . import tech
+from .draw import Canvas, Rect, centred
+from .tech import GRID, RULES, snap
+
+WIRE = 0.17
+PAD = RULES.via + 2 * RULES.met_via_enclosure
+FILL_PITCH = 0.46
+VIA_SPACE = 0.17
+LAYERS = (tech.MET1, tech.MET2)
+# met1 is left to the terminals where it can be, so a step on it costs more than one on met2
+COST = {0: 2.0, 1: 1.0}
+VIA_COST = 0.8
+# passing over another net's terminal can take its only way out, so it costs extra
+CROWDING = 3.0
+
+
+class RoutingError(ValueError):
+    """A net that the router could not join."""
+
+    def __init__(self, net: str, message: str):
+        super().__init__(f"{net}: {message}")
+        self.net = net
+
+
+@dataclass(frozen=True)
+class Wire:
+    layer: tech.Layer
+    net: str
+    rect: Rect
+
+
+class Router:
+    """Joins the met1 terminals of each net on met1 and met2, keeping every other net's metal at its spacing.
+
+    The grid has a line through the centre of every terminal and further lines at a fixed pitch. Occupancy
+    is kept on the manufacturing grid, so a spacing check is exact.
+    """
+
+    def __init__(self, area: Rect):
+        self.area = area
+        self.columns = int(round(area.width / GRID))
+        self.rows = int(round(area.height / GRID))
+        self.ids: dict[str, int] = {}
+        self.terminals: dict[str, list[Rect]] = {}
+        self.obstacles: list[tuple[int, Rect, str]] = []
+        self._clear()
+
+    def _clear(self) -> None:
+        self.occupied = [np.zeros((self.rows, self.columns), dtype=np.int32) for _ in LAYERS]
+        self.vias = np.zeros((self.rows, self.columns), dtype=np.int32)
+        self.wires: list[Wire] = []
+        self.via_centres: list[tuple[str, float, float]] = []
+        for layer, rect, net in self.obstacles:
+            self.occupied[layer][self._span(rect)] = self._id(net)
+
+    def _id(self, net: str) -> int:
+        return self.ids.setdefault(net, len(self.ids) + 1)
+
+    def _span(self, rect: Rect) -> tuple[slice, slice]:
+        x0 = max(0, int(round((rect.x0 - self.area.x0) / GRID)))
+        x1 = min(self.columns, int(round((rect.x1 - self.area.x0) / GRID)))
+        y0 = max(0, int(round((rect.y0 - self.area.y0) / GRID)))
+        y1 = min(self.rows, int(round((rect.y1 - self.area.y0) / GRID)))
+        return slice(y0, y1), slice(x0, x1)
+
+    def obstacle(self, layer: int, rect: Rect, net: str) -> None:
+        """Metal already drawn; layer 0 is met1 and 1 is met2."""
+        self.obstacles.append((layer, rect, net))
+        self.occupied[layer][self._span(rect)] = self._id(net)
+
+    def terminal(self, net: str, rect: Rect) -> None:
+        self.obstacle(0, rect, net)
+        self.terminals.setdefault(net, []).append(rect)
+
+    def _crowding(self) -> np.ndarray:
+        zones = np.zeros((self.rows, self.columns), dtype=np.int32)
+        for net, rects in self.terminals.items():
+            for rect in rects:
+                zones[self._span(rect.grown(PAD / 2))] = self._id(net)
+        return zones
+
+    def _free(self, grid: np.ndarray, rect: Rect, space: float, net: int) -> bool:
+        if (rect.x0 - space < self.area.x0 - 1e-9 or rect.x1 + space > self.area.x1 + 1e-9
+                or rect.y0 - space < self.area.y0 - 1e-9 or rect.y1 + space > self.area.y1 + 1e-9):
+            return False
+        window = grid[self._span(rect.grown(space))]
+        return not np.any((window != 0) & (window != net))
+
+    # grid
+
+    def _lines(self, centres: list[float], low: float, high: float) -> list[float]:
+        lines = sorted({snap(c) for c in centres if low <= c <= high})
+        fill = []
+        position = low + PAD / 2 + RULES.met1_space
+        while position <= high - PAD / 2 - RULES.met1_space:
+            if all(abs(position - line) >= FILL_PITCH / 2 for line in lines):
+                fill.append(snap(position))
+            position += FILL_PITCH
+        return sorted(set(lines + fill))
+
+    def route(self, order: list[str], margin: float = 3.0, attempts: int = 12) -> None:
+        """Routes the nets in the order given, a net's search within margin of its terminals.
+
+        A net that finds no path is moved to the front and every net is routed again, at most
+        `attempts` times.
+        """
+        xs = self._lines([r.centre[0] for rects in self.terminals.values() for r in rects],
+                         self.area.x0, self.area.x1)
+        ys = self._lines([r.centre[1] for rects in self.terminals.values() for r in rects],
+                         self.area.y0, self.area.y1)
+        order = [net for net in order if len(self.terminals.get(net, [])) > 1]
+        self.zones = self._crowding()
+        for attempt in range(attempts):
+            try:
+                for net in order:
+                    self._route_net(net, self.terminals[net], xs, ys, margin)
+                return
+            except RoutingError as error:
+                if attempt == attempts - 1:
+                    raise
+                order = [error.net] + [net for net in order if net != error.net]
+                self._clear()
+
+    def _route_net(self, net: str, rects: list[Rect], xs: list[float], ys: list[float], margin: float) -> None:
+        number = self._id(net)
+        bound = rects[0]
+        for rect in rects[1:]:
+            bound = bound.union(rect)
+        bound = bound.grown(margin)
+        local_x = [x for x in xs if bound.x0 <= x <= bound.x1]
+        local_y = [y for y in ys if bound.y0 <= y <= bound.y1]
+        index_x = {x: k for k, x in enumerate(local_x)}
+
+        def inside(rect: Rect) -> set[tuple[int, int, int]]:
+            return {(0, index_x[x], j) for x in local_x if rect.x0 <= x <= rect.x1
+                    for j, y in enumerate(local_y) if rect.y0 <= y <= rect.y1}
+
+        groups = [inside(rect) for rect in rects]
+        for rect, group in zip(rects, groups):
+            if not group:
+                raise RoutingError(net, f"no grid point on the terminal at {rect}")
+        tree = set(groups[0])
+        joined = [False] * len(rects)
+        joined[0] = True
+        for k, group in enumerate(groups):
+            if k and group & tree:
+                joined[k] = True
+
+        cache: dict[tuple, bool] = {}
+
+        def node_free(node: tuple[int, int, int]) -> bool:
+            key = ("n",) + node
+            if key not in cache:
+                layer, i, j = node
+                square = centred(local_x[i], local_y[j], WIRE, WIRE)
+                cache[key] = self._free(self.occupied[layer], square, RULES.met1_space, number)
+            return cache[key]
+
+        def via_free(i: int, j: int) -> bool:
+            key = ("v", i, j)
+            if key not in cache:
+                pad = centred(local_x[i], local_y[j], PAD, PAD)
+                cut = centred(local_x[i], local_y[j], RULES.via, RULES.via)
+                cache[key] = (self._free(self.occupied[0], pad, RULES.met1_space, number)
+                              and self._free(self.occupied[1], pad, RULES.met2_space, number)
+                              and self._free(self.vias, cut, VIA_SPACE, number))
+            return cache[key]
+
+        def edge_free(a: tuple[int, int, int], b: tuple[int, int, int]) -> bool:
+            key = ("e",) + a + b
+            if key not in cache:
+                cache[key] = self._free(self.occupied[a[0]], self._segment(a, b, local_x, local_y),
+                                        RULES.met1_space, number)
+            return cache[key]
+
+        def crowding(a: tuple[int, int, int], b: tuple[int, int, int]) -> float:
+            key = ("c",) + a + b
+            if key not in cache:
+                cache[key] = 0.0 if self._free(self.zones, self._segment(a, b, local_x, local_y), 0.0,
+                                               number) else CROWDING
+            return cache[key]
+
+        while not all(joined):
+            path = self._search(tree, groups, joined, local_x, local_y, node_free, via_free, edge_free,
+                                crowding)
+            if path is None:
+                missing = [rects[k] for k in range(len(rects)) if not joined[k]]
+                raise RoutingError(net, f"no path to the terminal at {missing[0]}")
+            self._commit(net, number, path, local_x, local_y)
+            tree.update(path)
+            for k, group in enumerate(groups):
+                if not joined[k] and group & tree:
+                    joined[k] = True
+            cache.clear()
+
+    @staticmethod
+    def _segment(a, b, xs, ys) -> Rect:
+        x0, x1 = sorted((xs[a[1]], xs[b[1]]))
+        y0, y1 = sorted((ys[a[2]], ys[b[2]]))
+        return Rect(snap(x0 - WIRE / 2), snap(y0 - WIRE / 2), snap(x1 + WIRE / 2), snap(y1 + WIRE / 2))
+
+    def _search(self, tree, groups, joined, xs, ys, node_free, via_free, edge_free, crowding):
+        targets = set()
+        for k, group in enumerate(groups):
+            if not joined[k]:
+                targets |= group
+        queue = [(0.0, node) for node in tree]
+        heapq.heapify(queue)
+        best = {node: 0.0 for node in tree}
+        previous: dict = {}
+        while queue:
+            cost, node = heapq.heappop(queue)
+            if cost > best.get(node, float("inf")):
+                continue
+            if node in targets:
+                path = [node]
+                while path[-1] in previous:
+                    path.append(previous[path[-1]])
+                return path[::-1]
+            layer, i, j = node
+            steps = []
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                ni, nj = i + di, j + dj
+                if 0 <= ni < len(xs) and 0 <= nj < len(ys):
+                    step = abs(xs[ni] - xs[i]) + abs(ys[nj] - ys[j])
+                    steps.append(((layer, ni, nj), COST[layer] * step, True))
+            steps.append(((1 - layer, i, j), VIA_COST, False))
+            for following, price, flat in steps:
+                if not node_free(following) and following not in targets:
+                    continue
+                if flat and not edge_free(node, following):
+                    continue
+                if not flat and not via_free(i, j):
+                    continue
+                total = cost + price + (crowding(node, following) if flat else 0.0)
+                if total < best.get(following, float("inf")) - 1e-12:
+                    best[following] = total
+                    previous[following] = node
+                    heapq.heappush(queue, (total, following))
+        return None
+
+    def _commit(self, net: str, number: int, path, xs, ys) -> None:
+        for a, b in zip(path, path[1:]):
+            if a[0] == b[0]:
+                rect = self._segment(a, b, xs, ys)
+                self.wires.append(Wire(LAYERS[a[0]], net, rect))
+                self.occupied[a[0]][self._span(rect)] = number
+            else:
+                x, y = xs[a[1]], ys[a[2]]
+                pad = centred(x, y, PAD, PAD)
+                for layer in (0, 1):
+                    self.wires.append(Wire(LAYERS[layer], net, pad))
+                    self.occupied[layer][self._span(pad)] = number
+                self.vias[self._span(centred(x, y, RULES.via, RULES.via))] = number
+                self.via_centres.append((net, x, y))
+
+    def draw(self, canvas: Canvas) -> None:
+        """Draws the wires and vias, with the notches between pieces of one net filled."""
+        layout = canvas.layout
+        dbu = layout.dbu
+        close = int(round(RULES.met1_space / 2 / dbu))
+        for layer in LAYERS:
+            for net in {wire.net for wire in self.wires if wire.layer == layer}:
+                region = db.Region()
+                for wire in self.wires:
+                    if wire.layer == layer and wire.net == net:
+                        region.insert(_box(wire.rect, dbu))
+                if layer == tech.MET1:
+                    for rect in self.terminals.get(net, []):
+                        region.insert(_box(rect, dbu))
+                region = region.merged().sized(close).sized(-close)
+                ox, oy = canvas.origin
+                region.move(int(round(ox / dbu)), int(round(oy / dbu)))
+                canvas.cell.shapes(canvas.index(layer)).insert(region)
+        for _, x, y in self.via_centres:
+            canvas.rect(tech.VIA1, centred(x, y, RULES.via, RULES.via))
+
+
+def _box(rect: Rect, dbu: float) -> db.Box:
+    return db.Box(int(round(rect.x0 / dbu)), int(round(rect.y0 / dbu)), int(round(rect.x1 / dbu)),
+                  int(round(rect.y1 / dbu)))
