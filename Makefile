@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 VARIANTS := core always_on
 
-.PHONY: all views test unit signoff pending lock clean
+.PHONY: all views test unit rings signoff pending lock clean
 
 all: views
 
@@ -21,6 +21,10 @@ views: $(VENV)/installed
 unit: views
 	$(PY) -m pytest -q tests
 
+# every device of every laid-out block inside a closed ring of its well's tap
+rings: views
+	$(PY) -m boxwell.ring_check $(BUILD)/gds --blocks
+
 # signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR
 signoff: views
 	signoff run signoff/primitives.toml
@@ -30,7 +34,7 @@ signoff: views
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: unit signoff pending
+test: unit rings signoff pending
 
 # copies the locked specification in while working; CI never runs this
 lock:
