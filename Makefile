@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 VARIANTS := core always_on
 
-.PHONY: all views test unit rings signoff pending lock clean
+.PHONY: all views test unit rings outline signoff pending lock clean
 
 all: views
 
@@ -25,6 +25,10 @@ unit: views
 rings: views
 	$(PY) -m boxwell.ring_check $(BUILD)/gds --blocks
 
+# outline, gate area and ratio of each laid-out block against its share of the area budget
+outline: views
+	$(PY) -m boxwell.outline $(BUILD)
+
 # signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR
 signoff: views
 	signoff run signoff/primitives.toml
@@ -34,7 +38,7 @@ signoff: views
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: unit rings signoff pending
+test: unit rings outline signoff pending
 
 # copies the locked specification in while working; CI never runs this
 lock:

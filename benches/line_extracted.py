@@ -1,0 +1,72 @@
+"""The stage delay of the delay line's extracted layout against its schematic, both on the monitor's rail."""
+
+from __future__ import annotations
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from delay import STEP_S, WINDOW_S, sources
+from monitor_bench import BenchError, Monitor, main, one
+
+EXTRACTED = Path("build/extracted/delay_line.spice")
+CELL = "delay_line"
+PORTS = ("rail", "pulse", "delayed", "nbias", "meas", "meas_b", "vdd", "vss")
+STAGES = 8
+
+
+def renamed(text: str, source: str) -> str:
+    """The extracted subcircuit under its own name, so that it sits beside the schematic's."""
+    header = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if header is None:
+        raise BenchError(f"{source}: no subcircuit {CELL}")
+    if tuple(header.group(1).split()) != PORTS:
+        raise BenchError(f"{source}: ports {header.group(1).split()}, not {list(PORTS)}")
+    if not re.search(rf"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"{source}: no .ends")
+    text = re.sub(rf"^(\.subckt\s+){CELL}\b", rf"\g<1>{CELL}_extracted", text, flags=re.MULTILINE | re.IGNORECASE)
+    return re.sub(rf"^(\.ends)\s+{CELL}\b", rf"\g<1> {CELL}_extracted", text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def bench(monitor: Monitor):
+    try:
+        text = EXTRACTED.read_text()
+    except OSError:
+        raise BenchError(f"no extracted line at {EXTRACTED}: run signoff extract signoff/nbti_monitor.toml "
+                         f"{CELL}") from None
+    copy = monitor.setting.folder / "delay_line_extracted.spice"
+    copy.write_text(renamed(text, str(EXTRACTED)))
+
+    # both copies run on the monitor's own rail, bias and mode nets, copied by ideal sources
+    copied = ["brail rail_copy 0 v = v(xmon.rail)", "bnbias nbias_copy 0 v = v(xmon.nbias)",
+              "bmeas meas_copy 0 v = v(xmon.meas)", "bmeas_b meas_b_copy 0 v = v(xmon.meas_b)",
+              f".include {copy}"]
+    for name, cell in (("xschematic", CELL), ("xextracted", f"{CELL}_extracted")):
+        copied.append(f"{name} rail_copy pulse {name}_out nbias_copy meas_copy meas_b_copy vdd vss {cell}")
+    control = ["op", *monitor.read_delvto(), "let rail_mv = 1000 * v(rail_copy)", "echo rail_mv $&rail_mv",
+               f"tran {STEP_S:g} {WINDOW_S:g}", "let half = v(rail_copy)[0] / 2"]
+    for name in ("xschematic", "xextracted"):
+        control += [f"meas tran {name}_first when v({name}.tap1) = half rise=1",
+                    f"meas tran {name}_last when v({name}.tap{STAGES}) = half rise=1",
+                    f"let {name}_ns = 1e9 * ({name}_last - {name}_first) / {STAGES - 1}",
+                    f"echo stage {name} $&{name}_ns"]
+    deck = monitor.deck("extracted line bench: stage delay of the laid-out line against its schematic",
+                        [*sources(), *copied], control)
+    output = monitor.run(deck, "line_extracted")
+    source = os.environ.get("SIGNOFF_CORNER") or str(monitor.setting.header)
+    stages = {w[1]: float(w[2]) for w in (line.split() for line in output.splitlines())
+              if w[:1] == ["stage"] and len(w) == 3}
+    if sorted(stages) != ["xextracted", "xschematic"]:
+        raise BenchError(f"{source}: read the stage delay of {sorted(stages)}, not of both lines")
+    schematic, extracted = stages["xschematic"], stages["xextracted"]
+    if schematic <= 0 or extracted <= 0:
+        raise BenchError(f"{source}: stage delays {schematic} and {extracted} ns")
+    rail = one(output, "rail_mv", source)
+    notes = [f"rail {rail:.1f} mV; stage delay {schematic:.3f} ns from the schematic, "
+             f"{extracted:.3f} ns from the extracted layout"]
+    return [("schematic_ns", schematic), ("extracted_ns", extracted), ("ratio", extracted / schematic)], notes
+
+
+if __name__ == "__main__":
+    sys.exit(main(bench))

@@ -1,0 +1,71 @@
+import pytest
+
+from boxwell.outline import OutlineError, gate_area, lef_area, main
+from boxwell.views import gds
+from tests.conftest import ROOT
+from tests.test_ring_check import built
+
+CASES = ROOT / "tests" / "cases"
+
+
+def lef(path, cell, width, height):
+    path.write_text(f"VERSION 5.7 ;\nMACRO {cell}\n  CLASS BLOCK ;\n  SIZE {width} BY {height} ;\nEND {cell}\n"
+                    "END LIBRARY\n")
+    return path
+
+
+def views(tmp_path, width, height, netlist="outline_line.spice"):
+    (tmp_path / "lef").mkdir(parents=True)
+    (tmp_path / "spice").mkdir()
+    lef(tmp_path / "lef" / "delay_line.lef", "delay_line", width, height)
+    (tmp_path / "spice" / "delay_line.spice").write_text((CASES / netlist).read_text())
+    return tmp_path
+
+
+def test_line_gate_area_by_hand():
+    # a stage: pstarve and nstarve 2 x 1, pinv and ninv 1 x 0.35, load 2 x 1, ramp cap 1 x 1, detector
+    # 2 x 0.35, so 8.4 um2; the load bias 2 + 2 + 0.35 + 0.35; the shifter 0.35 + 0.42 + 0.35; the
+    # nand and nor 2 x 1 x 0.25 + 2 x 0.5 x 0.35 each
+    by_hand = 8 * 8.4 + 4.7 + 1.12 + 2 * 0.85
+    assert gate_area(ROOT / "build" / "spice" / "delay_line.spice", "delay_line") == pytest.approx(by_hand)
+
+
+def test_line_outline_is_its_drawn_boundary():
+    built("delay_line")
+    layout = gds.new_layout()
+    layout.read(str(ROOT / "build" / "gds" / "delay_line.gds"))
+    box = gds.boundary(layout.cell("delay_line"))
+    outline = lef_area(ROOT / "build" / "lef" / "delay_line.lef", "delay_line")
+    assert outline == pytest.approx(box.width() * box.height(), abs=1e-3)
+
+
+def test_two_level_netlist_by_hand(tmp_path):
+    assert gate_area(CASES / "outline_line.spice", "delay_line") == pytest.approx(3.05)
+
+
+def test_outline_just_past_its_share_fails(tmp_path, capsys):
+    assert main([str(views(tmp_path / "a", 50, 9.9998)), "delay_line"]) == 0
+    assert main([str(views(tmp_path / "b", 50, 10.0002)), "delay_line"]) == 1
+    assert "over its share" in capsys.readouterr().out
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(OutlineError, match="no LEF"):
+        lef_area(tmp_path / "none.lef", "delay_line")
+    with pytest.raises(OutlineError, match="has no SIZE"):
+        lef_area(lef(tmp_path / "a.lef", "delay_line", "", "").with_suffix(".lef"), "delay_line")
+    with pytest.raises(OutlineError, match="no macro delay_line"):
+        lef_area(lef(tmp_path / "b.lef", "other", 1, 1), "delay_line")
+    with pytest.raises(OutlineError, match="an unread line: R1"):
+        gate_area(CASES / "outline_garbled.spice", "delay_line")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text((CASES / "outline_garbled.spice").read_text().replace("R1 a b 1k\n", ""))
+    with pytest.raises(OutlineError, match="not w and l"):
+        gate_area(garbled, "delay_line")
+    garbled.write_text(garbled.read_text().replace("w=2 nf=1", "w=2 l=1 nf=1"))
+    with pytest.raises(OutlineError, match="calls nowhere"):
+        gate_area(garbled, "delay_line")
+    with pytest.raises(OutlineError, match="has no subcircuit other"):
+        gate_area(CASES / "outline_line.spice", "other")
+    assert main([str(views(tmp_path / "c", 50, 9)), "follower_x"]) == 2
+    assert main([str(tmp_path / "missing"), "delay_line"]) == 2
