@@ -182,6 +182,52 @@ Review of the changes for R12 to R14
        supply.measure_ua with the follower and the line in place is at most 7.97 uA (study run). The
        sensor's stages run at 0.3 to 0.44 uA with about 16 fF a stage; the DLL replica is sized with the DLL.
 
+Area and the layout style
+-------------------------
+
+A reading of the plan against the primitives laid out so far found the monitor past its area limit before
+any of its layout, and numbers these findings R19, R22 and R26. The findings R17, R18, R20, R21 and R23 to R25
+of that reading belong to the extractor's revision and the sensor's loop, and are listed here when those parts
+land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R19
+     - The monitor's gate area on the core schematic is 1476 um2, of which the specific-current reference
+       holds 1280 um2, while the stage primitive covers 138 um2 in its own ring for 4.7 um2 of gate.
+     - high
+     - A gate budget for the extractor, and shared wells and rings in the block layouts.
+     - Open for the extractor, which is sized once the outline estimate of the whole monitor exists. The delay
+       line shares one ring per well and supply, and ``make outline`` gives its gate area (74.72 um2, the hand
+       count of ``tests/test_outline.py``).
+   * - R22
+     - Laid out in the style of the primitives at the sizes of a 900 um2 gate budget, the monitor came to about
+       4480 um2 before any top wiring, against 3000 um2.
+     - high
+     - A dense style first: devices in chains on shared diffusion, one ring per well and supply, and each
+       block's outline-to-gate ratio measured before the extractor is sized.
+     - The delay line in that style (``doc/layout.rst``): 432.77 um2 of outline for 74.72 um2 of gate, a ratio
+       of 5.79, within its 500 um2 share (``make outline``, which fails past the share, and signoff's
+       ``delay_line.area_um2``). drc, lvs, pex and lef pass for it in ``signoff/nbti_monitor.toml`` on both
+       variants, and the guard ring check with its two faults runs on every laid-out block. Open for the mode
+       switches, the follower and the outline estimate of the whole monitor.
+   * - R26
+     - The stage cell and the CMOS switch were signed off at sizes past their outline shares, and the first area
+       figure would come after every layout, forcing the sizing and the sigma runs to be redone.
+     - medium
+     - The layout style and the small blocks come first, with their measured ratios, and the extractor is sized
+       from them.
+     - The build order now gives the delay line's ratio first. The stage's devices are drawn in the line's rows
+       from the same primitive (``Primitive.units``), while its own sign-off cell stays in its ring. Open for
+       the CMOS switch, which is redrawn with the mode switches.
+
 Review of the extractor study
 -----------------------------
 
