@@ -23,7 +23,7 @@ def renamed(text: str, source: str) -> str:
         raise BenchError(f"{source}: no subcircuit {CELL}")
     if tuple(header.group(1).split()) != PORTS:
         raise BenchError(f"{source}: ports {header.group(1).split()}, not {list(PORTS)}")
-    if not re.search(rf"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
+    if not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
         raise BenchError(f"{source}: no .ends")
     text = re.sub(rf"^(\.subckt\s+){CELL}\b", rf"\g<1>{CELL}_extracted", text, flags=re.MULTILINE | re.IGNORECASE)
     return re.sub(rf"^(\.ends)\s+{CELL}\b", rf"\g<1> {CELL}_extracted", text, flags=re.MULTILINE | re.IGNORECASE)

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from .tech import joined_lines
+
 # the outline shares of the plan's area budget, in um2 (design review R22)
 SHARES = {"delay_line": 500.0, "mode_switches": 150.0, "follower": 200.0}
 
@@ -35,12 +37,7 @@ def lef_area(path: Path, cell: str) -> float:
 
 
 def _subcircuits(text: str, source: str) -> dict[str, list[list[str]]]:
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     found: dict[str, list[list[str]]] = {}
     current: str | None = None
     for line in lines:

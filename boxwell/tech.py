@@ -161,7 +161,7 @@ class Bin:
                 and self.wmin - tolerance <= w <= self.wmax + tolerance)
 
 
-def _joined_lines(text: str) -> list[str]:
+def joined_lines(text: str) -> list[str]:
     lines: list[str] = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -173,7 +173,7 @@ def _joined_lines(text: str) -> list[str]:
 
 def parse_bins(text: str) -> dict[str, tuple[Bin, ...]]:
     """Maps each kit subcircuit to the size bins of the model that it instantiates."""
-    lines = _joined_lines(text)
+    lines = joined_lines(text)
     inner: dict[str, str] = {}
     subcircuit = None
     for line in lines:
