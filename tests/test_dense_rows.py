@@ -1,0 +1,67 @@
+import klayout.db as db
+import pytest
+
+from boxwell.blocks.netlist import Device
+from boxwell.dense_rows import END_COLUMN, STEP_COLUMN, Chain
+from boxwell.devices import Mosfet
+from boxwell.draw import Canvas, Rect
+from boxwell.route import Router, RoutingError
+from boxwell.views import gds
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def nfet(name, drain, gate, source, width=1.0, length=0.35):
+    return Device(name, Mosfet(NFET, width, length), drain, gate, source, "vss")
+
+
+def test_chain_turns_each_device_to_share_a_column():
+    chain = Chain((nfet("a", "x", "g", "out"), nfet("b", "x", "h", "vss"), nfet("c", "y", "k", "vss")))
+    assert chain.columns() == ("out", "x", "vss", "y")
+
+
+def test_chain_refuses_neighbours_with_no_common_net():
+    with pytest.raises(ValueError, match="does not continue the diffusion"):
+        Chain((nfet("a", "x", "g", "out"), nfet("b", "x", "h", "y"), nfet("c", "p", "k", "q")))
+    with pytest.raises(ValueError, match="share no source or drain"):
+        Chain((nfet("a", "x", "g", "out"), nfet("b", "p", "h", "q")))
+
+
+def test_chain_refuses_two_models():
+    with pytest.raises(ValueError, match="one model"):
+        Chain((nfet("a", "x", "g", "out"), Device("b", Mosfet(PFET, 1.0, 0.35), "x", "h", "y", "vdd")))
+
+
+def test_chain_length_by_hand():
+    # end columns of 0.29 um, a stepped column of 0.37 um between widths 1 and 2, gates of 0.35 and 1 um
+    chain = Chain((nfet("a", "out", "g", "x"), nfet("b", "x", "h", "vss", width=2.0, length=1.0)))
+    assert chain.length == pytest.approx(2 * END_COLUMN + STEP_COLUMN + 0.35 + 1.0)
+
+
+def test_router_joins_two_terminals_and_keeps_its_spacing():
+    router = Router(Rect(0.0, 0.0, 10.0, 6.0))
+    router.terminal("a", Rect(1.0, 1.0, 1.29, 1.23))
+    router.terminal("a", Rect(8.0, 4.0, 8.29, 4.23))
+    blocker = Rect(4.0, 0.0, 4.3, 6.0)
+    router.obstacle(0, blocker, "b")
+    router.route(["a"])
+    assert {wire.net for wire in router.wires} == {"a"}
+    for wire in router.wires:
+        if wire.layer.number == 68 and wire.layer.datatype == 20:
+            gap = max(blocker.x0 - wire.rect.x1, wire.rect.x0 - blocker.x1)
+            assert gap >= 0.14 - 1e-9
+    layout = gds.new_layout()
+    canvas = Canvas(layout, "routed")
+    router.draw(canvas)
+    assert not db.Region(canvas.cell.shapes(layout.layer(69, 20))).is_empty()
+
+
+def test_router_fails_on_a_walled_terminal():
+    router = Router(Rect(0.0, 0.0, 10.0, 6.0))
+    router.terminal("a", Rect(1.0, 1.0, 1.29, 1.23))
+    router.terminal("a", Rect(8.0, 4.0, 8.29, 4.23))
+    for layer in (0, 1):
+        router.obstacle(layer, Rect(5.0, 0.0, 5.5, 6.0), "b")
+    with pytest.raises(RoutingError, match="a: no path"):
+        router.route(["a"], attempts=1)
