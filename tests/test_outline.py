@@ -30,6 +30,24 @@ def test_line_gate_area_by_hand():
     assert gate_area(ROOT / "build" / "spice" / "delay_line.spice", "delay_line") == pytest.approx(by_hand)
 
 
+def test_line_outline_by_hand():
+    # height: the substrate ring with its implant (0.465), 0.27 to the nfets, 2 um of diffusion, the heads
+    # (0.55) and 0.8 um of tracks, the rail ring's lower side (0.34), 0.27 to the pfets, 2 um of diffusion,
+    # the heads and 0.6 um of tracks, the upper side, the well past it (0.18), 0.13 to the substrate ring
+    height = 0.465 + 0.27 + 2 + 0.55 + 0.8 + 0.34 + 0.27 + 2 + 0.55 + 0.6 + 0.34 + 0.18 + 0.13 + 0.465
+    # width: the first chain at 0.92 um inside the substrate ring, eight stages at a pitch of the nfet chain
+    # (0.29 + 0.35 + 0.37 + 1 + 0.37 + 1 + 0.37 + 0.35 + 0.29) and 0.27; the load bias to 41.22 um; its pfet
+    # chain ends at 39.78 um and the rail's ring 0.27 past it; 1.27 um of well spacing between the rings;
+    # the logic pfet chain of 3.82 um 0.27 inside the vdd ring; 0.13 from that well to the substrate ring
+    pitch = 0.29 + 0.35 + 0.37 + 1 + 0.37 + 1 + 0.37 + 0.35 + 0.29 + 0.27
+    rail_right = 0.92 + 8 * pitch + 1.58 + 0.27
+    supply_right = rail_right + 0.34 + 0.18 + 1.27 + 0.18 + 0.34 + 0.27 + 3.82 + 0.27
+    width = supply_right + 0.34 + 0.18 + 0.13 + 2 * 0.465
+    outline = lef_area(ROOT / "build" / "lef" / "delay_line.lef", "delay_line")
+    assert (width, height) == pytest.approx((48.30, 8.96))
+    assert outline == pytest.approx(width * height, abs=1e-3)
+
+
 def test_line_outline_is_its_drawn_boundary():
     built("delay_line")
     layout = gds.new_layout()
