@@ -14,6 +14,7 @@ WIRE = 0.17
 PAD = RULES.via + 2 * RULES.met_via_enclosure
 FILL_PITCH = 0.46
 VIA_SPACE = 0.17
+DBU = 0.001
 LAYERS = (tech.MET1, tech.MET2)
 # met1 is left to the terminals where it can be, so a step on it costs more than one on met2
 COST = {0: 2.0, 1: 1.0}
@@ -155,8 +156,12 @@ class Router:
                 joined[k] = True
 
         cache: dict[tuple, bool] = {}
+        banned_nodes: set[tuple[int, int, int]] = set()
+        banned_vias: set[tuple[int, int]] = set()
 
         def node_free(node: tuple[int, int, int]) -> bool:
+            if node in banned_nodes:
+                return False
             key = ("n",) + node
             if key not in cache:
                 layer, i, j = node
@@ -165,6 +170,8 @@ class Router:
             return cache[key]
 
         def via_free(i: int, j: int) -> bool:
+            if (i, j) in banned_vias:
+                return False
             key = ("v", i, j)
             if key not in cache:
                 pad = centred(local_x[i], local_y[j], PAD, PAD)
@@ -194,6 +201,22 @@ class Router:
             if path is None:
                 missing = [rects[k] for k in range(len(rects)) if not joined[k]]
                 raise RoutingError(net, f"no path to the terminal at {missing[0]}")
+            # pieces of one net that do not touch keep their spacing too, so a path that brings two of them
+            # too close loses the vias and nodes there and is searched again
+            conflicts = self._own_conflicts(net, path, local_x, local_y)
+            if conflicts:
+                before = len(banned_nodes) + len(banned_vias)
+                for layer, x, y in conflicts:
+                    for node in path:
+                        near = abs(local_x[node[1]] - x) + abs(local_y[node[2]] - y)
+                        if near < 2 * PAD:
+                            banned_vias.add(node[1:])
+                        if node[0] == layer and near < PAD and node not in tree:
+                            banned_nodes.add(node)
+                if len(banned_nodes) + len(banned_vias) == before:
+                    raise RoutingError(net, f"pieces of the net too close at {conflicts[0][1:]}")
+                cache.clear()
+                continue
             self._commit(net, number, path, local_x, local_y)
             tree.update(path)
             for k, group in enumerate(groups):
@@ -247,20 +270,47 @@ class Router:
                     heapq.heappush(queue, (total, following))
         return None
 
-    def _commit(self, net: str, number: int, path, xs, ys) -> None:
+    def _pieces(self, path, xs, ys) -> tuple[list[tuple[int, Rect]], list[tuple[float, float]]]:
+        """The metal of a path, as (layer, rect), and its via centres."""
+        pieces, vias = [], []
         for a, b in zip(path, path[1:]):
             if a[0] == b[0]:
-                rect = self._segment(a, b, xs, ys)
-                self.wires.append(Wire(LAYERS[a[0]], net, rect))
-                self.occupied[a[0]][self._span(rect)] = number
+                pieces.append((a[0], self._segment(a, b, xs, ys)))
             else:
                 x, y = xs[a[1]], ys[a[2]]
                 pad = centred(x, y, PAD, PAD)
-                for layer in (0, 1):
-                    self.wires.append(Wire(LAYERS[layer], net, pad))
-                    self.occupied[layer][self._span(pad)] = number
-                self.vias[self._span(centred(x, y, RULES.via, RULES.via))] = number
-                self.via_centres.append((net, x, y))
+                pieces += [(0, pad), (1, pad)]
+                vias.append((x, y))
+        return pieces, vias
+
+    def _own_conflicts(self, net: str, path, xs, ys) -> list[tuple[int, float, float]]:
+        """Places where the path comes within spacing of metal of its own net that it does not touch."""
+        pieces, _ = self._pieces(path, xs, ys)
+        dbu = DBU
+        space = int(round(RULES.met1_space / dbu))
+        found = []
+        for layer in (0, 1):
+            new = _region([rect for index, rect in pieces if index == layer], dbu)
+            if new.is_empty():
+                continue
+            old = _region([wire.rect for wire in self.wires if wire.net == net and wire.layer == LAYERS[layer]]
+                          + (self.terminals.get(net, []) if layer == 0 else []), dbu)
+            merged = (old + new).merged()
+            for pair in merged.isolated_check(space).each():
+                box = pair.bbox()
+                if new.interacting(db.Region(box.enlarged(1, 1))).is_empty():
+                    continue
+                found.append((layer, box.center().x * dbu, box.center().y * dbu))
+        return found
+
+    def _commit(self, net: str, number: int, path, xs, ys) -> None:
+        pieces, vias = self._pieces(path, xs, ys)
+        for layer, rect in pieces:
+            self.wires.append(Wire(LAYERS[layer], net, rect))
+            self.occupied[layer][self._span(rect)] = number
+        for x, y in vias:
+            self.vias[self._span(centred(x, y, RULES.via, RULES.via))] = number
+            self.via_centres.append((net, x, y))
 
     def draw(self, canvas: Canvas) -> None:
         """Draws the wires and vias, with the notches between pieces of one net filled."""
@@ -282,6 +332,20 @@ class Router:
                 canvas.cell.shapes(canvas.index(layer)).insert(region)
         for _, x, y in self.via_centres:
             canvas.rect(tech.VIA1, centred(x, y, RULES.via, RULES.via))
+        for layer, space in ((tech.MET1, RULES.met1_space), (tech.MET2, RULES.met2_space)):
+            region = db.Region(canvas.cell.shapes(canvas.index(layer))).merged()
+            limit = int(round(space / dbu))
+            for pair in [*region.space_check(limit).each(), *region.width_check(limit).each()]:
+                centre = pair.bbox().center()
+                raise ValueError(f"{layer.name} closer or narrower than {space} um at "
+                                 f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) after routing")
+
+
+def _region(rects: list[Rect], dbu: float) -> db.Region:
+    region = db.Region()
+    for rect in rects:
+        region.insert(_box(rect, dbu))
+    return region
 
 
 def _box(rect: Rect, dbu: float) -> db.Box:

@@ -65,3 +65,14 @@ def test_router_fails_on_a_walled_terminal():
         router.obstacle(layer, Rect(5.0, 0.0, 5.5, 6.0), "b")
     with pytest.raises(RoutingError, match="a: no path"):
         router.route(["a"], attempts=1)
+
+
+def test_router_sees_two_pads_of_one_net_too_close():
+    # up at (1, 1), along met2 to (1.325, 1.325), down again: the met1 pads miss each other by 0.005 um
+    router = Router(Rect(0.0, 0.0, 5.0, 5.0))
+    xs, ys = [1.0, 1.325], [1.0, 1.325]
+    path = [(0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1), (0, 1, 1)]
+    conflicts = router._own_conflicts("a", path, xs, ys)
+    assert conflicts and {layer for layer, _, _ in conflicts} == {0}
+    apart = [(0, 0, 0), (1, 0, 0), (1, 1, 0), (0, 1, 0)]
+    assert router._own_conflicts("a", apart, [1.0, 1.46], [1.0]) == []
