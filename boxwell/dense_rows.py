@@ -103,6 +103,9 @@ class Chain:
             right = widths[k] if k < len(widths) else None
             stepped = left is not None and right is not None and abs(left - right) > 1e-9
             width = STEP_COLUMN if stepped else END_COLUMN
+            if 0 < k < len(widths) and self.devices[k - 1].gate != self.devices[k].gate:
+                width = max(width, snap(RULES.poly_space + _widening(self.devices[k - 1])
+                                        + _widening(self.devices[k])))
             x0, x1 = x, snap(x + width)
             if stepped and left < right:
                 centre = (x0 + STEP_INSET + x1) / 2
@@ -226,6 +229,12 @@ class Chain:
         extent = diffusion.union(Rect(min(h.x0 for h in heads), -self.height, max(h.x1 for h in heads),
                                       head_y1).moved(x, top))
         return ChainDrawing(tuple(terminals), diffusion, extent)
+
+
+def _widening(device: Device) -> float:
+    """How far a gate's poly head reaches past the gate on each side, to hold its contact."""
+    narrowest = RULES.licon + 2 * RULES.poly_licon_enclosure
+    return max(0.0, (narrowest - device.device.length) / 2)
 
 
 def head_top() -> float:

@@ -76,3 +76,16 @@ def test_router_sees_two_pads_of_one_net_too_close():
     assert conflicts and {layer for layer, _, _ in conflicts} == {0}
     apart = [(0, 0, 0), (1, 0, 0), (1, 1, 0), (0, 1, 0)]
     assert router._own_conflicts("a", apart, [1.0, 1.46], [1.0]) == []
+
+
+@pytest.mark.parametrize("length", [0.15, 0.18, 0.25, 0.35])
+def test_short_gates_on_two_nets_keep_poly_li_and_met1_spacing(length):
+    pfet = "sky130_fd_pr__pfet_01v8"
+    chain = Chain((Device("m0", Mosfet(pfet, 1.0, length), "x", "a", "s", "vdd"),
+                   Device("m1", Mosfet(pfet, 1.0, length), "d", "b", "x", "vdd")))
+    layout = gds.new_layout()
+    canvas = Canvas(layout, "chain")
+    chain.draw(canvas, 0.0, 0.0, {"a", "b", "s", "d"}, {})
+    for layer, space in ((66, 0.21), (67, 0.17), (68, 0.14)):
+        region = db.Region(canvas.cell.shapes(layout.layer(layer, 20))).merged()
+        assert region.space_check(int(round(space / layout.dbu))).is_empty(), (layer, length)
