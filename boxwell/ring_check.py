@@ -82,10 +82,18 @@ def _nets(layout: db.Layout, cell: db.Cell) -> tuple[db.LayoutToNetlist, db.Regi
     return l2n, stack[0]
 
 
-def check(path: Path, cell_name: str, supplies: dict[str, set[str]]) -> tuple[int, list[str]]:
+Supplies = dict[tuple[str, "str | None"], set[str]]
+
+
+def flavour(kind: tech.DeviceKind) -> str:
+    return "native" if kind.native else "lvt" if kind.lvt else "standard"
+
+
+def check(path: Path, cell_name: str, supplies: Supplies) -> tuple[int, list[str]]:
     """Returns the number of devices and a problem for each device without a proper ring.
 
-    `supplies` gives the nets that an n-tap ring ("n") and a p-tap ring ("p") may carry.
+    `supplies` gives, for a device's polarity ("p" or "n") and flavour ("standard", "lvt" or "native"),
+    the nets that its ring may carry; a flavour of None stands for every flavour of that polarity.
     """
     layout, cell = load(path, cell_name)
     dbu = layout.dbu
@@ -97,6 +105,8 @@ def check(path: Path, cell_name: str, supplies: dict[str, set[str]]) -> tuple[in
     nwell = _region(layout, cell, tech.NWELL)
     li = _region(layout, cell, tech.LI)
     licon = _region(layout, cell, tech.LICON)
+    lvtn = _region(layout, cell, tech.LVTN)
+    lvid = _region(layout, cell, tech.LVID)
 
     gates = (diff & poly).merged()
     if gates.is_empty():
@@ -124,13 +134,19 @@ def check(path: Path, cell_name: str, supplies: dict[str, set[str]]) -> tuple[in
         if kind == "n" and not wells.is_empty():
             problems.append(f"{name}: sits in an N-well, not on the substrate")
             continue
-        found = _ring_problem(kind, gate_region, rings, wells, li, licon, l2n, tap_layer, supplies, dbu)
+        marked = "native" if not gate_region.inside(lvid).is_empty() else (
+            "lvt" if not gate_region.inside(lvtn).is_empty() else "standard")
+        nets = supplies.get((kind, marked), supplies.get((kind, None)))
+        if nets is None:
+            problems.append(f"{name}: the block has no {marked} {kind}fet to take its ring's net from")
+            continue
+        found = _ring_problem(kind, gate_region, rings, wells, nwell, li, licon, l2n, tap_layer, nets, dbu)
         if found:
             problems.append(f"{name}: {found}")
     return gates.count(), problems
 
 
-def _ring_problem(kind, gate, rings, wells, li, licon, l2n, tap_layer, supplies, dbu) -> str | None:
+def _ring_problem(kind, gate, rings, wells, nwell, li, licon, l2n, tap_layer, nets, dbu) -> str | None:
     """None when a closed, contacted ring of the device's tap on one of its supplies encloses it."""
     wanted = "n" if kind == "p" else "p"
     around = [ring for ring in rings if any(not gate.inside(hole).is_empty() for hole in ring.holes)]
@@ -148,6 +164,9 @@ def _ring_problem(kind, gate, rings, wells, li, licon, l2n, tap_layer, supplies,
         if wanted == "n" and not (tap - wells).is_empty():
             reasons.append("its n-tap ring is not inside its N-well")
             continue
+        if wanted == "p" and not (tap & nwell).is_empty():
+            reasons.append("its p-tap ring lies in an N-well")
+            continue
         covered = (li & tap).merged()
         closed = any(not gate.inside(db.Region(db.Polygon(list(p.each_point_hole(k))))).is_empty()
                      for p in covered.each() for k in range(p.holes()))
@@ -162,19 +181,22 @@ def _ring_problem(kind, gate, rings, wells, li, licon, l2n, tap_layer, supplies,
         net = l2n.probe_net(tap_layer, _inner_point(ring.tap, dbu))
         label = (net.name if net is not None else "") or ""
         names = set(label.split(",")) - {""}
-        if not names & supplies.get(wanted, set()):
-            reasons.append(f"its ring carries {sorted(names) or 'no label'}, not one of "
-                           f"{sorted(supplies.get(wanted, set()))}")
+        if len(names) > 1:
+            reasons.append(f"its ring's net carries several labels, {sorted(names)}")
+            continue
+        if not names & nets:
+            reasons.append(f"its ring carries {sorted(names) or 'no label'}, not one of {sorted(nets)}")
             continue
         return None
     return reasons[0]
 
 
-def block_supplies(block) -> dict[str, set[str]]:
-    """The bulk nets of a block's pfets and nfets, which its n-tap and p-tap rings carry."""
-    supplies: dict[str, set[str]] = {"n": set(), "p": set()}
+def block_supplies(block) -> Supplies:
+    """The bulk nets of a block's devices of each polarity and flavour, which their rings carry."""
+    supplies: Supplies = {}
     for device in block.devices():
-        supplies["n" if device.device.kind.polarity == "p" else "p"].add(device.bulk)
+        kind = device.device.kind
+        supplies.setdefault((kind.polarity, flavour(kind)), set()).add(device.bulk)
     return supplies
 
 
@@ -192,8 +214,8 @@ def main(argv: list[str] | None = None) -> int:
         jobs = [(args.gds / f"{block.cell_name}.gds", block.cell_name, block_supplies(block))
                 for block in laid_out_blocks()]
     elif args.cell and args.nwell and args.psub:
-        jobs = [(args.gds, args.cell, {"n": set(args.nwell.split(",")) - {""},
-                                       "p": set(args.psub.split(",")) - {""}})]
+        jobs = [(args.gds, args.cell, {("p", None): set(args.nwell.split(",")) - {""},
+                                       ("n", None): set(args.psub.split(",")) - {""}})]
     else:
         parser.error("give a cell with --nwell and --psub, or --blocks")
     failed = False

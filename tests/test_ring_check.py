@@ -8,7 +8,7 @@ from boxwell.configurations import laid_out_blocks
 from boxwell.ring_check import RingCheckError, block_supplies, check, main
 from tests.conftest import ROOT
 
-SUPPLIES = {"n": {"vdd"}, "p": {"vss"}}
+SUPPLIES = {("p", None): {"vdd"}, ("n", None): {"vss"}}
 
 
 def built(cell):
@@ -23,7 +23,7 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def ring_cell(path, implant=tech.PSDM, device=tech.NSDM, gap=None, li_cut=False, label="vss", well=None,
-              licon_gap=None):
+              licon_gap=None, second_label=None):
     """An nfet in a 10 by 6 um ring of tap, li and licon, labelled on li.
 
     gap cuts 1 um out of the left side, li_cut cuts the li alone, well draws an N-well over the
@@ -62,9 +62,10 @@ def ring_cell(path, implant=tech.PSDM, device=tech.NSDM, gap=None, li_cut=False,
         shapes.insert(kept)
     if well:
         box(cell, tech.NWELL, *well)
-    if label:
-        text = db.DText(label, db.DTrans(db.DVector(5.0, 0.17)))
-        cell.shapes(layout.layer(tech.LI_LABEL.number, tech.LI_LABEL.datatype)).insert(text)
+    for text, x in ((label, 5.0), (second_label, 7.0)):
+        if text:
+            shapes = cell.shapes(layout.layer(tech.LI_LABEL.number, tech.LI_LABEL.datatype))
+            shapes.insert(db.DText(text, db.DTrans(db.DVector(x, 0.17))))
     layout.write(str(path))
     return path
 
@@ -86,7 +87,7 @@ def test_every_laid_out_block_passes():
 
 def test_the_line_takes_its_ring_nets_from_its_devices():
     line = next(block for block in laid_out_blocks() if block.cell_name == "delay_line")
-    assert block_supplies(line) == {"n": {"rail", "vdd"}, "p": {"vss"}}
+    assert block_supplies(line) == {("p", "lvt"): {"rail"}, ("p", "standard"): {"vdd"}, ("n", "lvt"): {"vss"}}
 
 
 def test_closed_contacted_labelled_ring_passes(tmp_path):
@@ -113,6 +114,35 @@ def test_ring_on_another_net_fails(tmp_path):
     assert problems == ["nfet at (5.000, 3.000): its ring carries ['vdd'], not one of ['vss']"]
     _, problems = check(ring_cell(tmp_path / "b.gds", label=None), "ring_cell", SUPPLIES)
     assert problems == ["nfet at (5.000, 3.000): its ring carries no label, not one of ['vss']"]
+
+
+def test_ring_whose_net_carries_two_labels_fails(tmp_path):
+    _, problems = check(ring_cell(tmp_path / "a.gds", second_label="vdd"), "ring_cell", SUPPLIES)
+    assert problems == ["nfet at (5.000, 3.000): its ring's net carries several labels, ['vdd', 'vss']"]
+
+
+def test_substrate_ring_in_an_nwell_fails(tmp_path):
+    _, problems = check(ring_cell(tmp_path / "a.gds", well=(-1.0, -1.0, 11.0, 1.0)), "ring_cell", SUPPLIES)
+    assert problems == ["nfet at (5.000, 3.000): its p-tap ring lies in an N-well"]
+
+
+def test_line_with_its_two_well_rings_swapped_fails(tmp_path):
+    # the stage pfets are lvt devices on rail and the logic pfets standard ones on vdd
+    line = next(block for block in laid_out_blocks() if block.cell_name == "delay_line")
+    layout = db.Layout()
+    layout.read(str(built("delay_line")))
+    top = layout.cell("delay_line")
+    index = layout.find_layer(tech.MET1_LABEL.number, tech.MET1_LABEL.datatype)
+    swapped = {"rail": "vdd", "vdd": "rail"}
+    for shape in list(top.shapes(index).each()):
+        if shape.is_text() and shape.text_string in swapped:
+            shape.text_string = swapped[shape.text_string]
+    copy = tmp_path / "delay_line.gds"
+    layout.write(str(copy))
+    count, problems = check(copy, "delay_line", block_supplies(line))
+    assert sum("its ring carries ['vdd'], not one of ['rail']" in problem for problem in problems) == 25
+    assert sum("its ring carries ['rail'], not one of ['vdd']" in problem for problem in problems) == 5
+    assert len(problems) == 30
 
 
 def test_uncontacted_stretch_just_past_its_reach_fails(tmp_path):
