@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 VARIANTS := core always_on
 
-.PHONY: all views test unit rings outline signoff pending lock clean
+.PHONY: all views test unit rings outline extracted signoff pending lock clean
 
 all: views
 
@@ -28,6 +28,10 @@ rings: views
 # outline, gate area and ratio of each laid-out block against its share of the area budget
 outline: views
 	$(PY) -m boxwell.outline $(BUILD)
+
+# the delay line's extracted netlist, which the line_extracted study bench simulates
+extracted: views
+	signoff extract signoff/nbti_monitor.toml delay_line
 
 # signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR
 signoff: views

@@ -11,6 +11,7 @@ from delay import STEP_S, WINDOW_S, sources
 from monitor_bench import BenchError, Monitor, main, one
 
 EXTRACTED = Path("build/extracted/delay_line.spice")
+LAYOUT = Path("build/gds/delay_line.gds")
 CELL = "delay_line"
 PORTS = ("rail", "pulse", "delayed", "nbias", "meas", "meas_b", "vdd", "vss")
 STAGES = 8
@@ -32,9 +33,11 @@ def renamed(text: str, source: str) -> str:
 def bench(monitor: Monitor):
     try:
         text = EXTRACTED.read_text()
-    except OSError:
-        raise BenchError(f"no extracted line at {EXTRACTED}: run signoff extract signoff/nbti_monitor.toml "
-                         f"{CELL}") from None
+        stale = EXTRACTED.stat().st_mtime < LAYOUT.stat().st_mtime
+    except OSError as error:
+        raise BenchError(f"{error.filename} cannot be read: run make extracted") from None
+    if stale:
+        raise BenchError(f"{EXTRACTED} is older than {LAYOUT}: run make extracted")
     copy = monitor.setting.folder / "delay_line_extracted.spice"
     copy.write_text(renamed(text, str(EXTRACTED)))
 

@@ -382,3 +382,63 @@ stages' pull-ups were one pfet each and ``delayed`` came straight from the level
      - Fixed. Its gate is on meas_b, and ``shifted`` is held at vss outside measure mode. The supply bench
        prints its Vsg in every state.
 
+Review of the dense layout style
+--------------------------------
+
+The row style, its router, the delay line's layout, the guard ring check, the outline script and the
+extracted-line bench were given to a reviewer who had no part in them, with the plan. It built variants of
+the line and cells of its own in a scratch copy and ran them through the build, the ring check and signoff's
+drc and lvs. It found G1 to G5. Its other cases held: a wrong ring implant, a 1 um cut, li cut under a met1
+bridge, a missing stretch of contacts, an n-tap ring on vss, a pfet partly out of its well, nested rings, and
+eight other device sizes in the line, each clean in drc and lvs with every device in its ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - A detector of W = 3 um, L = 0.5 um built and passed the ring check, and drc then failed with 4 met1
+       spacing errors in the kit's deck and 32 in Magic's. Two via pads of one net sat on diagonal grid
+       points 0.005 um apart, because the router let a net come near its own metal.
+     - medium
+     - Keep the spacing between pieces of one net that do not touch, and test every spacing and width on
+       met1 and met2 before the metal is written.
+     - Fixed. A path that brings two pieces of its net too close loses the vias and nodes there and is searched
+       again, and the build fails on any met1 or met2 spacing or width error. The same variant is clean in
+       drc and lvs (run here), and ``tests/test_dense_rows.py`` holds the two pads 0.005 um apart.
+   * - G2
+     - After the detector was resized and the views rebuilt, the extracted-line bench still read the old
+       ``build/extracted/delay_line.spice``, which no make target wrote.
+     - medium
+     - Extract from a make target, and refuse an extraction older than the layout.
+     - Fixed. ``make extracted`` runs ``signoff extract``, and the bench fails on a missing netlist or one
+       older than ``build/gds/delay_line.gds`` (``tests/test_line_extracted.py``).
+   * - G3
+     - A chain of two pfet_01v8 of L = 0.15 um on two gate nets failed poly.2 and li.3, because each head is
+       widened to 0.33 um to hold its contact.
+     - low
+     - Widen the column between short gates on two nets.
+     - Fixed. The column is at least 0.21 um plus both heads' widening. ``tests/test_dense_rows.py`` draws
+       such chains at L = 0.15, 0.18, 0.25 and 0.35 um and finds no poly, li or met1 spacing error.
+   * - G4
+     - The two N-well rings of the line with their labels swapped passed the ring check, and a substrate ring
+       whose net carried both vss and vdd passed too, because any bulk net of the block was taken.
+     - low
+     - Judge each device against its own bulk net, and fail a net of several labels.
+     - Fixed in part. A ring's net is taken from the bulk nets of the block's devices of the same polarity
+       and model, and a net of several labels fails (``tests/test_ring_check.py``, both cases). Two wells
+       holding devices of one model on two bulk nets are told apart only by lvs.
+   * - G5
+     - An nfet in a closed, contacted p-tap ring on vss with an N-well drawn over the ring passed. The check
+       reads no met1, while the plan asks for a ring of tap, licon, li and met1.
+     - low
+     - Fail a p-tap ring in an N-well, and say what is checked of met1.
+     - Fixed for the well (``tests/test_ring_check.py``). The rings are closed in tap, licon and li, and
+       carry met1 only where it is drawn, as the layout reference says: the N-well rings of the line have
+       met1 on their top side only, so that signals cross the other three sides on met1.
+

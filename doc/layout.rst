@@ -90,8 +90,8 @@ Guard ring check
 finds each device as the overlap of poly and diffusion. It requires every device to lie in a hole of a closed
 ring of the tap of its well (n-tap for a pfet, p-tap for an nfet), with the li over that ring closed round the
 device too, no stretch of the ring more than 1 um from a licon, an n-tap ring inside the device's own N-well,
-and the ring's net, traced up to met2, labelled with one of the bulk nets that the block's devices of that
-polarity use. A pfet must sit in an N-well and an nfet outside one. The check names each device that fails,
+a p-tap ring outside every N-well, and the ring's net, traced up to met2, carrying one label, which is one of
+the bulk nets of the block's devices of the same polarity and model. A pfet must sit in an N-well and an nfet outside one. The check names each device that fails,
 by its polarity and the centre of its gate, with the cause, and exits with 1. A missing or unreadable GDS, a
 cell that is not in the file and a cell with no device exit with 2. The faults ``guard_ring_missing`` and
 ``guard_ring_broken`` of ``signoff/nbti_monitor.toml`` plant a missing and an open ring in the delay line, and

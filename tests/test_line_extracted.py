@@ -1,3 +1,4 @@
+import os
 import sys
 
 import pytest
@@ -29,6 +30,20 @@ def test_garbled_extracted_lines_fail():
 
 
 def test_missing_extracted_line_fails(tmp_path, monkeypatch):
+    layout = tmp_path / "delay_line.gds"
+    layout.write_text("")
+    monkeypatch.setattr(line_extracted, "LAYOUT", layout)
     monkeypatch.setattr(line_extracted, "EXTRACTED", tmp_path / "none.spice")
-    with pytest.raises(BenchError, match="run signoff extract"):
+    with pytest.raises(BenchError, match="none.spice cannot be read: run make extracted"):
+        line_extracted.bench(None)
+
+
+def test_extracted_line_older_than_its_layout_fails(tmp_path, monkeypatch):
+    extracted, layout = tmp_path / "delay_line.spice", tmp_path / "delay_line.gds"
+    extracted.write_text(HEADER + BODY)
+    layout.write_text("")
+    os.utime(extracted, (1000, 1000))
+    monkeypatch.setattr(line_extracted, "LAYOUT", layout)
+    monkeypatch.setattr(line_extracted, "EXTRACTED", extracted)
+    with pytest.raises(BenchError, match="is older than"):
         line_extracted.bench(None)
