@@ -40,11 +40,12 @@ The generator turns each device to meet its neighbour and refuses a chain whose 
 
 Signal nets are joined by ``boxwell.route.Router``, a maze router on met1 and met2 over a grid that has a line
 through the centre of every terminal and further lines at 0.46 um. Occupancy is kept on the 0.005 um
-manufacturing grid, so each spacing test is exact, and a wire keeps 0.14 um from every other net's metal and a
-via 0.17 um from every other via. A step on met1 costs twice one on met2, and a step over another net's
+manufacturing grid, so each spacing test is exact. A wire keeps 0.14 um from every other net's metal and from
+the pieces of its own net that it does not touch, and a via keeps 0.17 um from every other via. A step on met1 costs twice one on met2, and a step over another net's
 terminal costs extra, so that a terminal keeps a way out. A net that finds no path is moved to the front and
 every net is routed again, at most twelve times, and then the build fails. Notches between pieces of one net
-are filled before the metal is written.
+are filled, and every met1 and met2 spacing and width of the cell is tested before the metal is written, so
+that the build fails rather than draw an error.
 
 Ring scheme
 -----------
