@@ -89,6 +89,8 @@ class Rules:
     nwell_pdiff_enclosure: float = 0.18  # diff/tap.8
     nwell_tap_enclosure: float = 0.18    # diff/tap.10
     nwell_width: float = 0.84
+    nwell_space: float = 1.27            # nwell.2a
+    nwell_ptap_space: float = 0.13       # diff/tap.11
     hvi_enclosure: float = 0.33          # drawn with margin past the thick-oxide rules
     ring_width: float = 0.34             # wide enough for a via1 landing pad
 

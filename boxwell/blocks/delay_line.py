@@ -19,6 +19,9 @@ PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 STAGES = 8
+# room above the substrate row's heads and above the rail row's heads, for met1 and met2 tracks
+MIDDLE = 0.8
+ABOVE = 0.6
 
 
 @dataclass(frozen=True)
@@ -122,10 +125,10 @@ class DelayLine(Block):
         well_bottom = snap(n_top + head_top() + MIDDLE)
         p_top = snap(well_bottom + ring + gap + max(c.height for c in rows["rail"]))
         well_top = snap(p_top + head_top() + ABOVE)
-        inner_top = snap(well_top + ring + well + NWELL_TO_PTAP)
+        inner_top = snap(well_top + ring + well + RULES.nwell_ptap_space)
 
         # columns, left to right: the stages, the load bias, then the logic in its own well
-        x0 = snap(NWELL_TO_PTAP + well + ring + gap)
+        x0 = snap(RULES.nwell_ptap_space + well + ring + gap)
         pitch = snap(max(max(c.length for c in rows["substrate"][:STAGES]),
                          max(c.length for c in rows["rail"][:STAGES])) + gap)
         substrate = [(c, snap(x0 + k * pitch)) for k, c in enumerate(rows["substrate"][:STAGES])]
@@ -134,12 +137,12 @@ class DelayLine(Block):
         rail.append((rows["rail"][STAGES], bias_x))
         substrate.append((rows["substrate"][STAGES], bias_x))
         rail_right = snap(max(x + c.length for c, x in rail) + gap)
-        supply_left = snap(rail_right + ring + well + NWELL_SPACE + well + ring)
+        supply_left = snap(rail_right + ring + well + RULES.nwell_space + well + ring)
         supply = [(rows["vdd"][0], snap(supply_left + gap))]
         logic_x = snap(max(x + c.length for c, x in substrate) + gap)
         substrate.append((rows["substrate"][STAGES + 1], logic_x))
         supply_right = snap(max(x + c.length for c, x in supply) + gap)
-        inner_right = snap(max(supply_right + ring + well + NWELL_TO_PTAP,
+        inner_right = snap(max(supply_right + ring + well + RULES.nwell_ptap_space,
                                max(x + c.length for c, x in substrate) + gap))
 
         # rings: substrate round everything, and one for each N-well with met1 on its top side only
@@ -187,9 +190,3 @@ def _span(rects: list[Rect]) -> float:
         box = box.union(rect)
     return box.width + box.height
 
-
-# room above the substrate row's heads and above the rail row's heads, for met1 and met2 tracks
-MIDDLE = 0.8
-ABOVE = 0.6
-NWELL_TO_PTAP = 0.13
-NWELL_SPACE = 1.27
