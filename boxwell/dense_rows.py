@@ -16,6 +16,7 @@ END_COLUMN = RULES.sd_extension
 STEP_COLUMN = 0.37
 STEP_INSET = 0.08
 HEAD_GAP = 0.30
+HEAD_WIDTH = RULES.licon + 2 * RULES.poly_licon_enclosure
 STRIP = RULES.mcon + 2 * 0.03
 MCON_END = RULES.mcon / 2 + RULES.met1_mcon_enclosure
 
@@ -28,11 +29,10 @@ class Terminal:
 
 @dataclass(frozen=True)
 class ChainDrawing:
-    """What a drawn chain exposes: met1 terminals of routed nets, its diffusion and its head band."""
+    """What a drawn chain exposes: met1 terminals of routed nets, and its diffusion."""
 
     terminals: tuple[Terminal, ...]
     diffusion: Rect
-    extent: Rect
 
 
 @dataclass(frozen=True)
@@ -193,15 +193,12 @@ class Chain:
         for (x0, x1), width in zip(gates, widths):
             rect(tech.POLY, Rect(x0, snap(-width - RULES.poly_endcap), x1, head_y0))
         head_contacts: list[float] = []
-        heads: list[Rect] = []
         for first, last in self.head_groups():
             x0, x1 = gates[first][0], gates[last][1]
-            narrowest = RULES.licon + 2 * RULES.poly_licon_enclosure
-            if x1 - x0 < narrowest:
+            if x1 - x0 < HEAD_WIDTH:
                 mid = (x0 + x1) / 2
-                x0, x1 = snap(mid - narrowest / 2), snap(mid + narrowest / 2)
-            head = rect(tech.POLY, Rect(x0, head_y0, x1, head_y1))
-            heads.append(head)
+                x0, x1 = snap(mid - HEAD_WIDTH / 2), snap(mid + HEAD_WIDTH / 2)
+            rect(tech.POLY, Rect(x0, head_y0, x1, head_y1))
             contacts = cut_positions(x0 + RULES.poly_licon_enclosure, x1 - RULES.poly_licon_enclosure,
                                      RULES.licon, RULES.licon_space)
             head_contacts += contacts
@@ -225,16 +222,12 @@ class Chain:
                             snap(max(head_contacts) + RULES.licon / 2 + RULES.npc_licon_enclosure),
                             snap(contact_y1 + RULES.npc_licon_enclosure)))
 
-        diffusion = Rect(0.0, -self.height, self.length, 0.0).moved(x, top)
-        extent = diffusion.union(Rect(min(h.x0 for h in heads), -self.height, max(h.x1 for h in heads),
-                                      head_y1).moved(x, top))
-        return ChainDrawing(tuple(terminals), diffusion, extent)
+        return ChainDrawing(tuple(terminals), Rect(0.0, -self.height, self.length, 0.0).moved(x, top))
 
 
 def _widening(device: Device) -> float:
     """How far a gate's poly head reaches past the gate on each side, to hold its contact."""
-    narrowest = RULES.licon + 2 * RULES.poly_licon_enclosure
-    return max(0.0, (narrowest - device.device.length) / 2)
+    return max(0.0, (HEAD_WIDTH - device.device.length) / 2)
 
 
 def head_top() -> float:
@@ -246,7 +239,6 @@ def head_top() -> float:
 class RowDrawing:
     chains: tuple[ChainDrawing, ...]
     diffusion: Rect
-    extent: Rect
 
     @property
     def terminals(self) -> tuple[Terminal, ...]:
@@ -255,27 +247,30 @@ class RowDrawing:
 
 def draw_row(canvas: Canvas, placed: list[tuple[Chain, float]], top: float, routed: set[str],
              supplies: dict[str, float]) -> RowDrawing:
-    """Chains of one polarity at the given x, diffusion tops at top, under one implant and one marker."""
+    """Chains of one polarity and bulk at the given x, diffusion tops at top, under one implant and one
+    marker."""
     kinds = {chain.kind for chain, _ in placed}
     polarities = {kind.polarity for kind in kinds}
     if len(polarities) != 1:
         raise ValueError(f"a row holds chains of one polarity, not {sorted(polarities)}")
-    drawn = tuple(chain.draw(canvas, x, top, routed, supplies) for chain, x in placed)
-    diffusion = drawn[0].diffusion
-    extent = drawn[0].extent
-    for chain in drawn[1:]:
-        diffusion = diffusion.union(chain.diffusion)
-        extent = extent.union(chain.extent)
-    implant = tech.PSDM if polarities == {"p"} else tech.NSDM
-    canvas.rect(implant, diffusion.grown(RULES.implant_enclosure))
+    bulks = {chain.bulk for chain, _ in placed}
+    if len(bulks) != 1:
+        raise ValueError(f"a row holds chains of one bulk, not {sorted(bulks)}")
     lvt = {kind.lvt or kind.native for kind in kinds}
-    if lvt == {True}:
-        canvas.rect(tech.LVTN, diffusion.grown(RULES.lvtn_gate_enclosure))
-    elif lvt != {False}:
+    if len(lvt) != 1:
         raise ValueError("a row holds low-threshold and standard devices together")
     if any(kind.thick_oxide for kind in kinds):
         raise ValueError("thick-oxide devices are not drawn in rows yet")
-    return RowDrawing(drawn, diffusion, extent)
+
+    drawn = tuple(chain.draw(canvas, x, top, routed, supplies) for chain, x in placed)
+    diffusion = drawn[0].diffusion
+    for chain in drawn[1:]:
+        diffusion = diffusion.union(chain.diffusion)
+    implant = tech.PSDM if polarities == {"p"} else tech.NSDM
+    canvas.rect(implant, diffusion.grown(RULES.implant_enclosure))
+    if lvt == {True}:
+        canvas.rect(tech.LVTN, diffusion.grown(RULES.lvtn_gate_enclosure))
+    return RowDrawing(drawn, diffusion)
 
 
 def routed_nets(chains: list[Chain], supplies: set[str], ports: set[str]) -> set[str]:

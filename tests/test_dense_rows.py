@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from boxwell.blocks.netlist import Device
-from boxwell.dense_rows import END_COLUMN, STEP_COLUMN, Chain
+from boxwell.dense_rows import END_COLUMN, STEP_COLUMN, Chain, draw_row
 from boxwell.devices import Mosfet
 from boxwell.draw import Canvas, Rect
 from boxwell.route import Router, RoutingError
@@ -89,3 +89,11 @@ def test_short_gates_on_two_nets_keep_poly_li_and_met1_spacing(length):
     for layer, space in ((66, 0.21), (67, 0.17), (68, 0.14)):
         region = db.Region(canvas.cell.shapes(layout.layer(layer, 20))).merged()
         assert region.space_check(int(round(space / layout.dbu))).is_empty(), (layer, length)
+
+
+def test_row_refuses_chains_of_two_bulks():
+    on_vss = Chain((nfet("a", "x", "g", "out"),))
+    on_other = Chain((Device("b", Mosfet(NFET, 1.0, 0.35), "y", "h", "z", "sub2"),))
+    canvas = Canvas(gds.new_layout(), "row")
+    with pytest.raises(ValueError, match="one bulk"):
+        draw_row(canvas, [(on_vss, 0.0), (on_other, 2.0)], 0.0, {"g", "h"}, {})
