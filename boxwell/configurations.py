@@ -48,7 +48,7 @@ class Configuration:
             name=f"dut_bias_{self.variant}")
         extractor = Extractor(dut=self.dut, bias=bias, copy=Mosfet(PFET_LVT, 1.25, 20.0), cut_nfet=cut_nfet,
                               source_cut=Mosfet(PFET, 10.0, 0.25), name=f"extractor_{self.variant}")
-        follower = Follower(follower=Mosfet(NFET_NATIVE, 4.0, 0.5), cascode=Mosfet(NFET_NATIVE, 16.0, 0.5),
+        follower = Follower(follower=Mosfet(NFET_NATIVE, 4.0, 0.5), cascode=Mosfet(NFET_NATIVE, 4.0, 0.5, fingers=4),
                             sink=Mosfet(NFET_LVT, 2.0, 1.0),
                             drain_cut=Mosfet(PFET, 4.0, 0.25), cut_nfet=cut_nfet)
         if self.line == "subtraction":
@@ -87,7 +87,8 @@ def laid_out_blocks() -> list:
     """The blocks of the monitors that have a layout, each once, since both variants share them."""
     found: dict[str, object] = {}
     for configuration in configurations():
-        line = configuration.monitor().line
-        if found.setdefault(line.cell_name, line) != line:
-            raise ValueError(f"the variants hold two different cells named {line.cell_name}")
+        monitor = configuration.monitor()
+        for block in (monitor.switches, monitor.follower, monitor.line):
+            if found.setdefault(block.cell_name, block) != block:
+                raise ValueError(f"the variants hold two different cells named {block.cell_name}")
     return list(found.values())

@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import TYPE_CHECKING
 
 from . import tech
@@ -25,6 +25,7 @@ MCON_END = RULES.mcon / 2 + RULES.met1_mcon_enclosure
 class Terminal:
     net: str
     met1: Rect
+    head: bool = False
 
 
 @dataclass(frozen=True)
@@ -45,6 +46,8 @@ class Chain:
     """
 
     devices: tuple[Device, ...]
+    # the least distance from a column's contacts to the centre of a gate beside it, where routing needs it
+    pitch: float = 0.0
 
     def __post_init__(self) -> None:
         if not self.devices:
@@ -103,6 +106,9 @@ class Chain:
             right = widths[k] if k < len(widths) else None
             stepped = left is not None and right is not None and abs(left - right) > 1e-9
             width = STEP_COLUMN if stepped else END_COLUMN
+            if self.pitch:
+                shortest = min(self.devices[j].device.length for j in (k - 1, k) if 0 <= j < len(widths))
+                width = max(width, snap(2 * self.pitch - shortest + (STEP_INSET if stepped else 0.0)))
             if 0 < k < len(widths) and self.devices[k - 1].gate != self.devices[k].gate:
                 width = max(width, snap(RULES.poly_space + _widening(self.devices[k - 1])
                                         + _widening(self.devices[k])))
@@ -123,6 +129,10 @@ class Chain:
     @property
     def length(self) -> float:
         return self._layout()[1][-1][1]
+
+    def column_centres(self) -> tuple[float, ...]:
+        """The x of each column's contacts, from the chain's left edge."""
+        return tuple(centre for _, _, centre in self._layout()[1])
 
     @property
     def height(self) -> float:
@@ -216,7 +226,7 @@ class Chain:
                 for cx in mcons:
                     rect(tech.MCON, centred(cx, middle, RULES.mcon, RULES.mcon))
                 pad = Rect(snap(mcons[0] - MCON_END), li.y0, snap(mcons[-1] + MCON_END), li.y1)
-                terminals.append(Terminal(net, rect(tech.MET1, pad).moved(x, top)))
+                terminals.append(Terminal(net, rect(tech.MET1, pad).moved(x, top), head=True))
         rect(tech.NPC, Rect(snap(min(head_contacts) - RULES.licon / 2 - RULES.npc_licon_enclosure),
                             snap(contact_y0 - RULES.npc_licon_enclosure),
                             snap(max(head_contacts) + RULES.licon / 2 + RULES.npc_licon_enclosure),
@@ -247,8 +257,8 @@ class RowDrawing:
 
 def draw_row(canvas: Canvas, placed: list[tuple[Chain, float]], top: float, routed: set[str],
              supplies: dict[str, float]) -> RowDrawing:
-    """Chains of one polarity and bulk at the given x, diffusion tops at top, under one implant and one
-    marker."""
+    """Chains of one polarity, bulk and flavour at the given x, diffusion tops at top, under one implant and
+    one band of each marker."""
     kinds = {chain.kind for chain, _ in placed}
     polarities = {kind.polarity for kind in kinds}
     if len(polarities) != 1:
@@ -256,11 +266,9 @@ def draw_row(canvas: Canvas, placed: list[tuple[Chain, float]], top: float, rout
     bulks = {chain.bulk for chain, _ in placed}
     if len(bulks) != 1:
         raise ValueError(f"a row holds chains of one bulk, not {sorted(bulks)}")
-    lvt = {kind.lvt or kind.native for kind in kinds}
-    if len(lvt) != 1:
-        raise ValueError("a row holds low-threshold and standard devices together")
-    if any(kind.thick_oxide for kind in kinds):
-        raise ValueError("thick-oxide devices are not drawn in rows yet")
+    flavours = {kind.flavour for kind in kinds}
+    if len(flavours) != 1:
+        raise ValueError(f"a row holds devices of one flavour, not {sorted(flavours)}")
 
     drawn = tuple(chain.draw(canvas, x, top, routed, supplies) for chain, x in placed)
     diffusion = drawn[0].diffusion
@@ -268,9 +276,25 @@ def draw_row(canvas: Canvas, placed: list[tuple[Chain, float]], top: float, rout
         diffusion = diffusion.union(chain.diffusion)
     implant = tech.PSDM if polarities == {"p"} else tech.NSDM
     canvas.rect(implant, diffusion.grown(RULES.implant_enclosure))
-    if lvt == {True}:
+    if flavours != {"standard"}:
         canvas.rect(tech.LVTN, diffusion.grown(RULES.lvtn_gate_enclosure))
+    if flavours == {"native"}:
+        canvas.rect(tech.LVID, diffusion.grown(RULES.lvtn_gate_enclosure))
+        canvas.rect(tech.HVI, diffusion.grown(RULES.hvi_enclosure))
     return RowDrawing(drawn, diffusion)
+
+
+def chain_gap(kind: tech.DeviceKind) -> float:
+    """The diffusion space between two chains of a row."""
+    return RULES.thick_diff_space if kind.thick_oxide else RULES.diff_space
+
+
+def unfolded(device: Device) -> tuple[Device, ...]:
+    """A device of several fingers as single fingers, named as its netlist names them."""
+    if device.device.fingers == 1:
+        return (device,)
+    single = replace(device.device, fingers=1)
+    return tuple(replace(device, name=f"{device.name}_{k}", device=single) for k in range(device.device.fingers))
 
 
 def routed_nets(chains: list[Chain], supplies: set[str], ports: set[str]) -> set[str]:
@@ -282,3 +306,26 @@ def routed_nets(chains: list[Chain], supplies: set[str], ports: set[str]) -> set
     nets = {device.gate for chain in chains for device in chain.devices}
     nets |= {net for net, count in columns.items() if count > 1}
     return (nets | ports) - supplies
+
+
+def chained(devices: list[Device], pitch: float = 0.0) -> list[Chain]:
+    """The devices in the order given, each in the chain before it where it continues that diffusion."""
+    chains: list[tuple[Device, ...]] = []
+    for device in devices:
+        if chains:
+            try:
+                Chain(chains[-1] + (device,), pitch)
+                chains[-1] += (device,)
+                continue
+            except ValueError:
+                pass
+        chains.append((device,))
+    return [Chain(devices, pitch) for devices in chains]
+
+
+def check_cover(name: str, devices: tuple[Device, ...], chains: list[Chain]) -> None:
+    """Refuses rows that do not hold each finger of each device exactly once."""
+    wanted = sorted(finger.name for device in devices for finger in unfolded(device))
+    drawn = sorted(device.name for chain in chains for device in chain.devices)
+    if drawn != wanted:
+        raise ValueError(f"{name}: the rows do not hold every device once")

@@ -66,30 +66,45 @@ class Canvas:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.origin = (0.0, 0.0)
+        self.upside_down = False
 
     def moved(self, dx: float, dy: float) -> "Canvas":
         """The same cell, drawn into with its origin moved by (dx, dy)."""
         view = object.__new__(Canvas)
-        view.layout, view.cell = self.layout, self.cell
+        view.layout, view.cell, view.upside_down = self.layout, self.cell, self.upside_down
         view.origin = (snap(self.origin[0] + dx), snap(self.origin[1] + dy))
         return view
+
+    def flipped(self) -> "Canvas":
+        """The same cell, drawn into upside down about the origin's x axis."""
+        view = self.moved(0.0, 0.0)
+        view.upside_down = not self.upside_down
+        return view
+
+    def placed(self, rect: Rect) -> Rect:
+        """Where a rectangle drawn into this view lies in the cell."""
+        if self.upside_down:
+            rect = Rect(rect.x0, -rect.y1, rect.x1, -rect.y0)
+        return rect.moved(*self.origin)
 
     def index(self, layer: tech.Layer) -> int:
         return self.layout.layer(layer.number, layer.datatype)
 
     def rect(self, layer: tech.Layer, rect: Rect) -> Rect:
-        shape = rect.moved(*self.origin)
+        shape = self.placed(rect)
         self.cell.shapes(self.index(layer)).insert(db.DBox(shape.x0, shape.y0, shape.x1, shape.y1))
         return rect
 
     def label(self, layer: tech.Layer, text: str, rect: Rect) -> None:
         """A port: its text on the label purpose and its shape on the pin purpose."""
         label_layer, pin_layer = tech.LABELS[layer]
-        x, y = rect.moved(*self.origin).centre
+        x, y = self.placed(rect).centre
         self.cell.shapes(self.index(label_layer)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
         self.rect(pin_layer, rect)
 
     def place(self, child: db.Cell, dx: float, dy: float) -> None:
+        if self.upside_down:
+            raise ValueError("cells are not placed into an upside-down view")
         x, y = snap(dx + self.origin[0]), snap(dy + self.origin[1])
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
 

@@ -85,10 +85,6 @@ def _nets(layout: db.Layout, cell: db.Cell) -> tuple[db.LayoutToNetlist, db.Regi
 Supplies = dict[tuple[str, "str | None"], set[str]]
 
 
-def flavour(kind: tech.DeviceKind) -> str:
-    return "native" if kind.native else "lvt" if kind.lvt else "standard"
-
-
 def check(path: Path, cell_name: str, supplies: Supplies) -> tuple[int, list[str]]:
     """Returns the number of devices and a problem for each device without a proper ring.
 
@@ -196,7 +192,7 @@ def block_supplies(block) -> Supplies:
     supplies: Supplies = {}
     for device in block.devices():
         kind = device.device.kind
-        supplies.setdefault((kind.polarity, flavour(kind)), set()).add(device.bulk)
+        supplies.setdefault((kind.polarity, kind.flavour), set()).add(device.bulk)
     return supplies
 
 

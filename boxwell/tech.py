@@ -85,13 +85,19 @@ class Rules:
     met2_space: float = 0.14
     implant_enclosure: float = 0.125     # nsd.5a, psd.5a
     implant_width: float = 0.38
+    implant_space: float = 0.38          # nsd.1, psd.1
+    lvtn_space: float = 0.38             # lvtn.2
     lvtn_gate_enclosure: float = 0.18    # lvtn.4b
     nwell_pdiff_enclosure: float = 0.18  # diff/tap.8
     nwell_tap_enclosure: float = 0.18    # diff/tap.10
     nwell_width: float = 0.84
     nwell_space: float = 1.27            # nwell.2a
     nwell_ptap_space: float = 0.13       # diff/tap.11
+    ndiff_nwell_space: float = 0.34      # diff/tap.9
     hvi_enclosure: float = 0.33          # drawn with margin past the thick-oxide rules
+    hvi_space: float = 0.70              # hvi.2a, and hvi.5 to a low-voltage N-well
+    thick_diff_space: float = 0.30       # diff/tap.15a
+    thick_diff_nwell_space: float = 0.825  # hvi.5 plus nsd/psd.5, to a low-voltage N-well
     ring_width: float = 0.34             # wide enough for a via1 landing pad
 
 
@@ -119,6 +125,10 @@ class DeviceKind:
     min_length: float = 0.15
     max_length: float = 100.0
     mismatch_mv_um: float = 0.0
+
+    @property
+    def flavour(self) -> str:
+        return "native" if self.native else "lvt" if self.lvt else "standard"
 
 
 DEVICE_KINDS = {

@@ -81,7 +81,7 @@ def _steps(start, stop, pitch=0.34):
 def test_every_laid_out_block_passes():
     for block in laid_out_blocks():
         count, problems = check(built(block.cell_name), block.cell_name, block_supplies(block))
-        assert count == len(block.devices()), block.cell_name
+        assert count == sum(device.device.fingers for device in block.devices()), block.cell_name
         assert problems == [], block.cell_name
 
 

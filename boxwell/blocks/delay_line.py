@@ -4,12 +4,12 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..dense_rows import Chain, draw_row, head_top, routed_nets
+from ..dense_rows import Chain, check_cover, draw_row, head_top, routed_nets
 from ..devices import Mosfet
 from ..draw import Canvas, Rect
 from ..primitives.guard_ring import GuardRing
 from ..primitives.starved_inverter import StarvedInverter
-from ..route import Router
+from ..route import Router, span
 from .. import tech
 from ..tech import RULES, snap
 from .logic import Nand2, Nor2
@@ -106,9 +106,7 @@ class DelayLine(Block):
         substrate.append(chain("cut_feed", "feed", "off_vbp"))
         substrate.append(chain("shift_n", "off_shifted", "out_nor/na", "out_nor/nb", "arm/nb", "arm/na"))
         supply = [chain("shift_load", "arm/pa", "arm/pb", "out_nor/pa", "out_nor/pb")]
-        drawn = [device.name for rows in (rail, substrate, supply) for c in rows for device in c.devices]
-        if sorted(drawn) != sorted(devices):
-            raise ValueError(f"{self.name}: the rows do not hold every device once")
+        check_cover(self.name, self.devices(), [*rail, *substrate, *supply])
         return {"rail": rail, "substrate": substrate, "vdd": supply}
 
     def layout(self, layout: db.Layout) -> db.Cell:
@@ -170,23 +168,14 @@ class DelayLine(Block):
         for row in drawn:
             for terminal in row.terminals:
                 router.terminal(terminal.net, terminal.met1)
-        router.route(sorted(routed, key=lambda net: _span(router.terminals.get(net, []))))
+        router.route(sorted(routed, key=lambda net: span([r for _, r in router.terminals.get(net, [])])))
         router.draw(canvas)
 
         # signal ports on the met1 of their first terminal
         for port in self.ports:
             if port in ("rail", "vdd", "vss"):
                 continue
-            canvas.label(tech.MET1, port, router.terminals[port][0])
+            canvas.label(tech.MET1, port, router.terminals[port][0][1])
         canvas.boundary(rings[0][0].extent)
         return canvas.cell
-
-
-def _span(rects: list[Rect]) -> float:
-    if not rects:
-        return 0.0
-    box = rects[0]
-    for rect in rects[1:]:
-        box = box.union(rect)
-    return box.width + box.height
 

@@ -2,9 +2,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
+from ..dense_rows import Chain, check_cover, unfolded
 from ..devices import Mosfet
+from ..draw import Canvas
 from ..primitives.cmos_switch import OFF_PFET_MIN_LENGTH
 from .netlist import Block, Device
+from ..tiers import VERTICAL, Group, draw_tiers
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
@@ -49,3 +54,22 @@ class Follower(Block):
                 Device("sink", self.sink, "rail", "nbias", "sunk", "vss"),
                 Device("cut_sink", self.cut_nfet, "sunk", "meas", "vss", "vss"),
                 Device("off_rail", self.cut_nfet, "rail", "meas_b", "vss", "vss"))
+
+    # layout
+
+    def chains(self) -> dict[str, list[Chain]]:
+        """The native pair on one thick-oxide diffusion, the sink with its cut-offs on another, and the drain
+        cut-off in an N-well on vdd."""
+        devices = {device.name: device for device in self.devices()}
+        native = Chain((devices["mf"], *unfolded(devices["cascode"])), VERTICAL)
+        sink = Chain((devices["off_rail"], devices["sink"], devices["cut_sink"]), VERTICAL)
+        cut = Chain((devices["cut_drain"],), VERTICAL)
+        check_cover(self.name, self.devices(), [native, sink, cut])
+        return {"native": [native], "substrate": [sink], "vdd": [cut]}
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        canvas = Canvas(layout, self.name)
+        rows = self.chains()
+        draw_tiers(canvas, [Group("psub", tuple(rows["native"])), Group("psub", tuple(rows["substrate"])),
+                            Group("nwell", tuple(rows["vdd"]))], [], self.ports)
+        return canvas.cell

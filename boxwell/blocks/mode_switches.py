@@ -2,11 +2,16 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
+from ..dense_rows import Chain, check_cover
 from ..devices import Mosfet
+from ..draw import Canvas
 from ..primitives.catalog import switch as catalog_switch
 from ..primitives.cmos_switch import CmosSwitch
 from .logic import LOGIC_PFET, Inverter, Nand2
 from .netlist import Block, Call, Device
+from ..tiers import VERTICAL, Group, draw_tiers
 
 
 @dataclass(frozen=True)
@@ -53,3 +58,31 @@ class ModeSwitches(Block):
                 Call("en_switch", self.switch, ("dut_drain", "dut_gate", "meas", "meas_b", "vdd", "vss")),
                 Device("gate_up", self.pull_up, "dut_gate", "idle_b", "vdd", "vdd"),
                 Device("drain_up", self.pull_up, "dut_drain", "meas", "vdd", "vdd"))
+
+    # layout
+
+    def chains(self) -> dict[str, list[Chain]]:
+        """The switches' pfets with the pull-ups, and the decoder's, in one N-well on vdd; every nfet on the
+        substrate. Each gate's pfets sit over its nfets, in the same order."""
+        devices = {device.name: device for device in self.devices()}
+
+        def run(*names: str) -> Chain:
+            return Chain(tuple(devices[name] for name in names), VERTICAL)
+
+        pfets = [run("ms_switch/p", "en_switch/p", "drain_up", "gate_up"),
+                 run("decoder/ms_inv/p", "decoder/meas_nand/pb", "decoder/meas_nand/pa"),
+                 run("decoder/en_inv/p", "decoder/idle_nand/pb", "decoder/idle_nand/pa"),
+                 run("decoder/meas_inv/p")]
+        nfets = [run("ms_switch/n", "en_switch/n"),
+                 run("decoder/ms_inv/n", "decoder/meas_nand/nb", "decoder/meas_nand/na"),
+                 run("decoder/en_inv/n", "decoder/idle_nand/nb", "decoder/idle_nand/na"),
+                 run("decoder/meas_inv/n")]
+        check_cover(self.name, self.devices(), [*pfets, *nfets])
+        return {"vdd": pfets, "substrate": nfets}
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        canvas = Canvas(layout, self.name)
+        rows = self.chains()
+        draw_tiers(canvas, [Group("psub", tuple(rows["substrate"]))], [Group("nwell", tuple(rows["vdd"]))],
+                   self.ports)
+        return canvas.cell
