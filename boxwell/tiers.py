@@ -1,15 +1,19 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from typing import TYPE_CHECKING
 
 import klayout.db as db
 
 from . import tech
-from .dense_rows import HEAD_GAP, Chain, Terminal, chain_gap, draw_row, head_top, routed_nets
+from .dense_rows import HEAD_GAP, Chain, Terminal, chain_gap, chained, draw_row, head_top, routed_nets
 from .channel import PAD, VERTICAL, WIRE, Channel, ChannelError, Pin, draw_wiring
 from .draw import Canvas, Rect
 from .primitives.guard_ring import GuardRing
 from .tech import RULES, snap
+
+if TYPE_CHECKING:
+    from .blocks.netlist import Device
 
 # room between a tier's poly heads and the side of an N-well ring beyond them
 RING_HEAD_SPACE = 0.15
@@ -340,3 +344,15 @@ def draw_tiers(canvas: Canvas, lower: list[Group], upper: list[Group], ports: tu
     canvas.boundary(extent)
     return extent
 
+
+
+def draw_primitive(canvas: Canvas, units: list[tuple[Device, str]], ports: tuple[str, ...]) -> Rect:
+    """A primitive's devices in the tiers: nfets on the substrate of their bulk below, pfets in an N-well
+    above, each polarity along as few diffusions as the order of the units allows."""
+    nfets = [device for device, _ in units if device.device.kind.polarity == "n"]
+    pfets = [device for device, _ in units if device.device.kind.polarity == "p"]
+    if not nfets:
+        raise ValueError("a primitive in the tiers needs an nfet for its substrate ring")
+    lower = [Group("psub", tuple(chained(nfets, VERTICAL)))]
+    upper = [Group("nwell", tuple(chained(pfets, VERTICAL)))] if pfets else []
+    return draw_tiers(canvas, lower, upper, ports, substrate=nfets[0].bulk)

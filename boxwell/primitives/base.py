@@ -24,6 +24,18 @@ class Primitive:
     def layout(self, layout: db.Layout) -> db.Cell:
         return self.plan().layout(layout)
 
+    def dense_layout(self, layout: db.Layout) -> db.Cell:
+        """The primitive's sign-off cell in the row style of the blocks, with one ring for each well."""
+        from ..blocks.netlist import Device
+        from ..draw import Canvas
+        from ..tiers import draw_primitive
+
+        canvas = Canvas(layout, self.cell_name)
+        devices = [(Device(unit.name, unit.device, unit.drain, unit.gate, unit.source, bulk), bulk)
+                   for unit, bulk in self.units()]
+        draw_primitive(canvas, devices, self.ports)
+        return canvas.cell
+
     def units(self) -> tuple[tuple[Unit, str], ...]:
         """Every device of the plan with its bulk net, for a block that draws them in rows of its own."""
         plan = self.plan()

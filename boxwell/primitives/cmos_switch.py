@@ -2,6 +2,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from ..devices import Mosfet
 from .base import Primitive
 from .device_row import DeviceRow, Unit
@@ -37,3 +39,6 @@ class CmosSwitch(Primitive):
         upper = DeviceRow(f"{self.name}_p", (Unit(self.pfet, "a", "en_b", "b", "p"),), "vdd",
                           ("a", "b", "en_b", "vdd"))
         return DeviceStack(self.name, (lower, upper), PORTS)
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        return self.dense_layout(layout)

@@ -2,6 +2,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from ..devices import Mosfet
 from .base import Primitive
 from .device_row import DeviceRow, Unit
@@ -42,3 +44,6 @@ class StarvedInverter(Primitive):
                            Unit(self.invert_p, "out", "in", "xp", "pinv")),
                           "vdd", ("in", "out", "vbp", "top", "vdd"), internal=("xp",))
         return DeviceStack(self.name, (lower, upper), PORTS)
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        return self.dense_layout(layout)
