@@ -93,7 +93,7 @@ def tracks(pins: list[Pin]) -> dict[Segment, int]:
                 continue
             if last is not None:
                 touching = last.net == piece.net and piece.left >= last.right - 1e-9
-                if not touching and piece.left - PAD / 2 < last.right + PAD / 2 + RULES.met2_space:
+                if not touching and piece.left - PAD / 2 < last.right + PAD / 2 + RULES.met2_space - 1e-9:
                     continue
             placed[piece] = track
             last = piece
