@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 VARIANTS := core always_on
 
-.PHONY: all views test unit rings outline extracted signoff pending lock clean
+.PHONY: all views test unit rings outline estimate extracted signoff pending lock clean
 
 all: views
 
@@ -29,6 +29,11 @@ rings: views
 outline: views
 	$(PY) -m boxwell.outline $(BUILD)
 
+# each monitor's outline: laid-out blocks from their LEF, the rest at a laid-out block's ratio, and the top
+# wiring; an estimate over the limit passes only while signoff/pending holds it open
+estimate: views
+	$(PY) -m boxwell.estimate $(BUILD) --pending signoff/pending
+
 # the delay line's extracted netlist, which the line_extracted study bench simulates
 extracted: views
 	signoff extract signoff/nbti_monitor.toml delay_line
@@ -42,7 +47,7 @@ signoff: views
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: unit rings outline signoff pending
+test: unit rings outline estimate signoff pending
 
 # copies the locked specification in while working; CI never runs this
 lock:

@@ -63,34 +63,41 @@ def _subcircuits(text: str, source: str) -> dict[str, list[list[str]]]:
     return found
 
 
-def gate_area(path: Path, cell: str) -> float:
-    """The sum of W x L over every kit device below cell, in um2."""
+def gate_figures(path: Path, cell: str) -> tuple[float, int]:
+    """The sum of W x L over every kit device below cell, in um2, and the number of those devices."""
     if not path.is_file():
         raise OutlineError(f"{cell}: no netlist at {path}")
     circuits = _subcircuits(path.read_text(), str(path))
     if cell not in circuits:
         raise OutlineError(f"{cell}: {path} has no subcircuit {cell}")
 
-    def area(name: str, depth: int) -> float:
+    def count(name: str, depth: int) -> tuple[float, int]:
         if depth > 20:
             raise OutlineError(f"{cell}: subcircuits call themselves below {name}")
-        total = 0.0
+        total, devices = 0.0, 0
         for words in circuits[name]:
             values = dict(re.findall(r"\b([wl])=([-+0-9.eE]+)", " ".join(words[1:])))
             if values:
                 if set(values) != {"w", "l"}:
                     raise OutlineError(f"{cell}: {words[0]} gives {sorted(values)}, not w and l")
                 total += float(values["w"]) * float(values["l"])
+                devices += 1
             elif words[-1] in circuits:
-                total += area(words[-1], depth + 1)
+                area, inner = count(words[-1], depth + 1)
+                total, devices = total + area, devices + inner
             else:
                 raise OutlineError(f"{cell}: {words[0]} calls {words[-1]}, which the netlist does not hold")
-        return total
+        return total, devices
 
-    total = area(cell, 0)
+    total, devices = count(cell, 0)
     if total <= 0:
         raise OutlineError(f"{cell}: no gate area")
-    return total
+    return total, devices
+
+
+def gate_area(path: Path, cell: str) -> float:
+    """The sum of W x L over every kit device below cell, in um2."""
+    return gate_figures(path, cell)[0]
 
 
 def report(build: Path, cells: list[str]) -> tuple[list[str], bool]:

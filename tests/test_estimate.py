@@ -1,0 +1,95 @@
+import pytest
+
+from boxwell.estimate import LIMIT, SPARE, WIRING, Part, estimate, main, monitor_parts, nearest, report
+from boxwell.outline import OutlineError, gate_figures
+from tests.conftest import ROOT
+from tests.test_outline import lef
+
+NETLIST = """* two blocks and a monitor
+.subckt small a b
+X1 a b a b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
+X2 a b a b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1
+.ends
+.subckt big a b
+X1 a b a b sky130_fd_pr__nfet_01v8_lvt w=10 l={length} nf=1
+.ends
+.subckt top a b
+Xs a b small
+Xb a b big
+.ends
+"""
+
+
+def views(tmp_path, length=8, small=(10.0, 2.0)):
+    (tmp_path / "lef").mkdir(exist_ok=True)
+    (tmp_path / "spice").mkdir(exist_ok=True)
+    lef(tmp_path / "lef" / "small.lef", "small", *small)
+    (tmp_path / "spice" / "top.spice").write_text(NETLIST.format(length=length))
+    return tmp_path
+
+
+def test_estimate_by_hand(tmp_path):
+    parts = monitor_parts(views(tmp_path), "top", ["small", "big"], {"small"})
+    result = estimate(parts)
+    # small: 20 um2 of outline for 1 um2 of gate; big takes that ratio on its 80 um2
+    assert result.borrowed == {"big": "small"}
+    assert result.total == pytest.approx((20 + 80 * 20) * (1 + WIRING))
+    assert result.budget("big") == pytest.approx((LIMIT * (1 - SPARE) / (1 + WIRING) - 20) / 20)
+
+
+def test_an_estimate_just_past_the_limit_fails_and_just_under_passes():
+    # 20 um2 of laid-out block at a ratio of 20, and a second block sized to land the total on either side
+    def result(total):
+        gate = (total / (1 + WIRING) - 20.0) / 20.0
+        return estimate([Part("small", 1.0, 2, 20.0), Part("big", gate, 1, None)])
+
+    lines, passed = report("core", result(LIMIT + 0.5), set())
+    assert not passed and "OVER" in lines[-2]
+    assert report("core", result(LIMIT - 0.5), set())[1]
+    # an open row holds an estimate over the limit open, and a row under an estimate within fails
+    assert report("core", result(LIMIT + 0.5), {"boxwell:estimate:core"})[1]
+    assert not report("core", result(LIMIT - 0.5), {"boxwell:estimate:core"})[1]
+
+
+def test_nearest_block_by_gate_per_device_in_either_order():
+    fine = Part("fine", 1.0, 4, 30.0)
+    coarse = Part("coarse", 40.0, 4, 200.0)
+    large = Part("large", 100.0, 2, None)
+    assert nearest(large, [fine, coarse]).name == "coarse"
+    assert nearest(large, [coarse, fine]).name == "coarse"
+    small = Part("small", 0.5, 2, None)
+    assert nearest(small, [coarse, fine]).name == "fine"
+
+
+def test_a_block_with_no_ratio_fails():
+    with pytest.raises(OutlineError, match="big: no laid-out block gives a ratio"):
+        estimate([Part("big", 80.0, 1, None)])
+    with pytest.raises(OutlineError, match="big: not laid out"):
+        Part("big", 80.0, 1, None).ratio
+
+
+def test_missing_lef_fails_naming_the_block(tmp_path):
+    views(tmp_path)
+    (tmp_path / "lef" / "small.lef").unlink()
+    with pytest.raises(OutlineError, match="small: no LEF"):
+        monitor_parts(tmp_path, "top", ["small", "big"], {"small"})
+
+
+def test_netlist_without_the_block_fails_naming_it(tmp_path):
+    views(tmp_path)
+    with pytest.raises(OutlineError, match="follower: .* has no subcircuit follower"):
+        monitor_parts(tmp_path, "top", ["small", "follower"], {"small"})
+
+
+def test_block_with_zero_gate_area_fails_naming_it(tmp_path):
+    views(tmp_path, length=0)
+    with pytest.raises(OutlineError, match="big: no gate area"):
+        gate_figures(tmp_path / "spice" / "top.spice", "big")
+
+
+def test_built_monitors_estimate_runs(capsys):
+    code = main([str(ROOT / "build"), "--pending", str(ROOT / "signoff" / "pending")])
+    out = capsys.readouterr().out
+    assert code == 0, out
+    for variant in ("core", "always_on"):
+        assert f"{variant}: gate budget of extractor_{variant}" in out
