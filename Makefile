@@ -34,9 +34,9 @@ outline: views
 estimate: views
 	$(PY) -m boxwell.estimate $(BUILD) --pending signoff/pending
 
-# the delay line's extracted netlist, which the line_extracted study bench simulates
+# the extracted netlists of the laid-out blocks, which the study's extracted benches simulate
 extracted: views
-	signoff extract signoff/nbti_monitor.toml delay_line
+	for cell in delay_line mode_switches follower; do signoff extract signoff/nbti_monitor.toml $$cell || exit 1; done
 
 # signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR
 signoff: views

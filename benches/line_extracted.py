@@ -3,43 +3,19 @@
 from __future__ import annotations
 
 import os
-import re
 import sys
-from pathlib import Path
 
 from delay import STEP_S, WINDOW_S, sources
+from extracted import copy_beside
 from monitor_bench import BenchError, Monitor, main, one
 
-EXTRACTED = Path("build/extracted/delay_line.spice")
-LAYOUT = Path("build/gds/delay_line.gds")
 CELL = "delay_line"
 PORTS = ("rail", "pulse", "delayed", "nbias", "meas", "meas_b", "vdd", "vss")
 STAGES = 8
 
 
-def renamed(text: str, source: str) -> str:
-    """The extracted subcircuit under its own name, so that it sits beside the schematic's."""
-    header = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if header is None:
-        raise BenchError(f"{source}: no subcircuit {CELL}")
-    if tuple(header.group(1).split()) != PORTS:
-        raise BenchError(f"{source}: ports {header.group(1).split()}, not {list(PORTS)}")
-    if not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
-        raise BenchError(f"{source}: no .ends")
-    text = re.sub(rf"^(\.subckt\s+){CELL}\b", rf"\g<1>{CELL}_extracted", text, flags=re.MULTILINE | re.IGNORECASE)
-    return re.sub(rf"^(\.ends)\s+{CELL}\b", rf"\g<1> {CELL}_extracted", text, flags=re.MULTILINE | re.IGNORECASE)
-
-
 def bench(monitor: Monitor):
-    try:
-        text = EXTRACTED.read_text()
-        stale = EXTRACTED.stat().st_mtime < LAYOUT.stat().st_mtime
-    except OSError as error:
-        raise BenchError(f"{error.filename} cannot be read: run make extracted") from None
-    if stale:
-        raise BenchError(f"{EXTRACTED} is older than {LAYOUT}: run make extracted")
-    copy = monitor.setting.folder / "delay_line_extracted.spice"
-    copy.write_text(renamed(text, str(EXTRACTED)))
+    copy = copy_beside(CELL, PORTS, monitor.setting.folder)
 
     # both copies run on the monitor's own rail, bias and mode nets, copied by ideal sources
     copied = ["brail rail_copy 0 v = v(xmon.rail)", "bnbias nbias_copy 0 v = v(xmon.nbias)",
