@@ -134,6 +134,14 @@ class Channel:
                 metal.append((tech.MET1, piece.net, Rect(snap(pin.x - WIRE / 2), snap(min(edge, y) - WIRE / 2),
                                                          snap(pin.x + WIRE / 2), snap(max(edge, y) + WIRE / 2))))
                 vias.add((piece.net, pin.x, y))
+
+        # pads of one net on one track closer than the metal space are joined, so no notch is left
+        for net, x, y in sorted(vias):
+            following = [other for other in vias if other[0] == net and other[2] == y and x < other[1] < x + PAD
+                         + RULES.met1_space]
+            for _, other, _ in following:
+                bar = Rect(snap(x - PAD / 2), snap(y - PAD / 2), snap(other + PAD / 2), snap(y + PAD / 2))
+                metal += [(tech.MET1, net, bar), (tech.MET2, net, bar)]
         return metal, sorted(vias)
 
 

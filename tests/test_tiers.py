@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from boxwell.blocks.netlist import Device
-from boxwell.channel import PAD, TRACK, VERTICAL, Channel, ChannelError, Pin, tracks
+from boxwell.channel import PAD, TRACK, VERTICAL, Channel, ChannelError, Pin, draw_wiring, tracks
 from boxwell.dense_rows import Chain, draw_row, unfolded
 from boxwell.devices import Mosfet
 from boxwell.draw import Canvas, Rect
@@ -79,6 +79,14 @@ def test_garbled_pins_fail():
         channel.wires(0.0, channel.height() - 0.005)
     metal, vias = channel.wires(0.0, channel.height())
     assert len(vias) == 2 and channel.height() == pytest.approx(2 * TRACK)
+
+
+def test_close_vias_of_one_net_on_a_track_are_joined():
+    # a net's lower pin and upper pin 0.42 um apart meet on one track, their pads 0.1 um apart on met1
+    channel = Channel((Pin("a", 1.0, 1), Pin("a", 1.42, -1)))
+    metal, vias = channel.wires(0.0, channel.height())
+    layout = gds.new_layout()
+    draw_wiring(Canvas(layout, "joined"), metal, vias)
 
 
 def test_clearances_by_hand():
