@@ -30,7 +30,7 @@ outline: views
 	$(PY) -m boxwell.outline $(BUILD)
 
 # each monitor's outline: laid-out blocks from their LEF, the rest at a laid-out block's ratio, and the top
-# wiring; an estimate over the limit passes only while signoff/pending holds it open
+# wiring; an estimate over the limit passes only while the area row stands open in signoff/pending
 estimate: views
 	$(PY) -m boxwell.estimate $(BUILD) --pending signoff/pending
 

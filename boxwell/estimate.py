@@ -11,6 +11,7 @@ from pathlib import Path
 from .outline import OutlineError, gate_figures, lef_area
 
 LIMIT = 3000.0
+AREA_ROW = "area"
 # the top joins four blocks by about fourteen nets, a channel of that many tracks along the monitor's long
 # side, which is about a tenth of the limit; taken as 15 % of the blocks' outlines
 WIRING = 0.15
@@ -91,6 +92,11 @@ def monitor_parts(build: Path, top: str, blocks: list[str], laid_out: set[str]) 
     return parts
 
 
+def area_keys(variant: str) -> set[str]:
+    """The keys of signoff/pending under which the monitor's area row stands open."""
+    return {f"nbti_monitor:spec:{AREA_ROW}", f"nbti_monitor-{variant}:spec:{AREA_ROW}"}
+
+
 def report(variant: str, result: Estimate, open_rows: set[str]) -> tuple[list[str], bool]:
     lines = [f"{variant}: {'block':18} {'outline_um2':>12} {'gate_um2':>9} {'ratio':>6}  from"]
     for part in result.parts:
@@ -103,17 +109,13 @@ def report(variant: str, result: Estimate, open_rows: set[str]) -> tuple[list[st
                          f"ratio of {source}")
     lines.append(f"{variant}: {'top wiring':18} {result.wiring:12.2f}  {WIRING:.0%} of the blocks")
     over = result.total > LIMIT
-    key = f"boxwell:estimate:{variant}"
-    verdict = "within" if not over else "over, open in signoff/pending" if key in open_rows else "OVER"
+    held = bool(area_keys(variant) & open_rows)
+    verdict = "within" if not over else "over, with the area row open in signoff/pending" if held else "OVER"
     lines.append(f"{variant}: {'estimate':18} {result.total:12.2f}  limit {LIMIT:.0f}, {verdict}")
     for name in sorted(result.borrowed):
         lines.append(f"{variant}: gate budget of {name}: {result.budget(name):.1f} um2 "
                      f"({SPARE:.0%} under the limit)")
-    passed = (not over) or key in open_rows
-    if not over and key in open_rows:
-        lines.append(f"{variant}: {key} is in signoff/pending, but the estimate is within the limit")
-        passed = False
-    return lines, passed
+    return lines, not over or held
 
 
 def pending_rows(path: Path | None) -> set[str]:
@@ -127,7 +129,8 @@ def pending_rows(path: Path | None) -> set[str]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", type=Path, help="the build folder, with lef/ and spice/")
-    parser.add_argument("--pending", type=Path, help="rows of signoff/pending that hold an estimate open")
+    parser.add_argument("--pending", type=Path, help="signoff/pending, whose open area row holds an estimate over "
+                                                     "the limit open")
     args = parser.parse_args(argv)
     from .configurations import configurations, laid_out_blocks
 

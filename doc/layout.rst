@@ -3,8 +3,9 @@ Layout reference
 
 The blocks of the monitor are drawn in a dense row style, in which devices of one well share rows and one
 guard ring, and every block draws its own layout from the same list of devices that its subcircuit emits. The
-delay line is the first block drawn this way. The primitives keep their own sign-off cells, each device row in
-a ring of its own, as described in the primitive library reference.
+delay line, the mode switches and the follower are drawn this way. The CMOS switch and the stage keep sign-off
+cells of their own, drawn in the tiers of the blocks below. The other primitives keep theirs, each device row
+in a ring of its own, as described in the primitive library reference.
 
 Row style
 ---------
@@ -36,7 +37,14 @@ The generator turns each device to meet its neighbour and refuses a chain whose 
        and the switching device of a stage, carry li only.
    * - implant and marker
      - One implant band and, for low-threshold devices, one lvtn band over each row, because the gaps between
-       chains are under the implant spacing.
+       chains are under the implant spacing. A row holds devices of one flavour (standard, low-threshold or
+       native).
+   * - native devices
+     - A row of nfet_03v3_nvt also carries one hvi band 0.33 um past its diffusion and lvid and lvtn bands
+       0.18 um past it. Chains of a native row are 0.30 um apart (diff/tap.15a).
+   * - fingers
+     - A device of several fingers is drawn as single fingers in one chain, named as the netlist names them
+       (``cascode_0`` to ``cascode_3``).
 
 Signal nets are joined by ``boxwell.route.Router``, a maze router on met1 and met2 over a grid that has a line
 through the centre of every terminal and further lines at 0.46 um. Occupancy is kept on the 0.005 um
@@ -47,13 +55,82 @@ every net is routed again, at most twelve times, and then the build fails. Notch
 are filled, and every met1 and met2 spacing and width of the cell is tested before the metal is written, so
 that the build fails rather than draw an error.
 
+Tiers
+-----
+
+The mode switches, the follower and the sign-off cells of the CMOS switch and the stage are drawn by
+``boxwell.tiers.draw_tiers`` in up to two tiers inside one substrate ring. The lower tier holds groups side by
+side: nfets on the substrate, and pfets in an N-well ring on their bulk. The upper tier holds N-well groups only
+and is drawn upside down, so that the poly heads of both tiers face the routing channel between them and the
+supply columns of each tier run away from it, into the side of their ring. Where each tier is one group with as
+many chains as the other, chain k of the upper tier sits over chain k of the lower, so that a gate's pfets sit
+over its nfets. Each group's rows follow the row style above.
+
+Every chain in a tier takes a pitch of 0.385 um (``Chain.pitch``): a column is widened until its contacts lie
+at least that far from the centre of each gate beside it, so that a via pad on a column and a met1 wire from a
+neighbouring head keep 0.14 um between them. With that pitch a column and a gate together take 0.77 um at
+every gate length, so an nfet chain and a pfet chain of the same gates line up.
+
+.. list-table:: Spacing between the edges of a tier
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - edges
+     - um
+     - reason
+   * - substrate ring to diffusion
+     - 0.27
+     - diff/tap.3
+   * - substrate ring to native diffusion
+     - 0.60
+     - the hvi band, and 0.27 past it
+   * - substrate ring to N-well
+     - 0.13
+     - diff/tap.11
+   * - diffusion to diffusion of another group
+     - 0.74
+     - two lvtn bands of 0.18 um, 0.38 um apart (lvtn.2)
+   * - diffusion to native diffusion
+     - 0.74
+     - as above, and past the hvi band
+   * - diffusion to N-well
+     - 0.45
+     - the row's implant 0.125 um past its diffusion and the n-implant of the ring's tap 0.055 um inside the
+       well, 0.38 um apart (nsd.1)
+   * - native diffusion to N-well
+     - 1.03
+     - the hvi band and 0.70 um to a low-voltage N-well (hvi.5), past 0.825 um from thick-oxide diffusion
+   * - N-well to N-well
+     - 1.27
+     - nwell.2a
+
+Each N-well ring of the lower tier carries met1 on its lower side, and each of the upper tier on its upper side,
+so the side that faces the channel is tap and li only and met1 crosses it.
+
+Channel
+-------
+
+Every terminal of a routed net enters the channel at a pin on the channel's edge, 0.80 um past the diffusion,
+where a via pad clears the met1 of the heads. A head goes there on met1. A column goes there on met1 between
+the heads beside it where they leave 0.14 um, and otherwise by a via on its strip, a met2 stub through the row
+of heads and a second via at the pin. ``boxwell.channel`` joins the pins with met1 verticals to met2 tracks at
+a pitch of 0.46 um. Each net is cut at every pin into segments, so that a net can change track (a dogleg), and
+the segments go onto tracks by the left-edge rule. An upper pin less than 0.385 um from a lower pin of another
+net puts its segment on a track above the other's, so that the two verticals never overlap. Two nets that would
+each have to sit above the other leave no order, and the channel refuses them. ``draw_tiers`` then moves the
+upper tier sideways in steps of 0.05 um, up to 1 um either way from the position where the first columns of the
+tiers line up, and fails if no move clears the channel. The channel is as tall as its tracks need. Pads of one
+net that lie closer than 0.46 um on one track are joined on met1 and met2. Every met1 and met2 spacing and width
+of the cell is tested before the metal is written.
+
 Ring scheme
 -----------
 
 Each well and supply has one ring (``boxwell.primitives.guard_ring.GuardRing``). A P-substrate ring on vss
-encloses the whole block. Each N-well has an n-tap ring on its own supply inside it, with met1 on its top side
-only, so that met1 crosses the other three sides. Every ring is closed in tap, licon and li, and carries its
-net's label on met1.
+encloses the whole block. Each N-well has an n-tap ring on its own supply inside it, with met1 on one side
+only, so that met1 crosses the other three sides: the top side in the delay line, and in the tiers the side
+away from the channel. Every ring is closed in tap, licon and li, and carries its net's label on met1. Native
+devices share the substrate ring with the low-voltage nfets; the ring's tap lies outside the hvi band.
 
 Delay line
 ----------
@@ -83,6 +160,44 @@ the drawn boundary, which signoff also reports as ``delay_line.area_um2``.
 The delay line is a cell of ``signoff/nbti_monitor.toml`` with its layout and LEF. signoff's drc (the kit's
 KLayout deck and Magic's full rules), lvs with pins and device sizes, pex and lef pass for it on both variants.
 The stage delay of the extracted layout is given in the monitor study.
+
+Mode switches
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - tier
+     - chains, left to right
+   * - lower, substrate
+     - The MS and En nfets (stress_b, dut_gate, dut_drain); the ms inverter with the meas nand
+       (ms_b, vss, mid, meas_b); the en inverter with the idle nand (en, vss, mid, idle_b); the meas inverter.
+   * - upper, vdd N-well
+     - The MS and En pfets with the drain and gate pull-ups (stress_b, dut_gate, dut_drain, vdd, dut_gate); the
+       ms inverter with the meas nand; the en inverter with the idle nand; the meas inverter, each over its
+       nfets.
+
+Follower
+--------
+
+One lower tier holds, left to right, the native follower and the four fingers of its cascode on one
+thick-oxide diffusion (rail, inner, drain, inner, drain, inner) under one poly head on vout, then the rail's
+cut-off, the sink and the sink's cut-off on one diffusion (vss, rail, sunk, vss), then the drain cut-off in an
+N-well ring on vdd. The channel lies above the tier. The cascode was one device of W = 16 um and is now four
+fingers of W = 4 um, the follower's own width, in the schematic as in the layout.
+
+Outlines
+--------
+
+``make outline`` prints each laid-out block's outline from its LEF and its gate area from its generated
+netlist, against its share of the area budget. ``make estimate`` (``boxwell/estimate.py``) estimates each
+monitor's outline: the laid-out blocks at their LEF outlines, each other block at its gate area times the
+outline-to-gate ratio of the laid-out block nearest to it in mean gate area per device, and the top wiring at
+15 % of the blocks, against 3000 um2. It prints the largest gate area of each estimated block that keeps the
+estimate 10 % under the limit, which is that block's gate budget. An estimate over the limit fails unless the
+monitor's area row stands open in ``signoff/pending``. A missing LEF, a netlist without a block and a block with
+no gate area exit with 2 and name the block.
 
 Guard ring check
 ----------------

@@ -46,9 +46,10 @@ def test_an_estimate_just_past_the_limit_fails_and_just_under_passes():
     lines, passed = report("core", result(LIMIT + 0.5), set())
     assert not passed and "OVER" in lines[-2]
     assert report("core", result(LIMIT - 0.5), set())[1]
-    # an open row holds an estimate over the limit open, and a row under an estimate within fails
-    assert report("core", result(LIMIT + 0.5), {"boxwell:estimate:core"})[1]
-    assert not report("core", result(LIMIT - 0.5), {"boxwell:estimate:core"})[1]
+    # the monitor's open area row holds an estimate over the limit open, narrowed to the variant or not
+    assert report("core", result(LIMIT + 0.5), {"nbti_monitor:spec:area"})[1]
+    assert report("core", result(LIMIT + 0.5), {"nbti_monitor-core:spec:area"})[1]
+    assert not report("core", result(LIMIT + 0.5), {"nbti_monitor-always_on:spec:area"})[1]
 
 
 def test_nearest_block_by_gate_per_device_in_either_order():
