@@ -7,23 +7,26 @@ and an 8-stage current-starved delay line turn into a pulse delay. Every cell is
 the kit's `libs.tech/combined/sky130.lib.spice`.
 
 This release holds the generator base, the primitive library, the whole monitor at schematic level and the
-delay line laid out. The primitives are the N-well and P-substrate guard rings, the matched pair, the ratioed
+delay line, the mode switches and the follower laid out. The primitives are the N-well and P-substrate guard rings, the matched pair, the ratioed
 mirror, the stacked cascode, the CMOS switch, the current-starved inverter stage and the native device, and
 `doc/primitives.rst` describes each cell and its sign-off figures. The monitor's mode switches, extractor, DUT
 bias, native follower and 8-stage delay line are built as SPICE in two configurations, the core-logic monitor
 (DUT W = 1 um, L = 0.15 um) and the always-on monitor (L = 0.18 um), and `doc/monitor_study.rst` gives their
-figures at every corner. The delay line is drawn in the dense row style of `doc/layout.rst`, one ring per well
-and supply, and is signed off as a cell of the monitor. The other blocks' layouts, the monitor's top and the
+figures at every corner. The delay line, the mode switches and the follower are drawn in the dense row style
+of `doc/layout.rst`, one ring per well and supply, and are signed off as cells of the monitor. An outline
+estimate of each monitor gives the extractor's gate budget. The extractor's layout, the monitor's top and the
 DLL follow.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | builds every view into `build/`: GDS, SPICE and LEF of each primitive and of the delay line, and the SPICE of both monitors |
-| `make test` | runs the unit tests, the guard ring check and the outline script on every laid-out block, then `signoff run` on the primitives and on both monitor variants, then prints `signoff/pending` |
+| `make` | builds every view into `build/`: GDS, SPICE and LEF of each primitive and of each laid-out block, and the SPICE of both monitors |
+| `make test` | runs the unit tests, the guard ring check and the outline script on every laid-out block and the outline estimate of both monitors, then `signoff run` on the primitives and on both monitor variants, then prints `signoff/pending` |
 
 `make` makes a virtual environment in `.venv` from `/usr/bin/python3` and installs `requirements.txt` into it.
+`make extracted` writes the extracted netlists of the laid-out blocks, which the study's extracted benches
+simulate.
 `make lock` copies the locked specification into `signoff/` while working. CI runs `.ci/run`, which calls the
 two commands above.
 
@@ -39,7 +42,7 @@ means that everything that failed stands in `signoff/pending` with its reason.
 
 | folder | contents |
 |---|---|
-| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `dense_rows.py` and `route.py` (the row style and its router), `blocks/`, `configurations.py`, `views/`, and the project's checks `ring_check.py` and `outline.py` |
+| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `dense_rows.py` and `route.py` (the row style and the delay line's router), `tiers.py` and `channel.py` (the two-tier floorplan and its channel router), `blocks/`, `configurations.py`, `views/`, and the project's checks `ring_check.py`, `outline.py` and `estimate.py` |
 | `benches/` | ngspice decks of the primitive rows, and the monitor's command benches with their shared module `monitor_bench.py` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
@@ -47,8 +50,10 @@ means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Routing
 
-The blocks' signal nets are joined by the project's own router, `boxwell/route.py`, a maze search on met1 and
-met2 that keeps every other net's metal at its spacing on the manufacturing grid. kfactory's electrical
+The delay line's signal nets are joined by the project's own router, `boxwell/route.py`, a maze search on met1
+and met2 that keeps every other net's metal at its spacing on the manufacturing grid. The blocks drawn in tiers
+use `boxwell/channel.py`, a left-edge channel router with doglegs and vertical constraints, on met1 verticals
+and met2 tracks. kfactory's electrical
 `route_bundle` joins start ports to end ports in bundles on one layer, with obstacles given as boxes, while
 the rows need nets of up to a dozen terminals joined on two layers with vias among the terminals of other
 nets, so no maintained library was taken for it.
