@@ -9,6 +9,9 @@ from monitor_bench import BenchError
 
 EXTRACTED = Path("build/extracted")
 LAYOUTS = Path("build/gds")
+# pex adds wiring capacitance only, so a settled level of the extracted copy moves only with the devices'
+# source and drain areas; the runs so far differ by at most 0.042 mV
+LEVEL_TOLERANCE_MV = 1.0
 
 
 def renamed(text: str, source: str, cell: str, ports: tuple[str, ...]) -> str:
@@ -39,3 +42,10 @@ def copy_beside(cell: str, ports: tuple[str, ...], folder: Path, extracted: Path
     copy = folder / f"{cell}_extracted.spice"
     copy.write_text(renamed(text, str(netlist), cell, ports))
     return copy
+
+
+def check_levels(difference_mv: float, source: str, what: str) -> None:
+    """Refuses an extracted copy whose settled levels stray from the schematic's."""
+    if not difference_mv <= LEVEL_TOLERANCE_MV:
+        raise BenchError(f"{source}: the extracted {what} is {difference_mv:.3f} mV from the schematic's, "
+                         f"past {LEVEL_TOLERANCE_MV} mV")

@@ -5,7 +5,7 @@ from __future__ import annotations
 import os
 import sys
 
-from extracted import copy_beside
+from extracted import check_levels, copy_beside
 from monitor_bench import BenchError, Monitor, main, one, run
 
 CELL = "follower"
@@ -44,6 +44,7 @@ def bench(monitor: Monitor):
         if not rising(rails[name]):
             raise BenchError(f"{source}: the {name} rail does not rise with vout: {rails[name]}")
     difference = max(abs(a - b) for a, b in zip(rails["schematic"], rails["extracted"]))
+    check_levels(1000 * difference, source, "rail")
     middle = VOUTS.index(0.6)
     notes = [f"rail at vout = {vout:g} V: {a:.4f} V (schematic), {b:.4f} V (extracted)"
              for vout, a, b in zip(VOUTS, rails["schematic"], rails["extracted"])]

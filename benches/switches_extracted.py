@@ -5,7 +5,7 @@ from __future__ import annotations
 import os
 import sys
 
-from extracted import copy_beside
+from extracted import check_levels, copy_beside
 from monitor_bench import BenchError, Monitor, main, one, run
 
 CELL = "mode_switches"
@@ -96,6 +96,7 @@ def bench(monitor: Monitor):
                                  + "; ".join(problems))
     difference = max(abs(read[("schematic", node, k)] - read[("extracted", node, k)])
                      for node in NODES for k in range(len(STATES)))
+    check_levels(1000 * difference, source, "switches' levels")
     delays = {name: one(output, f"{name}_delay_ns", source) for name in COPIES}
     if min(delays.values()) <= 0:
         raise BenchError(f"{source}: meas delays {delays}")

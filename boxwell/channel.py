@@ -135,25 +135,50 @@ class Channel:
                                                          snap(pin.x + WIRE / 2), snap(max(edge, y) + WIRE / 2))))
                 vias.add((piece.net, pin.x, y))
 
-        # pads of one net on one track closer than the metal space are joined, so no notch is left
-        for net, x, y in sorted(vias):
-            following = [other for other in vias if other[0] == net and other[2] == y and x < other[1] < x + PAD
-                         + RULES.met1_space]
-            for _, other, _ in following:
-                bar = Rect(snap(x - PAD / 2), snap(y - PAD / 2), snap(other + PAD / 2), snap(y + PAD / 2))
-                metal += [(tech.MET1, net, bar), (tech.MET2, net, bar)]
+        # pads of one net closer than a pad and a space on one track are joined on both metals, so that no
+        # notch is left, and keep only the vias a via space apart
+        joined: set[tuple[str, float, float]] = set()
+        for net, y in sorted({(net, y) for net, _, y in vias}):
+            xs = sorted(x for other, x, at in vias if other == net and at == y)
+            clusters = [[xs[0]]]
+            for x in xs[1:]:
+                if x - clusters[-1][-1] < PAD + RULES.met1_space - 1e-9:
+                    clusters[-1].append(x)
+                else:
+                    clusters.append([x])
+            for cluster in clusters:
+                if len(cluster) > 1:
+                    bar = Rect(snap(cluster[0] - PAD / 2), snap(y - PAD / 2), snap(cluster[-1] + PAD / 2),
+                               snap(y + PAD / 2))
+                    metal += [(tech.MET1, net, bar), (tech.MET2, net, bar)]
+                kept = [cluster[0]]
+                for x in cluster[1:]:
+                    if x - kept[-1] >= RULES.via + RULES.via_space - 1e-9:
+                        kept.append(x)
+                joined |= {(net, x, y) for x in kept}
+        vias = joined
         return metal, sorted(vias)
 
 
 def draw_wiring(canvas: Canvas, metal: list[tuple[tech.Layer, str, Rect]],
                 vias: list[tuple[str, float, float]]) -> None:
-    """Draws metal and vias with their pads, and refuses any met1 or met2 spacing or width error among
-    everything on those layers of the cell."""
+    """Draws metal and vias with their pads, and refuses any via1 that is not one cut of its size at its
+    spacing, and any met1 or met2 spacing or width error, among everything on those layers of the cell."""
     for layer, _, rect in metal:
         canvas.rect(layer, rect)
     for _, x, y in vias:
         canvas.via1(x, y)
     dbu = canvas.layout.dbu
+    cuts = db.Region(canvas.cell.shapes(canvas.index(tech.VIA1))).merged()
+    size = int(round(RULES.via / dbu))
+    for cut in cuts.each():
+        box = cut.bbox()
+        if not cut.is_box() or box.width() != size or box.height() != size:
+            raise ValueError(f"via1 of {box.width() * dbu:g} by {box.height() * dbu:g} um at "
+                             f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})")
+    for pair in cuts.space_check(int(round(RULES.via_space / dbu))).each():
+        centre = pair.bbox().center()
+        raise ValueError(f"via1 closer than {RULES.via_space} um at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f})")
     for layer, space in ((tech.MET1, RULES.met1_space), (tech.MET2, RULES.met2_space)):
         region = db.Region(canvas.cell.shapes(canvas.index(layer))).merged()
         limit = int(round(space / dbu))

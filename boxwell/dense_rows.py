@@ -23,9 +23,17 @@ MCON_END = RULES.mcon / 2 + RULES.met1_mcon_enclosure
 
 @dataclass(frozen=True)
 class Terminal:
+    """Where a routed net comes out on met1; a head's pin sits over the middle gate under it, since a
+    head over several gates spans the columns between them."""
+
     net: str
     met1: Rect
     head: bool = False
+    pin: float | None = None
+
+    @property
+    def x(self) -> float:
+        return self.pin if self.pin is not None else snap(self.met1.centre[0])
 
 
 @dataclass(frozen=True)
@@ -226,7 +234,9 @@ class Chain:
                 for cx in mcons:
                     rect(tech.MCON, centred(cx, middle, RULES.mcon, RULES.mcon))
                 pad = Rect(snap(mcons[0] - MCON_END), li.y0, snap(mcons[-1] + MCON_END), li.y1)
-                terminals.append(Terminal(net, rect(tech.MET1, pad).moved(x, top), head=True))
+                gate = gates[(first + last) // 2]
+                terminals.append(Terminal(net, rect(tech.MET1, pad).moved(x, top), head=True,
+                                          pin=snap(x + (gate[0] + gate[1]) / 2)))
         rect(tech.NPC, Rect(snap(min(head_contacts) - RULES.licon / 2 - RULES.npc_licon_enclosure),
                             snap(contact_y0 - RULES.npc_licon_enclosure),
                             snap(max(head_contacts) + RULES.licon / 2 + RULES.npc_licon_enclosure),

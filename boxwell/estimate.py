@@ -67,11 +67,25 @@ class Estimate:
         return self.blocks + self.wiring
 
     def budget(self, name: str) -> float:
-        """The largest gate area of the named block that keeps the estimate within the limit with the spare."""
+        """The largest gate area of the named block that keeps the estimate within the limit with the spare.
+
+        At that gate area another laid-out block may be the nearest, so the budget is taken again with that
+        block's ratio until the nearest block stays; where the choice goes round, the least budget stands.
+        """
         part = next(part for part in self.parts if part.name == name)
-        source = next(other for other in self.parts if other.name == self.borrowed[name])
+        laid_out = [other for other in self.parts if other.outline is not None]
         others = sum(self.outline(other) for other in self.parts if other.name != name)
-        return (LIMIT * (1 - SPARE) / (1 + WIRING) - others) / source.ratio
+        room = LIMIT * (1 - SPARE) / (1 + WIRING) - others
+        source = next(other for other in laid_out if other.name == self.borrowed[name])
+        seen: dict[str, float] = {}
+        while source.name not in seen:
+            seen[source.name] = room / source.ratio
+            resized = Part(part.name, max(seen[source.name], 1e-9), part.devices, None)
+            following = nearest(resized, laid_out)
+            if following.name == source.name:
+                return seen[source.name]
+            source = following
+        return min(seen.values())
 
 
 def estimate(parts: list[Part]) -> Estimate:

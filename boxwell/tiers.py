@@ -6,7 +6,7 @@ from typing import TYPE_CHECKING
 import klayout.db as db
 
 from . import tech
-from .dense_rows import HEAD_GAP, Chain, Terminal, chain_gap, chained, draw_row, head_top, routed_nets
+from .dense_rows import HEAD_GAP, Chain, Terminal, chain_gap, chained, draw_row, head_top, routed_nets, unfolded
 from .channel import PAD, VERTICAL, WIRE, Channel, ChannelError, Pin, draw_wiring
 from .draw import Canvas, Rect
 from .primitives.guard_ring import GuardRing
@@ -174,11 +174,16 @@ def floorplan(lower: list[Group], upper: list[Group], substrate: str, channel: f
     for group in lower:
         if group.well == "psub" and group.bulk != substrate:
             raise ValueError(f"substrate chains on {group.bulk}, not on the ring's {substrate}")
+    wells = [group.bulk for group in [*lower, *upper] if group.well == "nwell"]
+    for net in sorted(set(wells)):
+        if wells.count(net) > 1:
+            raise ValueError(f"two N-well groups on {net}, whose rings nothing inside the cell would join")
     if len(lower) == 1 and len(upper) == 1 and len(lower[0].chains) == len(upper[0].chains):
         (low_tier, low_right), (high_tier, high_right) = place_pairs(lower[0], upper[0], shift)
     else:
-        low_tier, low_right = place_across(lower)
-        high_tier, high_right = place_across(upper, shift) if upper else ([], 0.0)
+        # a move to the left moves the lower tier to the right, so that no tier crosses the ring's clearance
+        low_tier, low_right = place_across(lower, max(0.0, -shift))
+        high_tier, high_right = place_across(upper, max(0.0, shift)) if upper else ([], 0.0)
     rings = []
 
     # lower tier, diffusion tops aligned
@@ -229,6 +234,17 @@ def floorplan(lower: list[Group], upper: list[Group], substrate: str, channel: f
                      Rect(0.0, 0.0, max(low_right, high_right), top))
 
 
+def _check_supplies(groups: list[Group], substrate: str, supplies: set[str]) -> None:
+    """Refuses a column on a supply other than the one its group's ring carries, which nothing would join."""
+    for group in groups:
+        own = substrate if group.well == "psub" else group.bulk
+        for chain in group.chains:
+            stray = sorted(set(chain.columns()) & supplies - {own})
+            if stray:
+                raise ValueError(f"chain {chain.name}: a column on {stray[0]}, which its ring on {own} does not "
+                                 "carry")
+
+
 def _draw_rows(canvas: Canvas, plan: Floorplan, substrate: str, routed: set[str]) -> list[tuple[Terminal, int]]:
     """Draws both tiers; returns each terminal in cell coordinates with the side of the channel that it
     faces, 1 for the lower tier and -1 for the upper."""
@@ -248,7 +264,7 @@ def _draw_rows(canvas: Canvas, plan: Floorplan, substrate: str, routed: set[str]
         ring, _, inner_bottom = next(wells)
         reach = {placed.group.bulk: snap(-(inner_bottom + ring.inner_height + into))}
         row = draw_row(flipped, list(zip(placed.group.chains, placed.xs)), -plan.upper_bottom, routed, reach)
-        terminals += [(Terminal(t.net, flipped.placed(t.met1), t.head), -1) for t in row.terminals]
+        terminals += [(Terminal(t.net, flipped.placed(t.met1), t.head, t.pin), -1) for t in row.terminals]
     return terminals
 
 
@@ -266,7 +282,7 @@ def _entries(terminals: list[tuple[Terminal, int]], low: float,
     for terminal, side in terminals:
         edge = low if side == 1 else high
         rect = terminal.met1
-        x = snap(rect.centre[0])
+        x = terminal.x
         pins.append(Pin(terminal.net, x, side))
         reach = Rect(snap(x - WIRE / 2), min(rect.y0, edge), snap(x + WIRE / 2), max(rect.y1, edge))
         if terminal.head:
@@ -299,6 +315,7 @@ def draw_tiers(canvas: Canvas, lower: list[Group], upper: list[Group], ports: tu
     wells = {group.bulk for group in [*lower, *upper] if group.well == "nwell"}
     supplies = {substrate} | wells
     routed = routed_nets(chains, supplies, set(ports))
+    _check_supplies([*lower, *upper], substrate, supplies)
 
     # the channel's height from a sketch, since pins lie where they do whatever the height; the upper tier
     # is moved sideways until no two nets cross with their pins over one another
@@ -315,6 +332,8 @@ def draw_tiers(canvas: Canvas, lower: list[Group], upper: list[Group], ports: tu
             height = channel.height()
             break
         except ChannelError as error:
+            if not upper:
+                raise
             crossing = error
     else:
         raise ChannelError(f"no move of the upper tier clears the channel: {crossing}")
@@ -349,8 +368,9 @@ def draw_tiers(canvas: Canvas, lower: list[Group], upper: list[Group], ports: tu
 def draw_primitive(canvas: Canvas, units: list[tuple[Device, str]], ports: tuple[str, ...]) -> Rect:
     """A primitive's devices in the tiers: nfets on the substrate of their bulk below, pfets in an N-well
     above, each polarity along as few diffusions as the order of the units allows."""
-    nfets = [device for device, _ in units if device.device.kind.polarity == "n"]
-    pfets = [device for device, _ in units if device.device.kind.polarity == "p"]
+    fingers = [finger for device, _ in units for finger in unfolded(device)]
+    nfets = [device for device in fingers if device.device.kind.polarity == "n"]
+    pfets = [device for device in fingers if device.device.kind.polarity == "p"]
     if not nfets:
         raise ValueError("a primitive in the tiers needs an nfet for its substrate ring")
     lower = [Group("psub", tuple(chained(nfets, VERTICAL)))]

@@ -442,3 +442,89 @@ eight other device sizes in the line, each clean in drc and lvs with every devic
        carry met1 only where it is drawn, as the layout reference says: the N-well rings of the line have
        met1 on their top side only, so that signals cross the other three sides on met1.
 
+
+Review of the tiers and the small blocks
+----------------------------------------
+
+The tiers, the channel router, the layouts of the mode switches and the follower, the sign-off cells of the
+CMOS switch and the stage, the outline estimate and the extracted benches were given to a reviewer who had no
+part in them, with the plan. It drew variants in a scratch copy (other sizes, fingers, group orders and nets)
+and ran them through the build and signoff's drc and lvs. It found H1 to H9. Its other cases held: the
+follower's groups in three orders, a native tier under an N-well tier, stepped widths under the pitch rule,
+a head over three gates above two routed columns, a net whose pins are all at one x, touching segments of one
+net, ports with one terminal, two more CMOS switch sizes and the estimate's use of the pending list. After the
+fixes below, the thirteen variants that draw and the three diode and mirror cells of H2 were run again here,
+and each is clean in drc and lvs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - A native device under one pfet, and a tier of stepped widths, drew two vias of one net 0.02 um and
+       0.15 um apart on one track. drc failed via.1a_b and via.2, and the build had not refused it, because
+       its last test read met1 and met2 only.
+     - high
+     - Keep one via where pins of one net on a track are closer than two cuts, and test the vias.
+     - Fixed. Pads of one net closer than 0.46 um on a track are joined on met1 and met2 and keep only vias
+       0.32 um apart, and the build fails on a via1 that is not one 0.15 um cut or lies under 0.17 um from
+       another (``tests/test_tiers.py``). Both variants are clean in drc and lvs.
+   * - H2
+     - A diode-connected nfet, whose head and drain column are 0.385 um apart, was refused with a met1 notch,
+       so every diode and mirror failed to draw.
+     - medium
+     - As H1.
+     - Fixed by the pads joined in H1. A diode alone, a mirror and a mirror with a pfet diode load draw and are
+       clean in drc and lvs.
+   * - H3
+     - An nfet with its drain on vdd, or a pfet with its source on vss, drew without a word and failed lvs: a
+       column on a supply other than its own ring's is neither routed nor taken to a ring.
+     - high
+     - Route such a column or refuse it.
+     - Refused, with the chain and the net named (``tests/test_tiers.py``). No block needs one yet.
+   * - H4
+     - Two N-well groups on vdd, in one tier or one in each, drew two rings that nothing joined, and lvs found
+       the port vdd open.
+     - high
+     - Join the rings or refuse a second ring on one net.
+     - Refused (``tests/test_tiers.py``). A block whose pfets need two wells on one net waits for a strap.
+   * - H5
+     - With groups placed one after another, a move of the upper tier to the left put its N-well 0.08 um from
+       the substrate ring, against 0.13 um, and drc failed diff/tap.3 and diff/tap.10.
+     - high
+     - Bound the move as the paired placement does.
+     - Fixed. A move to the left moves the lower tier to the right instead (``tests/test_tiers.py``, at three
+       moves).
+   * - H6
+     - A head over an even number of gates had its pin over the column between them, so the follower with a
+       cascode of two, three, five or six fingers, and an inverter folded in two, found no channel.
+     - medium
+     - Put a head's pin over a gate.
+     - Fixed. The pin sits over the middle gate under the head (``tests/test_tiers.py``). The cascode of two
+       and of six fingers draws and is clean in drc and lvs.
+   * - H7
+     - The sign-off cell of a primitive with a device of two fingers could not be drawn, nor one that mixes
+       standard and low-threshold pfets, though its SPICE could.
+     - medium
+     - Draw fingers singly and give each flavour a group.
+     - Fingers fixed (``tests/test_tiers.py``). Mixed flavours are refused with a message, since each flavour
+       would need a well of its own on one net (H4). No primitive of the catalogue mixes them.
+   * - H8
+     - The extracted-follower bench passed an extraction with three of the four cascode fingers deleted and
+       the sink narrowed, 41.9 mV from the schematic.
+     - medium
+     - Bound the difference.
+     - Fixed. Both extracted benches fail past 1 mV between the settled levels of the two copies, which pex
+       (capacitance only) leaves within 0.042 mV (``tests/test_line_extracted.py``).
+   * - H9
+     - The gate budget took the ratio of the block nearest at today's gate area, which need not be the
+       nearest at the budget: a constructed case borrowed one block's ratio, and at its budget the other's
+       applied and the estimate came out over.
+     - low
+     - Take the budget again until the nearest block stays.
+     - Fixed (``tests/test_estimate.py``). The monitor's extractor keeps the follower's ratio at its budget.

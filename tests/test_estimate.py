@@ -62,6 +62,19 @@ def test_nearest_block_by_gate_per_device_in_either_order():
     assert nearest(small, [coarse, fine]).name == "fine"
 
 
+def test_budget_taken_again_where_the_nearest_block_changes():
+    # at 1000 um2 over 300 devices the block is nearest to coarse (3.3 against 10 um2 a device); at the
+    # budget that coarse's ratio of 5 gives, 1.4 um2 a device, fine (0.25) is nearer than coarse (10)
+    fine = Part("fine", 1.0, 4, 30.0)
+    coarse = Part("coarse", 40.0, 4, 200.0)
+    result = estimate([fine, coarse, Part("big", 1000.0, 300, None)])
+    assert result.borrowed["big"] == "coarse"
+    room = LIMIT * (1 - SPARE) / (1 + WIRING) - 230.0
+    assert result.budget("big") == pytest.approx(room / 30.0)
+    again = estimate([fine, coarse, Part("big", result.budget("big"), 300, None)])
+    assert again.total <= LIMIT * (1 - SPARE) + 1e-6
+
+
 def test_a_block_with_no_ratio_fails():
     with pytest.raises(OutlineError, match="big: no laid-out block gives a ratio"):
         estimate([Part("big", 80.0, 1, None)])

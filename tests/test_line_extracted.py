@@ -86,3 +86,11 @@ def test_rail_must_rise_with_vout():
     assert not follower_extracted.rising([0.5, 0.4, 0.3])
     assert not follower_extracted.rising([0.3, 0.3, 0.5])
     assert not follower_extracted.rising([0.3])
+
+
+def test_extracted_levels_just_past_the_tolerance_fail():
+    extracted.check_levels(extracted.LEVEL_TOLERANCE_MV, "case", "rail")
+    with pytest.raises(BenchError, match="past 1.0 mV"):
+        extracted.check_levels(extracted.LEVEL_TOLERANCE_MV + 0.001, "case", "rail")
+    with pytest.raises(BenchError, match="past"):
+        extracted.check_levels(float("nan"), "case", "rail")

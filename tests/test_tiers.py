@@ -8,7 +8,7 @@ from boxwell.devices import Mosfet
 from boxwell.draw import Canvas, Rect
 from boxwell.primitives.catalog import switch
 from boxwell.tech import RULES
-from boxwell.tiers import Group, clearance, draw_primitive, floorplan
+from boxwell.tiers import Group, clearance, draw_primitive, draw_tiers, floorplan
 from boxwell.views import gds
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -152,3 +152,59 @@ def test_switch_in_the_tiers_is_smaller_than_its_share():
                for unit, bulk in switch().units()]
     outline = draw_primitive(canvas, devices, switch().ports)
     assert outline.width * outline.height < 30.0
+
+
+def pfet(name, drain, gate, source, bulk="vdd"):
+    return Device(name, Mosfet(PFET, 1.0, 0.25), drain, gate, source, bulk)
+
+
+def test_close_pins_of_one_net_on_a_track_keep_one_via():
+    channel = Channel((Pin("a", 1.0, 1), Pin("a", 1.2, -1), Pin("a", 3.0, 1)))
+    metal, vias = channel.wires(0.0, channel.height())
+    assert len([via for via in vias if abs(via[1] - 1.1) < 0.2]) == 1
+    draw_wiring(Canvas(gds.new_layout(), "one_via"), metal, vias)
+
+
+def test_overlapping_vias_are_refused():
+    with pytest.raises(ValueError, match="via1 of 0.25 by 0.15"):
+        draw_wiring(Canvas(gds.new_layout(), "two_vias"), [], [("a", 1.0, 1.0), ("a", 1.1, 1.0)])
+
+
+def test_a_column_on_another_rings_supply_is_refused():
+    lower = [Group("psub", (Chain((nfet("a", "vdd", "g", "vss"),), VERTICAL),))]
+    upper = [Group("nwell", (Chain((pfet("p", "y", "g", "vdd"),), VERTICAL),))]
+    with pytest.raises(ValueError, match="a column on vdd, which its ring on vss does not carry"):
+        draw_tiers(Canvas(gds.new_layout(), "stray"), lower, upper, ("g", "y", "vdd", "vss"))
+
+
+def test_two_wells_on_one_net_are_refused():
+    lower = [Group("psub", (Chain((nfet("a", "y", "g", "vss"),), VERTICAL),))]
+    upper = [Group("nwell", (Chain((pfet("p", "y", "g", "vdd"),), VERTICAL),)),
+             Group("nwell", (Chain((pfet("q", "y", "h", "vdd"),), VERTICAL),))]
+    with pytest.raises(ValueError, match="two N-well groups on vdd"):
+        floorplan(lower, upper, "vss", 1.0)
+
+
+def test_a_left_move_of_the_upper_tier_keeps_every_well_inside_its_clearance():
+    lower = [Group("psub", (Chain((nfet("a", "y", "g", "vss"),), VERTICAL),
+                            Chain((nfet("b", "z", "h", "vss"),), VERTICAL)))]
+    upper = [Group("nwell", (Chain((pfet("p", "y", "g", "vdd"),), VERTICAL),)),
+             Group("nwell", (Chain((pfet("q", "z", "h", "vcc", bulk="vcc"),), VERTICAL),))]
+    for shift in (-0.5, 0.0, 0.5):
+        plan = floorplan(lower, upper, "vss", 1.0, shift)
+        assert plan.upper[0].well[0] >= clearance("ring", "nwell") - 1e-9
+        assert plan.lower[0].xs[0] >= clearance("ring", "diffusion") - 1e-9
+
+
+def test_a_head_over_two_gates_has_its_pin_over_a_gate():
+    chain = Chain((nfet("a", "x", "g", "y"), nfet("b", "y", "g", "x")), VERTICAL)
+    drawing = chain.draw(Canvas(gds.new_layout(), "head"), 0.0, 0.0, {"g", "x", "y"}, {})
+    (head,) = [terminal for terminal in drawing.terminals if terminal.head]
+    centres = chain.column_centres()
+    assert min(abs(head.x - centre) for centre in centres) >= VERTICAL - 1e-9
+
+
+def test_primitive_with_fingers_is_drawn():
+    devices = [(Device("n", Mosfet(NFET, 1.0, 0.35, fingers=2), "a", "g", "b", "vss"), "vss"),
+               (Device("p", Mosfet(PFET, 1.0, 0.25), "a", "h", "b", "vdd"), "vdd")]
+    draw_primitive(Canvas(gds.new_layout(), "fingers"), devices, ("a", "b", "g", "h", "vdd", "vss"))
