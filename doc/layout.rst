@@ -111,7 +111,8 @@ Channel
 -------
 
 Every terminal of a routed net enters the channel at a pin on the channel's edge, 0.80 um past the diffusion,
-where a via pad clears the met1 of the heads. A head goes there on met1. A column goes there on met1 between
+where a via pad clears the met1 of the heads. A head goes there on met1, from over the middle gate under it.
+A column goes there on met1 between
 the heads beside it where they leave 0.14 um, and otherwise by a via on its strip, a met2 stub through the row
 of heads and a second via at the pin. ``boxwell.channel`` joins the pins with met1 verticals to met2 tracks at
 a pitch of 0.46 um. Each net is cut at every pin into segments, so that a net can change track (a dogleg), and
@@ -120,8 +121,13 @@ net puts its segment on a track above the other's, so that the two verticals nev
 each have to sit above the other leave no order, and the channel refuses them. ``draw_tiers`` then moves the
 upper tier sideways in steps of 0.05 um, up to 1 um either way from the position where the first columns of the
 tiers line up, and fails if no move clears the channel. The channel is as tall as its tracks need. Pads of one
-net that lie closer than 0.46 um on one track are joined on met1 and met2. Every met1 and met2 spacing and width
-of the cell is tested before the metal is written.
+net that lie closer than 0.46 um on one track are joined on met1 and met2, and only vias 0.32 um apart are
+kept. Every via1 cut, and every met1 and met2 spacing and width of the cell, is tested before the metal is
+written.
+
+The tiers refuse what they cannot wire: a column on a supply other than the one that its group's ring carries
+(an nfet's drain on vdd), and a second N-well group on the net of another, whose rings nothing inside the cell
+would join.
 
 Ring scheme
 -----------
