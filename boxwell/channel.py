@@ -162,12 +162,17 @@ class Channel:
 
 def draw_wiring(canvas: Canvas, metal: list[tuple[tech.Layer, str, Rect]],
                 vias: list[tuple[str, float, float]]) -> None:
-    """Draws metal and vias with their pads, and refuses any via1 that is not one cut of its size at its
-    spacing, and any met1 or met2 spacing or width error, among everything on those layers of the cell."""
+    """Draws metal and vias with their pads, then checks the cell's metal."""
     for layer, _, rect in metal:
         canvas.rect(layer, rect)
     for _, x, y in vias:
         canvas.via1(x, y)
+    check_metal(canvas)
+
+
+def check_metal(canvas: Canvas) -> None:
+    """Refuses any via1 that is not one cut of its size at its spacing, and any met1 or met2 spacing or width
+    error, among everything on those layers of the cell."""
     dbu = canvas.layout.dbu
     cuts = db.Region(canvas.cell.shapes(canvas.index(tech.VIA1))).merged()
     size = int(round(RULES.via / dbu))

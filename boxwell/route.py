@@ -7,6 +7,7 @@ import klayout.db as db
 import numpy as np
 
 from . import tech
+from .channel import check_metal
 from .draw import Canvas, Rect, centred
 from .tech import GRID, RULES, snap
 
@@ -352,13 +353,7 @@ class Router:
                 canvas.cell.shapes(canvas.index(layer)).insert(region)
         for _, x, y in [*self.via_centres, *self.fixed_vias]:
             canvas.rect(tech.VIA1, centred(x, y, RULES.via, RULES.via))
-        for layer, space in ((tech.MET1, RULES.met1_space), (tech.MET2, RULES.met2_space)):
-            region = db.Region(canvas.cell.shapes(canvas.index(layer))).merged()
-            limit = int(round(space / dbu))
-            for pair in [*region.space_check(limit).each(), *region.width_check(limit).each()]:
-                centre = pair.bbox().center()
-                raise ValueError(f"{layer.name} closer or narrower than {space} um at "
-                                 f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) after routing")
+        check_metal(canvas)
 
 
 def span(rects: list[Rect]) -> float:
