@@ -122,27 +122,25 @@ def place_across(tier: list[Group], shift: float = 0.0) -> tuple[list[Placed], f
 def place_pairs(lower: Group, upper: Group, shift: float) -> tuple[tuple[list[Placed], float], ...]:
     """Each chain of the upper group over the chain of the same place in the lower, at one x where both
     fit; the upper chains are moved right by `shift` from there."""
-    first = {group.well: snap(clearance("ring", group.edge) + (WELL_TO_INNER + RULES.diff_space
-                                                                 if group.well == "nwell" else 0.0))
-             for group in (lower, upper)}
-    low_x, high_x = first[lower.well], first[upper.well]
-    xs: dict[str, list[float]] = {lower.well: [], upper.well: []}
+    groups = (lower, upper)
+    cursors = [snap(clearance("ring", group.edge) + (WELL_TO_INNER + RULES.diff_space
+                                                     if group.well == "nwell" else 0.0)) for group in groups]
+    xs: tuple[list[float], list[float]] = ([], [])
     for below, over in zip(lower.chains, upper.chains):
-        x = max(low_x, snap(high_x - shift))
-        xs[lower.well].append(x)
-        xs[upper.well].append(snap(x + shift))
-        low_x = snap(x + below.length + chain_gap(below.kind))
-        high_x = snap(x + shift + over.length + chain_gap(over.kind))
+        x = max(cursors[0], snap(cursors[1] - shift))
+        xs[0].append(x)
+        xs[1].append(snap(x + shift))
+        cursors = [snap(x + below.length + chain_gap(below.kind)),
+                   snap(x + shift + over.length + chain_gap(over.kind))]
     results = []
-    for group in (lower, upper):
-        end = snap(xs[group.well][-1] + group.chains[-1].length)
+    for group, placed in zip(groups, xs):
+        end = snap(placed[-1] + group.chains[-1].length)
         well = None
         if group.well == "nwell":
-            start = snap(xs[group.well][0] - RULES.diff_space - WELL_TO_INNER)
+            start = snap(placed[0] - RULES.diff_space - WELL_TO_INNER)
             end = snap(end + RULES.diff_space + WELL_TO_INNER)
             well = (start, end)
-        results.append(([Placed(group, tuple(xs[group.well]), well)],
-                        snap(end + clearance(group.edge, "ring"))))
+        results.append(([Placed(group, tuple(placed), well)], snap(end + clearance(group.edge, "ring"))))
     return tuple(results)
 
 

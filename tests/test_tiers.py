@@ -208,3 +208,11 @@ def test_primitive_with_fingers_is_drawn():
     devices = [(Device("n", Mosfet(NFET, 1.0, 0.35, fingers=2), "a", "g", "b", "vss"), "vss"),
                (Device("p", Mosfet(PFET, 1.0, 0.25), "a", "h", "b", "vdd"), "vdd")]
     draw_primitive(Canvas(gds.new_layout(), "fingers"), devices, ("a", "b", "g", "h", "vdd", "vss"))
+
+
+def test_paired_tiers_of_two_wells_keep_their_own_places():
+    lower = [Group("nwell", (Chain((pfet("p", "y", "g", "vdd"),), VERTICAL),))]
+    upper = [Group("nwell", (Chain((pfet("q", "y", "g", "vcc", bulk="vcc"),), VERTICAL),))]
+    plan = floorplan(lower, upper, "vss", 1.0, 0.1)
+    assert plan.upper[0].xs[0] == pytest.approx(plan.lower[0].xs[0] + 0.1)
+    assert plan.lower[0].group.bulk == "vdd" and plan.upper[0].group.bulk == "vcc"
