@@ -212,6 +212,9 @@ def floorplan(lower: list[Group], upper: list[Group], substrate: str, channel: f
         drop = snap(head_top() + RING_HEAD_SPACE + WELL_TO_INNER - ESCAPE)
         if well_top is not None:
             high = max(high, snap(well_top + RULES.nwell_space + drop))
+        for group in lower:
+            if group.well == "psub":
+                high = max(high, snap(lower_top + clearance(group.edge, "nwell") + drop))
         upper_bottom = snap(high + ESCAPE)
         well_bottom = snap(high - drop)
         inner_top = snap(upper_bottom + max(group.height for group in upper) + RULES.diff_space)

@@ -216,3 +216,13 @@ def test_paired_tiers_of_two_wells_keep_their_own_places():
     plan = floorplan(lower, upper, "vss", 1.0, 0.1)
     assert plan.upper[0].xs[0] == pytest.approx(plan.lower[0].xs[0] + 0.1)
     assert plan.lower[0].group.bulk == "vdd" and plan.upper[0].group.bulk == "vcc"
+
+
+def test_an_upper_well_keeps_its_space_from_native_diffusion_under_a_short_channel():
+    native = Device("m", Mosfet(NATIVE, 1.0, 0.5), "a", "g", "b", "vss")
+    lower = [Group("psub", (Chain((native,), VERTICAL),))]
+    upper = [Group("nwell", (Chain((pfet("p", "y", "h", "vdd"),), VERTICAL),))]
+    plan = floorplan(lower, upper, "vss", 0.0)
+    (ring, _, inner_bottom) = plan.rings[0]
+    well_bottom = inner_bottom - RULES.ring_width - RULES.nwell_tap_enclosure
+    assert well_bottom - plan.lower_top >= clearance("native", "nwell") - 1e-9
