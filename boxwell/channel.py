@@ -16,6 +16,10 @@ TRACK = snap(PAD + RULES.met2_space)
 VERTICAL = snap(PAD / 2 + RULES.met1_space + WIRE / 2)
 
 
+# a piece of metal: its layer, its net and its shape
+Wiring = tuple[tech.Layer, str, Rect]
+
+
 @dataclass(frozen=True)
 class Pin:
     """Where a net enters the channel on met1: from the lower edge (side 1) or the upper edge (side -1)."""
@@ -118,12 +122,12 @@ class Channel:
         """Edge to edge, with a track pitch at each side."""
         return snap((self.count + 1) * TRACK)
 
-    def wires(self, low: float, high: float) -> tuple[list[tuple[tech.Layer, str, Rect]], list[tuple[str, float, float]]]:
+    def wires(self, low: float, high: float) -> tuple[list[Wiring], list[tuple[str, float, float]]]:
         """Metal and vias between a lower edge at `low` and an upper edge at `high`."""
         assigned = tracks(list(self.pins))
         if assigned and high - low < self.height() - 1e-9:
             raise ChannelError(f"the channel needs {self.height():g} um, not {high - low:g} um")
-        metal: list[tuple[tech.Layer, str, Rect]] = []
+        metal: list[Wiring] = []
         vias: set[tuple[str, float, float]] = set()
         for piece, track in assigned.items():
             y = snap(high - (track + 1) * TRACK)
@@ -160,8 +164,7 @@ class Channel:
         return metal, sorted(vias)
 
 
-def draw_wiring(canvas: Canvas, metal: list[tuple[tech.Layer, str, Rect]],
-                vias: list[tuple[str, float, float]]) -> None:
+def draw_wiring(canvas: Canvas, metal: list[Wiring], vias: list[tuple[str, float, float]]) -> None:
     """Draws metal and vias with their pads, then checks the cell's metal."""
     for layer, _, rect in metal:
         canvas.rect(layer, rect)

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from . import tech
 from .dense_rows import HEAD_GAP, Chain, Terminal, chain_gap, chained, draw_row, head_top, routed_nets, unfolded
-from .channel import PAD, VERTICAL, WIRE, Channel, ChannelError, Pin, draw_wiring
+from .channel import PAD, VERTICAL, WIRE, Channel, ChannelError, Pin, Wiring, draw_wiring
 from .draw import Canvas, Rect
 from .primitives.guard_ring import GuardRing
 from .tech import RULES, snap
@@ -270,14 +270,14 @@ def _draw_rows(canvas: Canvas, plan: Floorplan, substrate: str, routed: set[str]
 
 
 def _entries(terminals: list[tuple[Terminal, int]], low: float,
-             high: float) -> tuple[list[Pin], list[tuple[tech.Layer, str, Rect]], list[tuple[str, float, float]]]:
+             high: float) -> tuple[list[Pin], list[Wiring], list[tuple[str, float, float]]]:
     """A pin on the channel's edge for each terminal, with the metal that takes the terminal there.
 
     Heads go straight out on met1. A column goes out on met1 between the heads beside it where they leave
     room, and otherwise on met2 from a via on its strip to a via at the edge.
     """
     pins: list[Pin] = []
-    metal: list[tuple[tech.Layer, str, Rect]] = []
+    metal: list[Wiring] = []
     vias: list[tuple[str, float, float]] = []
     heads = [(terminal.net, terminal.met1, side) for terminal, side in terminals if terminal.head]
     for terminal, side in terminals:
