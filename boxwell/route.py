@@ -40,7 +40,7 @@ class Wire:
 
 
 class Router:
-    """Joins the terminals of each net on met1 and met2, keeping every other net's metal at its spacing.
+    """Joins the met1 terminals of each net on met1 and met2, keeping every other net's metal at its spacing.
 
     The grid has a line through the centre of every terminal and further lines at a fixed pitch. Occupancy
     is kept on the manufacturing grid, so a spacing check is exact.
@@ -51,9 +51,8 @@ class Router:
         self.columns = int(round(area.width / GRID))
         self.rows = int(round(area.height / GRID))
         self.ids: dict[str, int] = {}
-        self.terminals: dict[str, list[tuple[int, Rect]]] = {}
+        self.terminals: dict[str, list[Rect]] = {}
         self.obstacles: list[tuple[int, Rect, str]] = []
-        self.fixed_vias: list[tuple[str, float, float]] = []
         self._clear()
 
     def _clear(self) -> None:
@@ -63,8 +62,6 @@ class Router:
         self.via_centres: list[tuple[str, float, float]] = []
         for layer, rect, net in self.obstacles:
             self.occupied[layer][self._span(rect)] = self._id(net)
-        for net, x, y in self.fixed_vias:
-            self.vias[self._span(centred(x, y, RULES.via, RULES.via))] = self._id(net)
 
     def _id(self, net: str) -> int:
         return self.ids.setdefault(net, len(self.ids) + 1)
@@ -81,22 +78,14 @@ class Router:
         self.obstacles.append((layer, rect, net))
         self.occupied[layer][self._span(rect)] = self._id(net)
 
-    def terminal(self, net: str, rect: Rect, layer: int = 0) -> None:
-        self.obstacle(layer, rect, net)
-        self.terminals.setdefault(net, []).append((layer, rect))
-
-    def via(self, net: str, x: float, y: float) -> None:
-        """A via drawn before routing, with its landing pads."""
-        pad = centred(x, y, PAD, PAD)
-        self.obstacle(0, pad, net)
-        self.obstacle(1, pad, net)
-        self.fixed_vias.append((net, x, y))
-        self.vias[self._span(centred(x, y, RULES.via, RULES.via))] = self._id(net)
+    def terminal(self, net: str, rect: Rect) -> None:
+        self.obstacle(0, rect, net)
+        self.terminals.setdefault(net, []).append(rect)
 
     def _crowding(self) -> np.ndarray:
         zones = np.zeros((self.rows, self.columns), dtype=np.int32)
-        for net, pins in self.terminals.items():
-            for _, rect in pins:
+        for net, rects in self.terminals.items():
+            for rect in rects:
                 zones[self._span(rect.grown(PAD / 2))] = self._id(net)
         return zones
 
@@ -125,9 +114,9 @@ class Router:
         A net that finds no path is moved to the front and every net is routed again, at most
         `attempts` times.
         """
-        xs = self._lines([r.centre[0] for pins in self.terminals.values() for _, r in pins],
+        xs = self._lines([r.centre[0] for rects in self.terminals.values() for r in rects],
                          self.area.x0, self.area.x1)
-        ys = self._lines([r.centre[1] for pins in self.terminals.values() for _, r in pins],
+        ys = self._lines([r.centre[1] for rects in self.terminals.values() for r in rects],
                          self.area.y0, self.area.y1)
         order = [net for net in order if len(self.terminals.get(net, [])) > 1]
         self.zones = self._crowding()
@@ -142,10 +131,8 @@ class Router:
                 order = [error.net] + [net for net in order if net != error.net]
                 self._clear()
 
-    def _route_net(self, net: str, pins: list[tuple[int, Rect]], xs: list[float], ys: list[float],
-                   margin: float) -> None:
+    def _route_net(self, net: str, rects: list[Rect], xs: list[float], ys: list[float], margin: float) -> None:
         number = self._id(net)
-        rects = [rect for _, rect in pins]
         bound = rects[0]
         for rect in rects[1:]:
             bound = bound.union(rect)
@@ -154,11 +141,11 @@ class Router:
         local_y = [y for y in ys if bound.y0 <= y <= bound.y1]
         index_x = {x: k for k, x in enumerate(local_x)}
 
-        def inside(layer: int, rect: Rect) -> set[tuple[int, int, int]]:
-            return {(layer, index_x[x], j) for x in local_x if rect.x0 <= x <= rect.x1
+        def inside(rect: Rect) -> set[tuple[int, int, int]]:
+            return {(0, index_x[x], j) for x in local_x if rect.x0 <= x <= rect.x1
                     for j, y in enumerate(local_y) if rect.y0 <= y <= rect.y1}
 
-        groups = [inside(layer, rect) for layer, rect in pins]
+        groups = [inside(rect) for rect in rects]
         for rect, group in zip(rects, groups):
             if not group:
                 raise RoutingError(net, f"no grid point on the terminal at {rect}")
@@ -308,7 +295,7 @@ class Router:
             if new.is_empty():
                 continue
             old = _region([wire.rect for wire in self.wires if wire.net == net and wire.layer == LAYERS[layer]]
-                          + [rect for index, rect in self.terminals.get(net, []) if index == layer], dbu)
+                          + (self.terminals.get(net, []) if layer == 0 else []), dbu)
             merged = (old + new).merged()
             for pair in merged.isolated_check(space).each():
                 box = pair.bbox()
@@ -331,39 +318,22 @@ class Router:
         layout = canvas.layout
         dbu = layout.dbu
         close = int(round(RULES.met1_space / 2 / dbu))
-        for index, layer in enumerate(LAYERS):
-            # met1 terminals are drawn by their rows, and met2 ones only here
-            nets = {wire.net for wire in self.wires if wire.layer == layer} | {net for net, _, _ in self.fixed_vias}
-            if layer == tech.MET2:
-                nets |= {net for net, pins in self.terminals.items() if any(k == index for k, _ in pins)}
-            for net in nets:
+        for layer in LAYERS:
+            for net in {wire.net for wire in self.wires if wire.layer == layer}:
                 region = db.Region()
                 for wire in self.wires:
                     if wire.layer == layer and wire.net == net:
                         region.insert(_box(wire.rect, dbu))
-                for k, rect in self.terminals.get(net, []):
-                    if k == index:
+                if layer == tech.MET1:
+                    for rect in self.terminals.get(net, []):
                         region.insert(_box(rect, dbu))
-                for name, x, y in self.fixed_vias:
-                    if name == net:
-                        region.insert(_box(centred(x, y, PAD, PAD), dbu))
                 region = region.merged().sized(close).sized(-close)
                 ox, oy = canvas.origin
                 region.move(int(round(ox / dbu)), int(round(oy / dbu)))
                 canvas.cell.shapes(canvas.index(layer)).insert(region)
-        for _, x, y in [*self.via_centres, *self.fixed_vias]:
+        for _, x, y in self.via_centres:
             canvas.rect(tech.VIA1, centred(x, y, RULES.via, RULES.via))
         check_metal(canvas)
-
-
-def span(rects: list[Rect]) -> float:
-    """Width plus height of the box round the rectangles, by which short nets are routed first."""
-    if not rects:
-        return 0.0
-    box = rects[0]
-    for rect in rects[1:]:
-        box = box.union(rect)
-    return box.width + box.height
 
 
 def _region(rects: list[Rect], dbu: float) -> db.Region:
