@@ -11,7 +11,7 @@ from monitor_bench import BenchError, Monitor, main, one, run
 CELL = "follower"
 PORTS = ("vout", "rail", "nbias", "meas", "meas_b", "vdd", "vss")
 VOUTS = (0.4, 0.5, 0.6, 0.7, 0.8)
-# nbias from a diode of the sink's own size at 2 uA, about the sink current in the monitor
+# nbias from a diode of the sink's own size, at a round current
 BIAS_A = 2e-6
 COPIES = ("schematic", "extracted")
 

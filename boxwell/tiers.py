@@ -365,7 +365,6 @@ def draw_tiers(canvas: Canvas, lower: list[Group], upper: list[Group], ports: tu
     return extent
 
 
-
 def draw_primitive(canvas: Canvas, units: list[tuple[Device, str]], ports: tuple[str, ...]) -> Rect:
     """A primitive's devices in the tiers: nfets on the substrate of their bulk below, pfets in an N-well
     above, each polarity along as few diffusions as the order of the units allows."""
