@@ -90,8 +90,6 @@ class Estimate:
 
 def estimate(parts: list[Part]) -> Estimate:
     laid_out = [part for part in parts if part.outline is not None]
-    for part in laid_out:
-        part.ratio
     borrowed = {part.name: nearest(part, laid_out).name for part in parts if part.outline is None}
     return Estimate(tuple(parts), borrowed)
 
