@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 VARIANTS := core always_on
 
-.PHONY: all views test unit rings outline estimate extracted signoff pending lock clean
+.PHONY: all views test unit rings outline estimate extracted signoff pending study tables lock clean
 
 all: views
 
@@ -37,6 +37,26 @@ estimate: views
 # the extracted netlists of the laid-out blocks, which the study's extracted benches simulate
 extracted: views
 	for cell in delay_line mode_switches follower; do signoff extract signoff/nbti_monitor.toml $$cell || exit 1; done
+
+# the study's runs, each kept as doc/runs/RUN/VARIANT.csv, then its tables; not part of make test
+RUN := benches/study_run.sh
+study: views
+	$(RUN) study core "extract aging line supply vcdl rail budget tempco shares"
+	$(RUN) study always_on "extract aging line supply vcdl rail budget tempco shares"
+	$(RUN) supply_range core "extract aging line" --at vdd=1.14,1.2,1.26
+	$(RUN) supply_range always_on "extract aging line" --at vdd=1.14,1.2,1.26
+	$(RUN) supply_range always_on_l025 "extract aging line" --at vdd=1.14,1.2,1.26
+	$(RUN) mismatch core mismatch --corner tt_27,ss_m40,ff_125 --samples 40
+	$(RUN) mismatch always_on mismatch --corner tt_27,ss_m40,ff_125 --samples 40
+	$(RUN) cold_samples core aging --corner ss_m40,ff_m40 --at vdd=1.14 --samples 40
+	$(RUN) cold_samples always_on aging --corner ss_m40,ff_m40 --at vdd=1.14 --samples 40
+	$(RUN) cold_samples always_on_l025 aging --corner ss_m40,ff_m40 --at vdd=1.14 --samples 40
+	$(RUN) subtraction core_subtraction "vcdl supply extract"
+	$(MAKE) tables
+
+# the study's result tables, written from doc/runs/
+tables: $(VENV)/installed
+	$(PY) -m boxwell.study_tables doc/monitor_study.rst doc/runs
 
 # signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR
 signoff: views

@@ -82,7 +82,9 @@ def bench(monitor: Monitor):
     notes += [f"worst error at {worst_shift:g} mV: {worst_error:+.2f} mV",
               f"after release from stress mode: vout {released:.2f} mV, error {release_error:+.2f} mV, "
               f"moved {moving:+.2f} mV over the last {SETTLE_S * 1e6:g} us"]
-    return [("error_mv", abs(worst_error)), ("error_mv", abs(release_error)), ("settle_mv", abs(moving))], notes
+    # worst_mv and release_mv keep the sign for the study's tables; the row judges error_mv
+    return [("error_mv", abs(worst_error)), ("error_mv", abs(release_error)), ("settle_mv", abs(moving)),
+            ("worst_mv", worst_error), ("release_mv", release_error)], notes
 
 
 if __name__ == "__main__":

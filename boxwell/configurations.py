@@ -18,6 +18,7 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 NFET_NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 
 CORE_DUT = Mosfet(PFET, 1.0, 0.15)
+SINK_LENGTH = 4.0
 
 
 @dataclass(frozen=True)
@@ -26,8 +27,11 @@ class Configuration:
 
     variant: str
     dut: Mosfet
-    # W of the bias sink at L = 8 um, which sets the DUT current (design review R9)
+    # W of the bias sink at SINK_LENGTH, which sets the DUT current (design review R9)
     sink_width: float
+    # each of M2 to M5, and the cut at the sources of M2 and M5 (design review R24, R25)
+    copy: Mosfet
+    source_cut: Mosfet
     # "rail" or "subtraction", the scheme of the delay line
     line: str = "rail"
 
@@ -39,22 +43,22 @@ class Configuration:
         cut_pfet = Mosfet(PFET, 8.0, 0.25)
         cut_nfet = Mosfet(NFET_LVT, 1.0, 0.35)
         bias = SpecificCurrentBias(
-            mirror=Mosfet(PFET_LVT, 8.0, 8.0), ptat_unit=Mosfet(NFET_LVT, 10.0, 8.0),
-            ptat_wide=Mosfet(NFET_LVT, 10.0, 8.0, fingers=10), ptat_cascode=Mosfet(NFET_LVT, 16.0, 1.0),
+            mirror=Mosfet(PFET_LVT, 8.0, 8.0), ptat_unit=Mosfet(NFET_LVT, 5.0, 4.0),
+            ptat_wide=Mosfet(NFET_LVT, 5.0, 4.0, fingers=10), ptat_cascode=Mosfet(NFET_LVT, 8.0, 0.5),
             cascode=Mosfet(NFET_LVT, 2.5, 8.0), triode=Mosfet(NFET_LVT, 3.0, 8.0),
-            sink=Mosfet(NFET_LVT, self.sink_width, 8.0), sink_cascode=Mosfet(NFET_LVT, 48.0, 1.0),
+            sink=Mosfet(NFET_LVT, self.sink_width, SINK_LENGTH), sink_cascode=Mosfet(NFET_LVT, 24.0, 0.5),
             start_load=Mosfet(PFET, 0.42, 8.0), start_sense=Mosfet(NFET_LVT, 10.0, 1.0),
             start_inject=Mosfet(NFET_LVT, 1.0, 1.0), cut_pfet=cut_pfet, cut_nfet=cut_nfet,
             name=f"dut_bias_{self.variant}")
-        extractor = Extractor(dut=self.dut, bias=bias, copy=Mosfet(PFET_LVT, 1.25, 20.0), cut_nfet=cut_nfet,
-                              source_cut=Mosfet(PFET, 10.0, 0.25), name=f"extractor_{self.variant}")
+        extractor = Extractor(dut=self.dut, bias=bias, copy=self.copy, cut_nfet=cut_nfet,
+                              source_cut=self.source_cut, name=f"extractor_{self.variant}")
         follower = Follower(follower=Mosfet(NFET_NATIVE, 4.0, 0.5), cascode=Mosfet(NFET_NATIVE, 4.0, 0.5, fingers=4),
                             sink=Mosfet(NFET_LVT, 2.0, 1.0),
                             drain_cut=Mosfet(PFET, 4.0, 0.25), cut_nfet=cut_nfet)
         if self.line == "subtraction":
             line = SubtractionLine(
                 replica=self.dut, replica_sink=bias.sink, replica_sink_cascode=bias.sink_cascode,
-                copy=extractor.copy, source_cut=extractor.source_cut, follower=follower,
+                copy=Mosfet(PFET_LVT, 1.25, 20.0), source_cut=Mosfet(PFET, 10.0, 0.25), follower=follower,
                 converter=Mosfet(NFET_LVT, 0.63, 8.0), limiter=Mosfet(NFET_LVT, 0.63, 4.0),
                 mirror=Mosfet(PFET_LVT, 2.0, 4.0), reference_n=Mosfet(NFET_LVT, 0.5, 4.0),
                 reference_p=Mosfet(PFET_LVT, 0.63, 4.0), stage=stage(), stage_cap=Mosfet(NFET_LVT, 2.0, 1.0),
@@ -70,17 +74,23 @@ class Configuration:
         return Monitor(ModeSwitches(), extractor, follower, line, name=self.top)
 
 
+COPY = Mosfet(PFET, 23.0, 0.35)
+SOURCE_CUT = Mosfet(PFET, 40.0, 0.25)
+
+
 def configurations() -> list[Configuration]:
-    # the sink widths centre the DUT current on its criterion, 100 nA x W/L, over the corners (c = 1)
-    return [Configuration("core", CORE_DUT, 9.63),
-            Configuration("always_on", Mosfet(PFET, 1.0, 0.18), 8.02)]
+    # The sink widths set the DUT current near its criterion, 100 nA x W/L (c = 1), a few per cent high, so
+    # that the current's error balances the copy's, which is negative at the cold corners and positive at
+    # ff 125 C, over the supply range.
+    return [Configuration("core", CORE_DUT, 5.15, COPY, SOURCE_CUT),
+            Configuration("always_on", Mosfet(PFET, 1.0, 0.18), 4.62, COPY, SOURCE_CUT)]
 
 
 def candidates() -> list[Configuration]:
     """The always-on DUT lengths that the study tried (design review R8), and the core monitor with the
     current subtraction line, built beside the products."""
-    return [Configuration("always_on_l025", Mosfet(PFET, 1.0, 0.25), 6.05),
-            Configuration("core_subtraction", CORE_DUT, 9.63, line="subtraction")]
+    return [Configuration("always_on_l025", Mosfet(PFET, 1.0, 0.25), 3.45, COPY, Mosfet(PFET, 80.0, 0.25)),
+            Configuration("core_subtraction", CORE_DUT, 5.15, COPY, SOURCE_CUT, line="subtraction")]
 
 
 def laid_out_blocks() -> list:

@@ -11,6 +11,8 @@ from pathlib import Path
 from .outline import OutlineError, gate_figures, lef_area
 
 LIMIT = 3000.0
+# the monitor's gate area, all blocks (design review R19)
+GATE_LIMIT = 900.0
 AREA_ROW = "area"
 # the top joins four blocks by about fourteen nets, a channel of that many tracks along the monitor's long
 # side, which is about a tenth of the limit; taken as 15 % of the blocks' outlines
@@ -124,10 +126,23 @@ def report(variant: str, result: Estimate, open_rows: set[str]) -> tuple[list[st
     held = bool(area_keys(variant) & open_rows)
     verdict = "within" if not over else "over, with the area row open in signoff/pending" if held else "OVER"
     lines.append(f"{variant}: {'estimate':18} {result.total:12.2f}  limit {LIMIT:.0f}, {verdict}")
+
+    # an unlaid block past its budget is the same estimate over the limit, held open by the same row
+    past_budget = False
     for name in sorted(result.borrowed):
-        lines.append(f"{variant}: gate budget of {name}: {result.budget(name):.1f} um2 "
-                     f"({SPARE:.0%} under the limit)")
-    return lines, not over or held
+        gate = next(part.gate for part in result.parts if part.name == name)
+        budget = result.budget(name)
+        beyond = gate > budget
+        past_budget = past_budget or beyond
+        state = "within" if not beyond else "over, with the area row open in signoff/pending" if held else "OVER"
+        lines.append(f"{variant}: gate budget of {name}: {budget:.1f} um2 ({SPARE:.0%} under the limit), "
+                     f"its gate {gate:.2f} um2, {state}")
+
+    gate = sum(part.gate for part in result.parts)
+    gate_over = gate > GATE_LIMIT
+    lines.append(f"{variant}: {'gate area':18} {gate:12.2f}  limit {GATE_LIMIT:.0f}, "
+                 f"{'OVER' if gate_over else 'within'}")
+    return lines, (not (over or past_budget) or held) and not gate_over
 
 
 def pending_rows(path: Path | None) -> set[str]:

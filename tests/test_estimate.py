@@ -1,6 +1,6 @@
 import pytest
 
-from boxwell.estimate import LIMIT, SPARE, WIRING, Part, estimate, main, monitor_parts, nearest, report
+from boxwell.estimate import GATE_LIMIT, LIMIT, SPARE, WIRING, Part, estimate, main, monitor_parts, nearest, report
 from boxwell.outline import OutlineError, gate_figures
 from tests.conftest import ROOT
 from tests.test_outline import lef
@@ -43,13 +43,41 @@ def test_an_estimate_just_past_the_limit_fails_and_just_under_passes():
         gate = (total / (1 + WIRING) - 20.0) / 20.0
         return estimate([Part("small", 1.0, 2, 20.0), Part("big", gate, 1, None)])
 
+    def estimate_line(lines):
+        return next(line for line in lines if ": estimate" in line)
+
     lines, passed = report("core", result(LIMIT + 0.5), set())
-    assert not passed and "OVER" in lines[-2]
-    assert report("core", result(LIMIT - 0.5), set())[1]
+    assert not passed and estimate_line(lines).endswith("OVER")
+    assert estimate_line(report("core", result(LIMIT - 0.5), set())[0]).endswith("within")
     # the monitor's open area row holds an estimate over the limit open, narrowed to the variant or not
     assert report("core", result(LIMIT + 0.5), {"nbti_monitor:spec:area"})[1]
     assert report("core", result(LIMIT + 0.5), {"nbti_monitor-core:spec:area"})[1]
     assert not report("core", result(LIMIT + 0.5), {"nbti_monitor-always_on:spec:area"})[1]
+
+
+def test_gate_area_just_past_its_limit_fails_even_with_the_area_row_open():
+    def lines_and_verdict(gate):
+        # the laid-out block's ratio of 1 keeps the outline well under the limit
+        result = estimate([Part("small", 10.0, 2, 10.0), Part("big", gate - 10.0, 1, None)])
+        return report("core", result, {"nbti_monitor:spec:area"})
+
+    lines, passed = lines_and_verdict(GATE_LIMIT + 0.5)
+    assert not passed and f"{GATE_LIMIT + 0.5:.2f}  limit 900, OVER" in lines[-1]
+    lines, passed = lines_and_verdict(GATE_LIMIT - 0.5)
+    assert passed and "within" in lines[-1]
+
+
+def test_a_block_past_its_budget_fails_unless_the_area_row_is_open():
+    # at a ratio of 10 the budget is a tenth of the room under the limit less the laid-out block's 10 um2
+    room = (LIMIT * (1 - SPARE) / (1 + WIRING) - 10.0) / 10.0
+
+    def verdict(gate, rows):
+        return report("core", estimate([Part("small", 1.0, 2, 10.0), Part("big", gate, 1, None)]), rows)
+
+    lines, passed = verdict(room + 0.5, set())
+    assert not passed and "its gate" in lines[-2] and lines[-2].endswith("OVER")
+    assert verdict(room - 0.5, set())[1]
+    assert verdict(room + 0.5, {"nbti_monitor:spec:area"})[1]
 
 
 def test_nearest_block_by_gate_per_device_in_either_order():

@@ -138,6 +138,18 @@ def test_extract_on_an_ideal_monitor_reads_no_error(tmp_path, monkeypatch, capsy
     assert max(figures["error_mv"]) < 0.01
 
 
+@pytest.mark.parametrize("offset_mv", [5.0, -5.0])
+def test_extract_keeps_the_sign_of_an_offset_in_its_study_figures(offset_mv, tmp_path, monkeypatch, capsys):
+    source = "voffset vout vx dc 5m" if offset_mv > 0 else "voffset vx vout dc 5m"
+    replace = (("evout vout vss vdd d 1", f"evout vx vss vdd d 1\n{source}"),)
+    status, figures, _, err = run_bench(extract, "ideal_monitor", tmp_path, monkeypatch, capsys,
+                                        "monitor_ideal.spice", replace)
+    assert status == 0, err
+    assert figures["worst_mv"] == [pytest.approx(offset_mv, abs=0.05)]
+    assert figures["release_mv"] == [pytest.approx(offset_mv, abs=0.05)]
+    assert figures["error_mv"] == [pytest.approx(abs(offset_mv), abs=0.05)] * 2
+
+
 def test_reference_of_a_half_micron_device_moves_by_the_shift(tmp_path, monkeypatch, capsys):
     status, _, out, err = run_bench(extract, "ideal_monitor", tmp_path, monkeypatch, capsys, "monitor_ideal.spice")
     assert status == 0, err

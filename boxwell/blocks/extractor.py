@@ -6,7 +6,6 @@ from ..devices import Mosfet
 from .netlist import Block, Call, Cell, Device
 
 PFET = "sky130_fd_pr__pfet_01v8"
-PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 BIAS_PORTS = ("out", "nbias", "meas", "meas_b", "vdd", "vss")
 
@@ -31,8 +30,10 @@ class Extractor(Block):
     def __post_init__(self) -> None:
         if self.dut.model != PFET:
             raise ValueError(f"{self.name}: the DUT must be a {PFET}, not {self.dut.model}")
-        if self.copy.model != PFET_LVT:
-            raise ValueError(f"{self.name}: M2 to M5 are {PFET_LVT}, not {self.copy.model}")
+        if self.copy.model != PFET:
+            raise ValueError(f"{self.name}: M2 to M5 are {PFET}, the DUT's own type, not {self.copy.model}")
+        if self.source_cut.model != PFET:
+            raise ValueError(f"{self.name}: the source cut is a {PFET}, not {self.source_cut.model}")
         if tuple(self.bias.ports) != BIAS_PORTS:
             raise ValueError(f"{self.name}: the bias block's ports must be {' '.join(BIAS_PORTS)}")
 
