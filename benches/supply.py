@@ -44,6 +44,17 @@ def stressing(vsg: list[tuple[str, str, float]]) -> tuple[tuple[str, str, float]
     return max(vsg, key=lambda item: item[2]), max(vsg, key=lambda item: abs(item[2]))
 
 
+def copies(devices: list, dut) -> list:
+    """M2 and M5, of the DUT's model with their gates on its drain, and M3 and M4, sourcing and bulked on
+    the net that M2 and M5 feed."""
+    feeding = [device for device in devices if device.model == dut.model and device.name != dut.name
+               and device.gate == dut.drain]
+    fed = {device.drain for device in feeding}
+    returning = [device for device in devices if device.model == dut.model and device.source in fed
+                 and device.bulk in fed]
+    return feeding + returning
+
+
 def judge(loop_vsg_mv: float, idle_na: list[float]) -> None:
     """The project's own bounds outside measure mode; tests/test_outside_measure.py applies them."""
     if not loop_vsg_mv <= LOOP_VSG_LIMIT_MV:
@@ -56,9 +67,12 @@ def judge(loop_vsg_mv: float, idle_na: list[float]) -> None:
 def bench(monitor: Monitor):
     source = str(monitor.setting.netlist)
     devices = monitor.devices()
-    loop = [device for device in devices if device.model == LOOP_MODEL]
-    if not loop:
-        raise BenchError(f"{source}: no {LOOP_MODEL} under {monitor.setting.top}")
+    # the copies are the DUT's own model, so the model alone does not find them
+    found = copies(devices, monitor.dut)
+    if len(found) != 4:
+        raise BenchError(f"{source}: found {len(found)} copies of the DUT's Vsg, not 4: "
+                         f"{', '.join(device.name for device in found) or 'none'}")
+    loop = [device for device in devices if device.model == LOOP_MODEL] + found
     # the level shifter's load and the output gates are logic at vdd; their Vsg is printed and not judged
     logic = [device for device in devices if device.model != LOOP_MODEL and "pfet" in device.model
              and LINE in device.path]

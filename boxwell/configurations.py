@@ -79,9 +79,9 @@ SOURCE_CUT = Mosfet(PFET, 40.0, 0.25)
 
 
 def configurations() -> list[Configuration]:
-    # The sink widths set the DUT current near its criterion, 100 nA x W/L (c = 1), a few per cent high, so
-    # that the current's error balances the copy's, which is negative at the cold corners and positive at
-    # ff 125 C, over the supply range.
+    # The sink widths were widened from the centre of the DUT current until the most negative error (ss -40 C,
+    # 1.14 V, where the copy reads low) and the most positive (ff 125 C, 1.26 V) came out about equal over
+    # the supply range. The current is then highest at ff -40 C, not at ss -40 C.
     return [Configuration("core", CORE_DUT, 5.15, COPY, SOURCE_CUT),
             Configuration("always_on", Mosfet(PFET, 1.0, 0.18), 4.62, COPY, SOURCE_CUT)]
 

@@ -186,9 +186,9 @@ Area and the layout style
 -------------------------
 
 A reading of the plan against the primitives laid out so far found the monitor past its area limit before
-any of its layout, and numbers these findings R19, R22 and R26. The findings R17, R18, R20, R21 and R23 to R25
-of that reading belong to the extractor's revision and the sensor's loop, and are listed here when those parts
-land.
+any of its layout, and numbers these findings R19, R22 and R26. The findings R17, R18, R20 and R23 to R25 of
+that reading belong to the extractor's revision and are listed in the next section. R21 belongs to the
+sensor's loop, and is listed here when that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +204,13 @@ land.
        holds 1280 um2, while the stage primitive covers 138 um2 in its own ring for 4.7 um2 of gate.
      - high
      - A gate budget for the extractor, and shared wells and rings in the block layouts.
-     - Open for the extractor, which is sized once the outline estimate of the whole monitor exists. The delay
-       line shares one ring per well and supply, and ``make outline`` gives its gate area (74.72 um2, the hand
-       count of ``tests/test_outline.py``).
+     - The extractor was sized by its mismatch shares to 558.71 um2 on the core and 556.62 um2 on the
+       always-on schematic, and ``make estimate`` prints each variant's gate area (651.80 and 649.71 um2) and
+       fails past 900 um2 (``tests/test_estimate.py``). The estimate's gate budget of 200.1 um2 for the
+       extractor is missed by a factor of 2.8, because at that area the sigma would be about 10 mV (monitor
+       study, small blocks and the outline estimate). The area row stays open until the extractor's layout.
+       The delay line shares one ring per well and supply, and ``make outline`` gives its gate area (74.72
+       um2, the hand count of ``tests/test_outline.py``).
    * - R22
      - Laid out in the style of the primitives at the sizes of a 900 um2 gate budget, the monitor came to about
        4480 um2 before any top wiring, against 3000 um2.
@@ -227,6 +231,71 @@ land.
      - The build order now gives the delay line's ratio first. The stage's devices are drawn in the line's rows
        from the same primitive (``Primitive.units``), while its own sign-off cell stays in its ring. Open for
        the CMOS switch, which is redrawn with the mode switches.
+
+The extractor's revision
+------------------------
+
+These findings of the same reading, R17, R18, R20 and R23 to R25, are met by the revised extractor: pfet_01v8
+copies of W = 23 um and L = 0.35 um with a source cut of 40 um, copy and cut sizes as fields of each
+configuration, and the specific-current reference shrunk by each device's share of the sigma. Every run named
+here is one of the monitor study's, whose figures are kept in ``doc/runs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - The always-on monitor at ss -40 C with a 50 mV shift, with copies of pfet_01v8_lvt 1.25 x 20: M2 and M5
+       keep about 0.24 V of Vsd against 0.3 V of overdrive, and the gain on the last step is 0.772 (0.601 at
+       1.14 V).
+     - high
+     - pfet_01v8 copies of small overdrive.
+     - aging_gain holds on the always-on schematic at every locked corner, least 0.949 at ff -40 C (study run),
+       and at 1.14 V and 1.26 V, least 0.941 at ss -40 C and 1.14 V (supply-range run). The 'tool:' row that
+       held this row open for the always-on variant is gone from ``signoff/pending``.
+   * - R18
+     - 12 of 40 core samples under a gain of 0.9 at ss -40 C and 1.14 V, and 35 of 40 always-on samples at
+       ff -40 C at 1.2 V.
+     - high
+     - Run the aging sweep over 40 samples at ss -40 C and ff -40 C at 1.14 V, and hold every sample.
+     - No sample of either product falls outside 0.9 to 1.1; the least gains are 0.945 on the core and 0.924
+       on the always-on monitor, both at ss -40 C (cold-sample run). The table's generator fails on a sample
+       with no figure and names it (``tests/test_study_tables.py``).
+   * - R20
+     - The core with pfet_01v8 copies of L = 0.5 um at ff -40 C and 1.14 V: vout still moved 1.31 mV in the
+       window's last microsecond at W = 4 um.
+     - medium
+     - Size the copies for settling there.
+     - Vout moves by at most 0.0003 mV in the last microsecond at every corner and supply on both variants,
+       ff -40 C at 1.14 V among them (supply-range run); the extract bench fails past 1 mV.
+   * - R23
+     - Copies of 2 um2 each give 4.16 mV of sigma, and a linear shrink of the bias to 580 um2 took the
+       40-sample sigma to 7.45 mV.
+     - high
+     - Area to the copies first, and from the reference by each device's share.
+     - Copies of 8.05 um2 each share about 2.0 mV together (study run, shares bench). The 40-sample sigma is
+       5.86 and 6.00 mV at tt 27 C on the core and the always-on monitor, and at most 6.04 mV at ss -40 C and
+       ff 125 C (mismatch run), with 652 and 650 um2 of gate.
+   * - R24
+     - Copies of L = 0.5 um do not settle at ff -40 C and 1.14 V, and L = 0.25 um errs by 21.5 mV at
+       ss -40 C; a wide copy with a narrow cut loses gain on the always-on monitor.
+     - medium
+     - Copies of L = 0.35 um with the cut scaled to about 1.7 times their width.
+     - The copies are 23 um by 0.35 um with a 40 um cut. The worst error over the supply range is 12.73 mV on
+       the core and 13.49 mV on the always-on monitor, both at ss -40 C and 1.14 V (supply-range run).
+   * - R25
+     - One copy size for both configurations: the core's copies failed the L = 0.25 um always-on DUT, and the
+       copies that passed it did not settle on the core.
+     - medium
+     - Copy and cut sizes are fields of each configuration, and the always-on length is chosen with its own.
+     - ``Configuration.copy`` and ``Configuration.source_cut``. L = 0.25 um with its own 80 um cut misses
+       aging_gain in 2 of 40 samples at ss -40 C and 1.14 V (least 0.883), and four other copies and cuts
+       missed it as well, so L = 0.18 um is kept (cold-sample run, and the always-on length of the study).
 
 Review of the extractor study
 -----------------------------
@@ -291,10 +360,12 @@ the copy that it has now, and a second reviewer worked cases E7 to E10 on it.
      - high
      - Feed ``vout`` from a device of small overdrive, and run the aging sweep over mismatch samples and at the
        supply limits.
-     - Open. The mirror chain that fed ``vout`` from a wide pfet had the headroom but not the accuracy (E3). A
-       pfet_01v8 copy near the criterion density has a DIBL that the unequal Vsd of M2 and M3 turns into
-       error. The always-on aging_gain row stays on ``signoff/pending``. Since the fix of E8 the core also
-       misses aging_gain at ss -40 C and 1.14 V (0.887), outside the locked corners.
+     - Fixed by the extractor's revision (R17, R18). The copies are pfet_01v8 of L = 0.35 um, and the aging
+       sweep runs over 40 samples at ss -40 C and ff -40 C at 1.14 V. Every sample of both products holds a
+       gain of 0.9 or more, least 0.924 on the always-on monitor at ss -40 C (cold-sample run), and the
+       nominal gain is at least 0.941 over the supply range (supply-range run). The unequal Vsd of M2 and M3
+       still makes the copy read low by up to 12 mV at the cold corners (budget table of the study run), and
+       no width of M6 removes it (J3).
    * - E8
      - The DUT current moves with the supply through the bias mirror's diode node, which follows vdd: from
        -16.6 % at 1.14 V to -0.9 % at 1.26 V at ss -40 C, and +14.6 % at ff 125 C and 1.26 V, outside the
@@ -320,8 +391,17 @@ the copy that it has now, and a second reviewer worked cases E7 to E10 on it.
        against 815.1 mV without mismatch, while the core DUT's mean does not move.
      - low
      - Find the cause in the kit before relying on the nominal headroom of L = 0.18 um.
-     - Open. The reference carries the DUT's own delvto, so the errors are unaffected; the always-on Vout then
-       sits higher than the nominal runs show, which adds to E7.
+     - Answered: mismatch does not move the mean. The kit draws pfet_01v8 mismatch as a zero-mean Gaussian on
+       delvto alone (``models_fet.spice`` of the kit's continuous models), and the diode-connected |Vgs| at
+       the criterion is linear in it. The 831.4 mV came from sample decks run by hand without the kit's
+       ``ngbehavior=hsa``, which signoff sets in its own init file. Without it ngspice takes another model
+       bin for W = 1 um, L = 0.18 um, a device that sits on the corner of four bins, and that bin's |Vth| is
+       about 15 mV higher. In the hsa mode that signoff runs, 200 draws at ff -40 C give a mean of 813.97 mV
+       against 815.06 mV nominal, and the 40 samples of signoff's mismatch run 813.87 mV. DUT and reference
+       share their W and L, so they share a bin, and Vout - |Vth| over those 40 samples has a mean of 0.26 mV
+       against 0.31 mV nominal. The claim that the always-on Vout sits higher is withdrawn. A deck run by
+       hand must set ``ngbehavior=hsa``, or its figures at L = 0.18 um and 0.25 um lie about 15 and 11 mV
+       above signoff's (a helper's runs with the kit's models and signoff's headers, not kept).
 
 Review of the follower and the delay line
 -----------------------------------------
@@ -364,8 +444,8 @@ stages' pull-ups were one pfet each and ``delayed`` came straight from the level
        in triode there.
      - medium
      - Give M2 and M5 headroom, or record the row as open.
-     - Open, part of E7. The locked corners are at 1.2 V, where vth_error holds. The reason of the row
-       vth_error in ``signoff/pending`` names this case.
+     - Fixed with E7. The always-on monitor errs by at most 13.49 mV at ss -40 C and 1.14 V, and the core by
+       12.73 mV (supply-range run).
    * - F4
      - A pulse launched 3 us after release from stress reads 9 to 28 mV of |Vth| low, and 0.9 to 4.9 mV low at
        5 us, because nbias and the line settle more slowly than Vout.
@@ -528,3 +608,61 @@ and each is clean in drc and lvs.
      - low
      - Take the budget again until the nearest block stays.
      - Fixed (``tests/test_estimate.py``). The monitor's extractor keeps the follower's ratio at its budget.
+
+Review of the extractor's revision
+----------------------------------
+
+The revised extractor (pfet_01v8 copies of 23 um by 0.35 um, the shrunk reference, and M6 widened to balance
+the error over the supply range) was given to a reviewer who had no part in it, with the plan, the locked
+limits and the study. It ran the project's benches through ``signoff sim`` on clones edited for each case, at
+schematic level, and reported J1 to J4. Cases it tried that hold: start-up of the shrunk reference from
+stress and from idle at every corner at 1.14 V and 1.26 V, and over 40 samples at ss -40 C and ff -40 C (within
+0.008 mV of the operating point at 11 us); the mismatch sigma over 200 samples at tt 27 C, ss -40 C, ff -40 C
+and ff 125 C (at most 5.49 mV on the core and 5.64 mV on the always-on monitor) and at other seeds; the
+always-on gain over 200 samples at ss -40 C and 1.14 V (least 0.9228); the stress and measure currents at
+both supply ends (at most 3.30 nA and 9.58 uA); the copies' leakage into ``vout`` at ff 125 C and 1.26 V; and
+the vcdl rows at ss -40 C and ff -40 C at both supply ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+   * - J1
+     - The shorter Q3 raises the stage current from ``nbias`` by 26 to 38 %, so the line spans a quarter to a
+       third fewer taps, and at ss -40 C the core's delay curve bends: over 40 samples one reaches a fit
+       residual of 4.73 % against the 3 % of delay_linearity, with 2.42 taps per sweep.
+     - medium
+     - Bring the stage current back to 0.30 to 0.44 uA: narrow the nfets on ``nbias`` by about 1.3, or
+       mirror them from a device of their own length. Run vcdl over 40 samples at ss -40 C and ff 125 C.
+     - Open, for the next revision of the line. The nominal runs meet every delay row, the residual at most
+       2.52 % (study run). The sample case is a stretch row's and is named in the monitor study.
+   * - J2
+     - The fault m5_half_width moves Vout by only 12 to 14 mV, and fails vth_error only at ss -40 C and
+       ss 27 C, where the design's own error adds to it. With M6 at 5.56 um the core meets every Vout row
+       at all 21 points and the fault passes at all seven corners (worst 19.04 mV).
+     - medium
+     - Plant M5 left out as well, which misses at every point.
+     - The fault m5_missing is added to ``signoff/nbti_monitor.toml``. On a copy with the patch the extract
+       bench misses at all 14 values on each variant, worst 42.86 mV on the core and 46.81 mV on the
+       always-on monitor at ss 27 C (fault runs). m5_half_width stays on the list and is still caught.
+   * - J3
+     - The configuration's comment and the study said that M6 runs the DUT current high at the cold corners
+       to offset the copy's error. At ss -40 C the core current is -0.46 % to +1.49 % over the supply range
+       while its copy reads -10.2 mV low at 1.14 V. A wider M6 took that point only to -8.2 mV while
+       ff 125 C at 1.26 V rose to 18.3 mV.
+     - low
+     - Correct the text; the cold copy error has to come out of the copy.
+     - Done. The comment and the study now say that M6 balances the most negative error against the most
+       positive, and the Vsd-balanced copy stays a known limit of the study.
+   * - J4
+     - The systematic error leaves little room for mismatch: over 200 samples the always-on monitor has 11
+       samples past 20 mV at ff 125 C (mean +11.2 mV, sigma 5.39 mV) and 7 at ss -40 C, the core 5 and 3.
+     - low
+     - Centre the error with a Vsd-balanced copy, or state the fraction of dies.
+     - Open. vth_error is judged at the nominal point and mismatch_sigma holds, so no locked row fails. The
+       fraction is given here from the reviewer's runs, which were not kept.

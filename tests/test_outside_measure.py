@@ -16,6 +16,16 @@ CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
 
 
 @pytest.mark.parametrize("configuration", configurations(), ids=lambda c: c.variant)
+def test_the_copies_are_judged_with_the_loop(configuration):
+    monitor = configuration.monitor()
+    text = monitor.netlist()
+    dut = monitor_bench.find_dut(text, "netlist", monitor.cell_name)
+    devices = monitor_bench.flatten(monitor_bench.parse(text, "netlist"), monitor.cell_name, "netlist")
+    found = sorted(device.path[-1] for device in supply.copies(devices, dut))
+    assert found == ["xm2", "xm3", "xm4", "xm5"]
+
+
+@pytest.mark.parametrize("configuration", configurations(), ids=lambda c: c.variant)
 @pytest.mark.parametrize("process, temperature", CORNERS, ids=lambda value: str(value))
 def test_no_loop_pfet_is_stressed_and_idle_current_holds(configuration, process, temperature, tmp_path,
                                                         monkeypatch, capsys):

@@ -17,6 +17,17 @@ of `doc/layout.rst`, one ring per well and supply, and are signed off as cells o
 estimate of each monitor gives the extractor's gate budget. The extractor's layout, the monitor's top and the
 DLL follow.
 
+The product's extractor copies the DUT's Vsg at a current that its own specific-current reference sets: M2 and
+M5, gates on the DUT, feed a current into the output, and M3 and M4 turn it back into the same Vsg referred to
+vss. This is not the reference sensor's loop, in which M1, M2, M5 and M6 are connected head to tail and force
+one current through each other. The copy is used until the two are compared on the same benches, before the
+extractor is laid out. The copies are pfet_01v8 of W = 23 um, L = 0.35 um, so that they settle and keep their
+headroom at ss -40 C and 1.14 V. On the schematic both monitors meet vth_error, aging_gain and
+line_sensitivity at every locked corner and at 1.14 V and 1.26 V, hold a 40-sample sigma of 5.86 mV (core)
+and 6.00 mV (always-on) at tt 27 C, and have 652 and 650 um2 of gate (supply-range and mismatch runs, and
+`make estimate`). The outline estimate still gives the extractor a gate budget of 200 um2, which it misses,
+because that budget would raise the sigma to about 10 mV; the study weighs this.
+
 ## Commands
 
 | command | does |
@@ -26,7 +37,9 @@ DLL follow.
 
 `make` makes a virtual environment in `.venv` from `/usr/bin/python3` and installs `requirements.txt` into it.
 `make extracted` writes the extracted netlists of the laid-out blocks, which the study's extracted benches
-simulate.
+simulate. `make study` repeats the study's runs through `signoff sim` and keeps each run's `values.csv` in
+`doc/runs/`, and `make tables` writes the study's result tables from them; a unit test fails while a table
+differs from its run.
 `make lock` copies the locked specification into `signoff/` while working. CI runs `.ci/run`, which calls the
 two commands above.
 
@@ -42,11 +55,11 @@ means that everything that failed stands in `signoff/pending` with its reason.
 
 | folder | contents |
 |---|---|
-| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `dense_rows.py` and `route.py` (the row style and the delay line's router), `tiers.py` and `channel.py` (the two-tier floorplan and its channel router), `blocks/`, `configurations.py`, `views/`, and the project's checks `ring_check.py`, `outline.py` and `estimate.py` |
+| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `dense_rows.py` and `route.py` (the row style and the delay line's router), `tiers.py` and `channel.py` (the two-tier floorplan and its channel router), `blocks/`, `configurations.py`, `views/`, the project's checks `ring_check.py`, `outline.py` and `estimate.py`, and `study_tables.py`, which writes the study's tables |
 | `benches/` | ngspice decks of the primitive rows, and the monitor's command benches with their shared module `monitor_bench.py` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | the primitive library reference, the layout reference, the monitor study and the design review table |
+| `doc/` | the primitive library reference, the layout reference, the monitor study and the design review table, and in `doc/runs/` the study runs' figures |
 
 ## Routing
 
