@@ -393,8 +393,8 @@ the copy that it has now, and a second reviewer worked cases E7 to E10 on it.
      - Find the cause in the kit before relying on the nominal headroom of L = 0.18 um.
      - Answered: mismatch does not move the mean. The kit draws pfet_01v8 mismatch as a zero-mean Gaussian on
        delvto alone (``models_fet.spice`` of the kit's continuous models), and the diode-connected |Vgs| at
-       the criterion is linear in it. The 831.4 mV came from sample decks run by hand without the kit's
-       ``ngbehavior=hsa``, which signoff sets in its own init file. Without it ngspice takes another model
+       the criterion is linear in it. The 831.4 mV is found again when signoff's sample decks are run without
+       the kit's ``ngbehavior=hsa``, which signoff sets in its own init file (831.38 mV). Without it ngspice takes another model
        bin for W = 1 um, L = 0.18 um, a device that sits on the corner of four bins, and that bin's |Vth| is
        about 15 mV higher. In the hsa mode that signoff runs, 200 draws at ff -40 C give a mean of 813.97 mV
        against 815.06 mV nominal, and the 40 samples of signoff's mismatch run 813.87 mV. DUT and reference
