@@ -25,6 +25,16 @@ def test_the_copies_are_judged_with_the_loop(configuration):
     assert found == ["xm2", "xm3", "xm4", "xm5"]
 
 
+def test_a_missing_copy_is_seen():
+    monitor = configurations()[0].monitor()
+    lines = monitor.netlist().splitlines()
+    text = "\n".join(line for line in lines if not line.lower().startswith("xm5 "))
+    assert len(text.splitlines()) == len(lines) - 1
+    dut = monitor_bench.find_dut(text, "netlist", monitor.cell_name)
+    devices = monitor_bench.flatten(monitor_bench.parse(text, "netlist"), monitor.cell_name, "netlist")
+    assert sorted(device.path[-1] for device in supply.copies(devices, dut)) == ["xm2", "xm3", "xm4"]
+
+
 @pytest.mark.parametrize("configuration", configurations(), ids=lambda c: c.variant)
 @pytest.mark.parametrize("process, temperature", CORNERS, ids=lambda value: str(value))
 def test_no_loop_pfet_is_stressed_and_idle_current_holds(configuration, process, temperature, tmp_path,
