@@ -5,7 +5,7 @@ from __future__ import annotations
 
 import sys
 
-from monitor_bench import BenchError, Monitor, inputs, main, one
+from monitor_bench import BenchError, Monitor, inputs, leaf, main, one
 
 DIBL_MV_PER_MV = 0.16
 
@@ -19,6 +19,9 @@ def bench(monitor: Monitor):
     grounded = {device.drain for device in nfets if device.source == "vss"}
     sinks = [device for device in nfets
              if device.drain == dut.drain and (device.source == "vss" or device.source in grounded)]
+    # the sensor loop's start-up injector also reaches the DUT's drain, and the sink is the one on nbias
+    if len(sinks) > 1:
+        sinks = [device for device in sinks if leaf(device.gate) == "nbias"]
     if len(sinks) != 1:
         raise BenchError(f"{source}: needs one sink on {dut.drain}, found {len(sinks)}")
     sink = sinks[0]

@@ -6,8 +6,15 @@ set -e
 run=$1 variant=$2 benches=$3
 shift 3
 mkdir -p doc/runs/$run build/study
+log=build/study/$run.$variant.log
+status=0
 signoff sim signoff/study.toml $benches --schematic -D variant=$variant -D top=nbti_monitor_$variant "$@" \
-    > build/study/$run.$variant.log
+    > $log || status=$?
+# signoff sim exits 1 when a row misses its limit, which a candidate may do; a run that gave no value fails
+if [ $status -gt 1 ] || grep -q "not measured" $log; then
+    echo "$run $variant: signoff sim failed, see $log" >&2
+    exit 1
+fi
 folder=build/signoff/nbti_monitor-$variant.sim.$(echo $benches | tr ' ' '+')/spec
 test -s $folder/values.csv
 cp $folder/values.csv doc/runs/$run/$variant.csv

@@ -55,6 +55,28 @@ def copies(devices: list, dut) -> list:
     return feeding + returning
 
 
+def check_copies(found: list, dut, source: str) -> None:
+    """Each net that copies with their gates on the DUT feed, and that copies in its own well carry back,
+    holds two or more of each, as many feeding as returning.
+
+    The sensor loop's M2 units also have their gates on the DUT but feed a net that no copy carries back, so
+    they are judged with the loop and not counted here.
+    """
+    feeding = [device for device in found if device.gate == dut.drain]
+    pairs = {}
+    for net in sorted({device.drain for device in feeding}):
+        returning = [device for device in found if device.source == net and device.bulk == net]
+        if returning:
+            pairs[net] = ([device for device in feeding if device.drain == net], returning)
+    names = ", ".join(device.name for device in found) or "none"
+    if not pairs:
+        raise BenchError(f"{source}: no copy of the DUT's Vsg is carried back to a net of its own: {names}")
+    for net, (into, back) in pairs.items():
+        if len(into) != len(back) or len(into) < 2:
+            raise BenchError(f"{source}: {len(into)} copies feed {net} and {len(back)} carry it back, "
+                             f"not two or more of each: {names}")
+
+
 def judge(loop_vsg_mv: float, idle_na: list[float]) -> None:
     """The project's own bounds outside measure mode; tests/test_outside_measure.py applies them."""
     if not loop_vsg_mv <= LOOP_VSG_LIMIT_MV:
@@ -69,9 +91,7 @@ def bench(monitor: Monitor):
     devices = monitor.devices()
     # the copies are the DUT's own model, so the model alone does not find them
     found = copies(devices, monitor.dut)
-    if len(found) != 4:
-        raise BenchError(f"{source}: found {len(found)} copies of the DUT's Vsg, not 4: "
-                         f"{', '.join(device.name for device in found) or 'none'}")
+    check_copies(found, monitor.dut, source)
     loop = [device for device in devices if device.model == LOOP_MODEL] + found
     # the level shifter's load and the output gates are logic at vdd; their Vsg is printed and not judged
     logic = [device for device in devices if device.model != LOOP_MODEL and "pfet" in device.model

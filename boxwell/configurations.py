@@ -8,6 +8,7 @@ from .blocks.extractor import Extractor
 from .blocks.follower import Follower
 from .blocks.mode_switches import ModeSwitches
 from .blocks.monitor import Monitor
+from .blocks.sensor_loop import SensorLoopExtractor
 from .blocks.subtraction_line import SubtractionLine
 from .devices import Mosfet
 from .primitives.catalog import stage
@@ -19,6 +20,16 @@ NFET_NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 
 CORE_DUT = Mosfet(PFET, 1.0, 0.15)
 SINK_LENGTH = 4.0
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Sizes of the reference sensor's loop: the triode pfet that sets its current, M5 and M6, and M3 and M4,
+    whose width over M7 and M8 gives the correction k of the 1:4 difference."""
+
+    degeneration: Mosfet
+    mirror: Mosfet
+    copy_return: Mosfet
 
 
 @dataclass(frozen=True)
@@ -34,6 +45,8 @@ class Configuration:
     source_cut: Mosfet
     # "rail" or "subtraction", the scheme of the delay line
     line: str = "rail"
+    # the reference sensor's head-to-tail loop in place of the copy at the bias block's current
+    loop: Loop | None = None
 
     @property
     def top(self) -> str:
@@ -50,8 +63,15 @@ class Configuration:
             start_load=Mosfet(PFET, 0.42, 8.0), start_sense=Mosfet(NFET_LVT, 10.0, 1.0),
             start_inject=Mosfet(NFET_LVT, 1.0, 1.0), cut_pfet=cut_pfet, cut_nfet=cut_nfet,
             name=f"dut_bias_{self.variant}")
-        extractor = Extractor(dut=self.dut, bias=bias, copy=self.copy, cut_nfet=cut_nfet,
-                              source_cut=self.source_cut, name=f"extractor_{self.variant}")
+        if self.loop is None:
+            extractor = Extractor(dut=self.dut, bias=bias, copy=self.copy, cut_nfet=cut_nfet,
+                                  source_cut=self.source_cut, name=f"extractor_{self.variant}")
+        else:
+            extractor = SensorLoopExtractor(
+                dut=self.dut, degeneration=self.loop.degeneration, mirror=self.loop.mirror, copy=self.copy,
+                copy_return=self.loop.copy_return, source_cut=self.source_cut, start_load=bias.start_load,
+                start_sense=bias.start_sense, start_inject=bias.start_inject, cut_nfet=cut_nfet,
+                name=f"sensor_loop_{self.variant}")
         follower = Follower(follower=Mosfet(NFET_NATIVE, 4.0, 0.5), cascode=Mosfet(NFET_NATIVE, 4.0, 0.5, fingers=4),
                             sink=Mosfet(NFET_LVT, 2.0, 1.0),
                             drain_cut=Mosfet(PFET, 4.0, 0.25), cut_nfet=cut_nfet)
@@ -86,11 +106,21 @@ def configurations() -> list[Configuration]:
             Configuration("always_on", Mosfet(PFET, 1.0, 0.18), 4.62, COPY, SOURCE_CUT)]
 
 
+# The degeneration's length puts the loop current where M3 and M4, 1.4 times as wide as M7 and M8, land Vout on
+# the criterion at tt 27 C. 1.4 is 4 to the power k = 0.245 of the plan's correction.
+LOOP_RETURN = Mosfet(PFET, 32.2, 0.35)
+LOOP_MIRROR = Mosfet(NFET_LVT, 5.0, 4.0)
+
+
 def candidates() -> list[Configuration]:
-    """The always-on DUT lengths that the study tried (design review R8), and the core monitor with the
-    current subtraction line, built beside the products."""
+    """The always-on DUT lengths that the study tried (design review R8), the core monitor with the current
+    subtraction line, and both DUTs in the reference sensor's head-to-tail loop, built beside the products."""
     return [Configuration("always_on_l025", Mosfet(PFET, 1.0, 0.25), 3.45, COPY, Mosfet(PFET, 80.0, 0.25)),
-            Configuration("core_subtraction", CORE_DUT, 5.15, COPY, SOURCE_CUT, line="subtraction")]
+            Configuration("core_subtraction", CORE_DUT, 5.15, COPY, SOURCE_CUT, line="subtraction"),
+            Configuration("core_loop", CORE_DUT, 5.15, COPY, SOURCE_CUT,
+                          loop=Loop(Mosfet(PFET_LVT, 1.0, 4.5), LOOP_MIRROR, LOOP_RETURN)),
+            Configuration("always_on_loop", Mosfet(PFET, 1.0, 0.18), 4.62, COPY, SOURCE_CUT,
+                          loop=Loop(Mosfet(PFET_LVT, 1.0, 4.6), LOOP_MIRROR, LOOP_RETURN))]
 
 
 def laid_out_blocks() -> list:

@@ -2,7 +2,6 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .extractor import Extractor
 from .follower import Follower
 from .mode_switches import ModeSwitches
 from .netlist import Block, Call, Cell
@@ -13,7 +12,7 @@ class Monitor(Block):
     """The aging monitor: mode switches, the DUT and its extractor, the follower and the delay line."""
 
     switches: ModeSwitches
-    extractor: Extractor
+    extractor: Cell
     follower: Follower
     line: Cell
     name: str = "nbti_monitor"
