@@ -52,6 +52,15 @@ study: views
 	$(RUN) cold_samples always_on aging --corner ss_m40,ff_m40 --at vdd=1.14 --samples 40
 	$(RUN) cold_samples always_on_l025 aging --corner ss_m40,ff_m40 --at vdd=1.14 --samples 40
 	$(RUN) subtraction core_subtraction "vcdl supply extract"
+	$(RUN) study core_loop "extract aging line supply budget vcdl"
+	$(RUN) study always_on_loop "extract aging line supply budget vcdl"
+	$(RUN) supply_range core_loop "extract aging line" --at vdd=1.14,1.2,1.26
+	$(RUN) supply_range always_on_loop "extract aging line" --at vdd=1.14,1.2,1.26
+	$(RUN) mismatch core_loop mismatch --corner tt_27 --samples 40
+	$(RUN) mismatch always_on_loop mismatch --corner tt_27 --samples 40
+	$(RUN) cold_samples core_loop aging --corner ss_m40,ff_m40 --at vdd=1.14 --samples 40
+	$(RUN) cold_samples always_on_loop aging --corner ss_m40,ff_m40 --at vdd=1.14 --samples 40
+	for variant in core always_on core_loop always_on_loop; do $(RUN) gate $$variant gate --corner tt_27 || exit 1; done
 	$(MAKE) tables
 
 # the study's result tables, written from doc/runs/

@@ -146,6 +146,33 @@ TABLES = [
               Column("outside 0.9 to 1.1", "sample_gain", "outside", "d"),
               Column("least gain", "sample_gain", "least sample", ".3f"),
               Column("at sample", "sample_gain", "at sample", "d"))),
+    Table("comparison_range", "The copy against the sensor's loop over every corner, supply-range run",
+          "extractor, DUT and supply", tuple(
+              Row(f"{extractor}, {name}, {vdd:g} V", "supply_range", variant + suffix, tuple(CORNERS), vdd)
+              for variant, name in (("core", "core"), ("always_on", "always-on"))
+              for extractor, suffix in (("copy", ""), ("loop", "_loop")) for vdd in SUPPLIES), (
+              Column("worst error (mV)", "vth_error", "greatest", ".2f"),
+              Column("least aging gain", "aging_gain", "least", ".3f"),
+              Column("greatest aging gain", "aging_gain", "greatest", ".3f"),
+              Column("line (mV/mV)", "line_sensitivity", "greatest", ".3f"))),
+    Table("comparison", "The copy against the sensor's loop: current, supply, mismatch and gate area, study, "
+          "mismatch, cold-sample and gate runs", "extractor and DUT", tuple(
+              Row(f"{extractor}, {name}", "study", variant + suffix, tuple(CORNERS))
+              for variant, name in (("core", "core"), ("always_on", "always-on"))
+              for extractor, suffix in (("copy", ""), ("loop", "_loop"))), (
+              Column("DUT current off its criterion, least (%)", "current_off", "least", "+.1f"),
+              Column("greatest (%)", "current_off", "greatest", "+.1f"),
+              Column("measure (uA)", "measure_current", "greatest", ".2f"),
+              Column("stress (nA)", "stress_current", "greatest", ".2f"),
+              Column("Vout moved in the last us (mV)", "settle", "greatest", ".4f"),
+              Column("sigma at tt 27 C (mV)", "mismatch_sigma", "sigma", ".2f", run="mismatch", corners=("tt_27",)),
+              Column("samples outside 0.9 to 1.1, ss -40 C", "sample_gain", "outside", "d", run="cold_samples",
+                     **COLD),
+              Column("ff -40 C", "sample_gain", "outside", "d", run="cold_samples", corners=("ff_m40",), vdd=1.14),
+              Column("least sample gain, ss -40 C", "sample_gain", "least sample", ".3f", run="cold_samples",
+                     **COLD),
+              Column("greatest", "sample_gain", "greatest sample", ".3f", run="cold_samples", **COLD),
+              Column("extractor's gate (um2)", "extractor_gate", "single", ".2f", run="gate", corners=("tt_27",)))),
     Table("length", "Always-on length, supply-range and cold-sample runs", "DUT length", (
         Row("0.18 um", "supply_range", "always_on", tuple(CORNERS), 1.2),
         Row("0.25 um", "supply_range", "always_on_l025", tuple(CORNERS), 1.2)), (
@@ -255,6 +282,10 @@ def least_sample(found: Found) -> tuple[float, int]:
     return min((min(gains), sample) for sample, gains in found.samples().items())
 
 
+def greatest_sample(found: Found) -> float:
+    return max(max(gains) for gains in found.samples().values())
+
+
 # pick: the values it takes, and what it makes of them
 PICKS = {
     "single": ("plain", Found.single),
@@ -266,6 +297,7 @@ PICKS = {
     "outside": ("sample", outside),
     "least sample": ("sample", lambda found: least_sample(found)[0]),
     "at sample": ("sample", lambda found: least_sample(found)[1]),
+    "greatest sample": ("sample", greatest_sample),
 }
 
 
@@ -283,7 +315,7 @@ def cell(runs: Runs, row: Row, column: Column) -> str:
     for corner in corners:
         if not any(value.corner == corner for value in found):
             raise TableError(f"{path}: no {column.row} at {where(corner, vdd)}")
-    place = where(corners[0], vdd) if len(corners) == 1 else f"every corner at vdd={vdd:g}"
+    place = where(corners[0], vdd) if len(corners) == 1 else where("every corner", vdd)
     chosen = pick(Found(path, column.row, place, found))
     return chosen if isinstance(chosen, str) else format(chosen, column.format)
 

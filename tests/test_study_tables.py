@@ -54,7 +54,13 @@ def complete_runs(runs):
     write(runs, "subtraction/core_subtraction", [(row, corner, value) for corner in CORNERS for row in DELAY
                                                  for value in STUDY[row]]
           + [("vth_error", corner, value) for corner in CORNERS for value in (2.1, 3.4)])
-    for variant in ("core", "always_on", "always_on_l025"):
+    for variant in ("core_loop", "always_on_loop"):
+        write(runs, f"study/{variant}", [(row, corner, value) for corner in CORNERS
+                                         for row, values in STUDY.items() for value in values])
+        write(runs, f"mismatch/{variant}", [("mismatch_sigma", "tt_27, sigma of 40 samples", 5.47)])
+    for variant in ("core", "always_on", "core_loop", "always_on_loop"):
+        write(runs, f"gate/{variant}", [("extractor_gate", "tt_27", 110.0), ("monitor_gate", "tt_27", 203.1)])
+    for variant in ("core", "always_on", "always_on_l025", "core_loop", "always_on_loop"):
         write(runs, f"supply_range/{variant}", [
             (row, f"{corner} vdd={vdd:g}", value) for corner in CORNERS for vdd in SUPPLIES
             for row, values in (("vth_error", (5.0, 4.6)), ("aging_gain", GAINS), ("line_sensitivity", (0.01,)))
@@ -264,6 +270,32 @@ Before the table.
 After the table, kept as it is.
 """
 NEW = ["   * - corner", "     - new"]
+
+
+@pytest.mark.parametrize("high_first", [False, True])
+def test_greatest_sample_gain_in_either_order(high_first, tmp_path):
+    complete_runs(tmp_path)
+    high = (1.3, 0.95, 0.96, 0.97) if high_first else (0.95, 0.96, 0.97, 1.3)
+    write(tmp_path, "cold_samples/core_loop", samples("ss_m40", low=high) + samples("ff_m40"))
+    comparison = next(table for table in TABLES if table.key == "comparison")
+    rows = {row[0]: row for row in body(comparison, tmp_path)}
+    # samples outside at ss -40 C and ff -40 C, least and greatest sample gain at ss -40 C
+    assert rows["loop, core"][7:11] == ["1", "0", "0.950", "1.300"]
+    assert rows["copy, core"][7:11] == ["1", "0", "0.850", "0.990"]
+
+
+def test_comparison_over_every_corner_takes_the_greatest_error_at_each_supply(tmp_path):
+    complete_runs(tmp_path)
+    write(tmp_path, "supply_range/core_loop", [
+        (row, f"{corner} vdd={vdd:g}", 66.0 if (corner, vdd, row) == ("ff_125", 1.26, "vth_error") else value)
+        for corner in CORNERS for vdd in SUPPLIES
+        for row, values in (("vth_error", (5.0, 4.6)), ("aging_gain", (1.2, 1.5)), ("line_sensitivity", (0.2,)))
+        for value in values])
+    comparison = next(table for table in TABLES if table.key == "comparison_range")
+    rows = {row[0]: row[1:] for row in body(comparison, tmp_path)}
+    assert rows["loop, core, 1.14 V"] == ["5.00", "1.200", "1.500", "0.200"]
+    assert rows["loop, core, 1.26 V"] == ["66.00", "1.200", "1.500", "0.200"]
+    assert rows["copy, core, 1.2 V"] == ["5.00", "0.960", "0.990", "0.010"]
 
 
 def test_the_replacement_keeps_the_text_round_the_table():
