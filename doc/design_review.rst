@@ -188,7 +188,7 @@ Area and the layout style
 A reading of the plan against the primitives laid out so far found the monitor past its area limit before
 any of its layout, and numbers these findings R19, R22 and R26. The findings R17, R18, R20 and R23 to R25 of
 that reading belong to the extractor's revision and are listed in the next section. R21 belongs to the
-sensor's loop, and is listed here when that part lands.
+sensor's loop and is listed with its review at the end.
 
 .. list-table::
    :header-rows: 1
@@ -666,3 +666,84 @@ the vcdl rows at ss -40 C and ff -40 C at both supply ends.
      - Centre the error with a Vsd-balanced copy, or state the fraction of dies.
      - Open. vth_error is judged at the nominal point and mismatch_sigma holds, so no locked row fails. The
        fraction is given here from the reviewer's runs, which were not kept.
+
+
+The reference sensor's loop
+---------------------------
+
+R21 of the reading of the plan is met by building the sensor's loop and running it on the product's benches.
+The loop, its two candidate configurations and the bench changes were then given to a reviewer who had no part
+in them, with the plan and the specification. It ran the project's benches through ``signoff sim`` on a clone,
+at schematic level, with variants of the generated netlists, and reported K1 to K5. Its runs were not kept.
+Cases it tried that hold: release from stress at all seven corners at 1.14 V and 1.26 V (the DUT carries
+356 nA to 1.73 uA, and Vout moves at most 0.0003 mV in the last microsecond), release from idle and both
+orders of the mode change, the Vsg of every loop pfet outside measure mode (at most 0.012 mV), the stress
+current at ff 125 C and 1.26 V (at most 2.24 nA, the four M2 units leaking 341 pA each under the off DEGEN),
+the supply bench's copy check with M8, M4 or both left out and with M4's bulk or M8's drain moved, the budget
+bench's choice of M6 as the sink, and the gate bench against the project's own figures (558.71 um2 for the
+product's extractor, 651.80 um2 for the core monitor).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+   * - R21
+     - The product's extractor copies the DUT's Vsg open loop at a current that its own reference sets, while
+       the sensor closes M1, M2, M5 and M6 head to tail, and nothing in the project compares the two.
+     - medium
+     - Build the sensor's loop as a candidate with sizes that land on the criterion, compare it on the same
+       benches, and follow it unless it misses a binding row that the copy meets.
+     - Built as ``SensorLoopExtractor``, candidates ``core_loop`` and ``always_on_loop``. The loop misses
+       aging_gain (1.23 to 1.65) and vth_error (up to 77.2 mV) where the copy meets both (supply-range run),
+       so the product keeps the copy (monitor study, the reference sensor's loop).
+   * - K1
+     - ``nbias`` is the gate of the loop's M5 and M6 and also biases the follower and the line, and the loop
+       current rises with the DUT's shift (867 to 1148 nA at tt 27 C over 50 mV), so the delay falls from
+       144.2 to 110.0 ns, delay_monotonic is 0 and delay_line_sensitivity reaches 0.84 mV/mV.
+     - high
+     - Bias the follower and the line from a reference that does not depend on the DUT, and run vcdl and supply
+       in the comparison.
+     - Open for the candidate, whose extractor rows decide the choice. The study run gives the candidates'
+       vcdl and supply figures, and the study names the cause.
+   * - K2
+     - At the plan's 1:4 density every step of the aging sweep at every corner and supply lies outside 0.9 to
+       1.1 (1.23 to 1.57 on the core, 1.29 to 1.65 always-on). In the reviewer's runs at 1.2 V the gain came
+       to 1.10 to 1.18 at 1:16, 1.02 to 1.07 at 1:64 and 0.98 to 1.04 at 1:256, so the gain miss is the
+       ratio's, not the topology's.
+     - high
+     - Say that 1:4 cannot meet aging_gain, and compare at 1:64 or more.
+     - The candidates keep the plan's 1:4, and the study and the README give vth_error as the row that no
+       ratio meets (K3), with the reviewer's figures for the other ratios.
+   * - K3
+     - vth_error reaches 77.2 mV at ff 125 C and 1.26 V and -52.5 mV at ss -40 C and 1.14 V on the core, with
+       the DUT current at -47 % to +160 % of the criterion. At 1.2 V the errors spanned -39.1 to +26.3 mV at
+       1:64 and -42.7 to +14.9 mV at 1:256, wider than the 40 mV window, so no k centres them, and DEGEN of
+       pfet_01v8 or of other lengths did worse.
+     - high
+     - Record the loop as missing vth_error at every sizing tried.
+     - Recorded in the study, with the three sizings tried here before the reviewer's.
+   * - K4
+     - The loop's measure current is 22.21 uA on the core and 21.70 uA always-on at ff 125 C and 1.26 V with a
+       50 mV shift, past 20 uA, and its 40-sample sigma is 8.27 mV at ss -40 C and 1.14 V, past 8 mV, against
+       5.47 mV at tt 27 C, so its small gate area is paid for at the cold corner.
+     - medium
+     - Run supply and mismatch at the supply limits and at ss -40 C in the comparison.
+     - Open. The comparison runs supply at 1.2 V and mismatch at tt 27 C, as the issue lists them, and the
+       study cites these figures as the reviewer's.
+   * - K5
+     - The benches' checks miss three broken loops. With DEGEN's gate on ``meas`` the M2 branch carries nothing
+       while SU_INJECT holds the DUT at 24.8 uA, so the zero-current check passes and extract prints a 322 mV
+       error as a figure. Three M2 units in place of four pass the supply bench's copy check and err by only
+       9.8 mV at tt 27 C. M4 with its gate on ``vout`` passes the copy check, and only vth_error catches it
+       (48.5 mV).
+     - low
+     - Judge M5's current and the start node, count M2's units against the configuration, and check that the
+       returning copies' gates are at vss.
+     - Open, listed misses of the checks. ``tests/test_blocks.py`` now holds the loops' pfet_01v8 at 0.25 um
+       or more but the DUT and M2's units, which sit under DEGEN, and checks that DEGEN cuts them.
+

@@ -177,11 +177,25 @@ def test_configurations_differ_in_the_dut_and_its_current_only():
 
 
 def test_every_off_pfet_01v8_is_at_least_a_quarter_micron_long():
-    for configuration in configurations():
+    loops = [configuration for configuration in candidates() if configuration.loop is not None]
+    for configuration in [*configurations(), *loops]:
         text = configuration.monitor().netlist()
         for line in text.splitlines():
-            if f" {PFET} " in line and not line.startswith("Xm1 "):
+            # the sensor loop's M2 units are of the DUT's length and sit under DEGEN, the cut-off of their branch
+            if f" {PFET} " in line and not line.startswith(("Xm1 ", "Xm2_")):
                 assert float(re.search(r"l=(\S+)", line).group(1)) >= 0.25, line
+
+
+def test_the_sensor_loops_m2_units_are_cut_by_degen():
+    for configuration in candidates():
+        if configuration.loop is None:
+            continue
+        parts = configuration.monitor().extractor.parts()
+        units = [part for part in parts if part.name.startswith("m2_")]
+        feeding_sd = [part for part in parts if part.source == "sd" or part.drain == "sd"]
+        assert {part.name for part in feeding_sd} - {part.name for part in units} == {"degen"}
+        degen = next(part for part in parts if part.name == "degen")
+        assert degen.gate == "meas_b" and degen.device.length >= 0.25
 
 
 def test_mode_decoder_closes_en_only_for_ms_high_and_en_b_low(tmp_path):

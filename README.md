@@ -22,11 +22,12 @@ M5, gates on the DUT, feed a current into the output, and M3 and M4 turn it back
 vss. The reference sensor's loop, in which M1, M2, M5 and M6 are connected head to tail and the DUT's own
 parameters set the current, is built beside it as the candidates `core_loop` and `always_on_loop` and was run
 on the same benches. The product keeps the copy, because the loop misses two binding rows that the copy meets.
-An aging shift raises the DUT's Vsg against its unaged partner in the loop, so the loop current rises with the
-shift, and aging_gain runs from 1.23 to 1.65 over every corner and supply on both DUTs, against 0.94 to 0.98 for
-the copy. The loop current also spans -32 % to +129 % of the criterion over the corners, so vth_error reaches
-77.2 mV on the core against 12.7 mV for the copy (supply-range run). The loop's only gain is its extractor's
-110 um2 of gate against 559 um2. `doc/monitor_study.rst` gives the comparison. The copies are pfet_01v8 of W = 23 um, L = 0.35 um, so that they settle and keep their
+The loop current spans -32 % to +129 % of the criterion over the corners, so vth_error reaches 77.2 mV on the
+core against 12.7 mV for the copy (supply-range run), and no ratio or degeneration tried brought the spread
+within the row. An aging shift also raises the DUT's Vsg against its unaged partner in the loop, so the loop
+current rises with the shift, and at the plan's 1:4 density aging_gain runs from 1.23 to 1.65 over every corner
+and supply on both DUTs, against 0.94 to 0.98 for the copy. The loop's one advantage is its extractor's 110 um2
+of gate against 559 um2. `doc/monitor_study.rst` gives the comparison and `doc/design_review.rst` its review. The copies are pfet_01v8 of W = 23 um, L = 0.35 um, so that they settle and keep their
 headroom at ss -40 C and 1.14 V. On the schematic both monitors meet vth_error, aging_gain and
 line_sensitivity at every locked corner and at 1.14 V and 1.26 V, hold a 40-sample sigma of 5.86 mV (core)
 and 6.00 mV (always-on) at tt 27 C, and have 652 and 650 um2 of gate (supply-range and mismatch runs, and
