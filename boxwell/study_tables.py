@@ -107,6 +107,15 @@ SUPPLY_RANGE = (
     Column("line (mV/mV)", "line_sensitivity", "single", ".3f"),
 )
 MONITORS = {"core": "core", "always_on": "always-on", "always_on_l025": "always-on with L = 0.25 um"}
+EXTRACTORS = {"copy": "", "loop": "_loop"}
+
+
+def comparison_rows(run: str, supplies: tuple[float | None, ...] = (None,)) -> tuple[Row, ...]:
+    """The copy and the sensor's loop on each DUT, over every corner at each supply."""
+    return tuple(Row(", ".join([extractor, MONITORS[variant], *([f"{vdd:g} V"] if vdd else [])]), run,
+                     variant + suffix, tuple(CORNERS), vdd)
+                 for variant in ("core", "always_on") for extractor, suffix in EXTRACTORS.items()
+                 for vdd in supplies)
 COLD = dict(corners=("ss_m40",), vdd=1.14)
 
 TABLES = [
@@ -147,19 +156,13 @@ TABLES = [
               Column("least gain", "sample_gain", "least sample", ".3f"),
               Column("at sample", "sample_gain", "at sample", "d"))),
     Table("comparison_range", "The copy against the sensor's loop over every corner, supply-range run",
-          "extractor, DUT and supply", tuple(
-              Row(f"{extractor}, {name}, {vdd:g} V", "supply_range", variant + suffix, tuple(CORNERS), vdd)
-              for variant, name in (("core", "core"), ("always_on", "always-on"))
-              for extractor, suffix in (("copy", ""), ("loop", "_loop")) for vdd in SUPPLIES), (
+          "extractor, DUT and supply", comparison_rows("supply_range", SUPPLIES), (
               Column("worst error (mV)", "vth_error", "greatest", ".2f"),
               Column("least aging gain", "aging_gain", "least", ".3f"),
               Column("greatest aging gain", "aging_gain", "greatest", ".3f"),
               Column("line (mV/mV)", "line_sensitivity", "greatest", ".3f"))),
     Table("comparison", "The copy against the sensor's loop: current, supply, mismatch and gate area, study, "
-          "mismatch, cold-sample and gate runs", "extractor and DUT", tuple(
-              Row(f"{extractor}, {name}", "study", variant + suffix, tuple(CORNERS))
-              for variant, name in (("core", "core"), ("always_on", "always-on"))
-              for extractor, suffix in (("copy", ""), ("loop", "_loop"))), (
+          "mismatch, cold-sample and gate runs", "extractor and DUT", comparison_rows("study"), (
               Column("DUT current off its criterion, least (%)", "current_off", "least", "+.1f"),
               Column("greatest (%)", "current_off", "greatest", "+.1f"),
               Column("measure (uA)", "measure_current", "greatest", ".2f"),

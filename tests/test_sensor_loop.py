@@ -33,6 +33,17 @@ def devices_of(text, top):
     return monitor_bench.flatten(monitor_bench.parse(text, "netlist"), top, "netlist")
 
 
+def run_on(module, monitor, folder, monkeypatch, capsys, text=None, **header):
+    """Runs a bench on a monitor's netlist, or on text in its place, and returns its status, output and errors."""
+    (folder / "cells.spice").write_text(text or monitor.netlist())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_header(folder, **header)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = monitor_bench.main(module.bench, [monitor.cell_name])
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
 def without(text, instance):
     lines = text.splitlines()
     kept = [line for line in lines if not line.lower().startswith(f"{instance} ")]
@@ -120,16 +131,9 @@ def test_missing_or_garbled_dut_current_fails(currents):
 def test_a_loop_resting_at_zero_current_is_a_failed_bench_at_its_corner(start_up, passes, tmp_path,
                                                                          monkeypatch, capsys):
     monitor = loop().monitor()
-    text = monitor.netlist()
-    if not start_up:
-        text = without(text, "xsu_inject")
-    (tmp_path / "cells.spice").write_text(text)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_header(tmp_path, process="ss", temperature=-40)))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    text = monitor.netlist() if start_up else without(monitor.netlist(), "xsu_inject")
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_m40")
-    status = monitor_bench.main(extract.bench, [monitor.cell_name])
-    out, err = capsys.readouterr()
+    status, out, err = run_on(extract, monitor, tmp_path, monkeypatch, capsys, text, process="ss", temperature=-40)
     if passes:
         assert status == 0, err
         assert "error_mv = " in out
@@ -164,7 +168,7 @@ def test_a_copy_left_out_is_refused(variant, instance):
 
 def test_an_extractor_with_no_copy_carried_back_is_refused():
     monitor = loop().monitor()
-    text = without(without(loop().monitor().netlist(), "xm3"), "xm4")
+    text = without(without(monitor.netlist(), "xm3"), "xm4")
     found, dut = copies_of(text, monitor.cell_name)
     with pytest.raises(BenchError, match="no copy"):
         supply.check_copies(found, dut, "netlist")
@@ -189,13 +193,8 @@ def test_the_loops_pair_is_judged_for_its_vsg_outside_measure_mode():
 ])
 def test_gate_bench_counts_the_extractor_as_a_hand_count(variant, extractor_um2, tmp_path, monkeypatch, capsys):
     configuration = next(item for item in [*configurations(), *LOOPS] if item.variant == variant)
-    monitor = configuration.monitor()
-    (tmp_path / "cells.spice").write_text(monitor.netlist())
-    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_header(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert monitor_bench.main(gate.bench, [monitor.cell_name]) == 0, capsys.readouterr().err
-    out = capsys.readouterr().out
+    status, out, err = run_on(gate, configuration.monitor(), tmp_path, monkeypatch, capsys)
+    assert status == 0, err
     assert float(re.search(r"^extractor_um2 = (\S+)$", out, re.M)[1]) == pytest.approx(extractor_um2, abs=0.01)
 
 
@@ -206,13 +205,8 @@ def test_gate_bench_without_an_extractor_call_fails():
 
 
 def test_budget_takes_m6_and_not_the_start_up_as_the_loops_sink(tmp_path, monkeypatch, capsys):
-    monitor = loop().monitor()
-    (tmp_path / "cells.spice").write_text(monitor.netlist())
-    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_header(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert monitor_bench.main(budget.bench, [monitor.cell_name]) == 0, capsys.readouterr().err
-    out = capsys.readouterr().out
+    status, out, err = run_on(budget, loop().monitor(), tmp_path, monkeypatch, capsys)
+    assert status == 0, err
     # the start-up injector is off once the loop runs, so M6 carries the DUT's whole current
     assert abs(float(re.search(r"^leakage_pa = (\S+)$", out, re.M)[1])) < 100
     assert 20 < float(re.search(r"^current_pct = (\S+)$", out, re.M)[1]) < 40
