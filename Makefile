@@ -37,6 +37,8 @@ estimate: views
 # the extracted netlists of the laid-out blocks, which the study's extracted benches simulate
 extracted: views
 	for cell in delay_line mode_switches follower; do signoff extract signoff/nbti_monitor.toml $$cell || exit 1; done
+	for variant in $(VARIANTS); do signoff extract signoff/nbti_monitor.toml extractor_$$variant -D variant=$$variant \
+	  -D top=nbti_monitor_$$variant || exit 1; done
 
 # the study's runs, each kept as doc/runs/RUN/VARIANT.csv, then its tables; not part of make test
 RUN := benches/study_run.sh

@@ -19,16 +19,20 @@ def bench(monitor: Monitor):
     grounded = {device.drain for device in nfets if device.source == "vss"}
     sinks = [device for device in nfets
              if device.drain == dut.drain and (device.source == "vss" or device.source in grounded)]
-    # the sensor loop's start-up injector also reaches the DUT's drain, and the sink is the one on nbias
-    if len(sinks) > 1:
-        sinks = [device for device in sinks if leaf(device.gate) == "nbias"]
-    if len(sinks) != 1:
-        raise BenchError(f"{source}: needs one sink on {dut.drain}, found {len(sinks)}")
-    sink = sinks[0]
+    # a folded sink is several fingers on the same four nets (design review R28); the sensor loop's start-up
+    # injector also reaches the DUT's drain, and the sink is the one on nbias
+    groups: dict[tuple[str, ...], list] = {}
+    for device in sinks:
+        groups.setdefault((device.drain, device.gate, device.source, device.bulk), []).append(device)
+    if len(groups) > 1:
+        groups = {nets: fingers for nets, fingers in groups.items() if leaf(nets[1]) == "nbias"}
+    if len(groups) != 1:
+        raise BenchError(f"{source}: needs one sink on {dut.drain}, found {len(groups)} groups of fingers")
+    sink = " + ".join(f"@{device.ngspice}[id]" for device in next(iter(groups.values())))
     # a second reference at the DUT's own current, so the current's share is read on the kit device
     control = ["op", *monitor.read_delvto(), *monitor.shift(0.0),
                f"alter @m.xref2.m{dut.model}[delvto] = $&target", "op",
-               f"let i_dut = @{dut.ngspice}[id]", f"let i_sink = @{sink.ngspice}[id]",
+               f"let i_dut = @{dut.ngspice}[id]", f"let i_sink = {sink}",
                'set i_dut = "$&i_dut"', 'set i_sink = "$&i_sink"', "echo i_dut $i_dut", "echo i_sink $i_sink",
                "alter iref2 dc = $i_dut", "op",
                "let vout_mv = 1000 * v(vout)", f"let ref_mv = {monitor.reference_vth()}",

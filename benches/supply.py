@@ -3,6 +3,8 @@ and mirror pfets outside measure mode."""
 
 from __future__ import annotations
 
+import math
+import re
 import sys
 
 from monitor_bench import BenchError, Monitor, inputs, main, one
@@ -15,6 +17,10 @@ CUT_OFF_V = 0.6
 LOOP_VSG_LIMIT_MV = 20.0
 IDLE_LIMIT_NA = 50.0
 DWELL_S = 10e-6
+# copies drawn alike agree to the netlist's six digits, and a copy 0.1 % narrow moves vout by about 20 uV in
+# weak inversion
+COPIES = 2
+WIDTH_TOLERANCE = 1e-3
 # (ms, en_b) at each dwell: en_b changes first into measure mode and back, then ms first
 SEQUENCE = ((0, 1), (0, 0), (1, 0), (1, 1), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1))
 STATIC = (("stress", 0, 1, 0), ("stress", 0, 1, 1), ("stress", 0, 0, 0), ("stress", 0, 0, 1),
@@ -46,35 +52,78 @@ def stressing(vsg: list[tuple[str, str, float]]) -> tuple[tuple[str, str, float]
 
 def copies(devices: list, dut) -> list:
     """M2 and M5, of the DUT's model with their gates on its drain, and M3 and M4, sourcing and bulked on
-    the net that M2 and M5 feed."""
-    feeding = [device for device in devices if device.model == dut.model and device.name != dut.name
-               and device.gate == dut.drain]
+    the net that M2 and M5 feed.
+
+    A device with its drain on its own source carries no current, so the dummies at the ends of the copies'
+    rows are left out.
+    """
+    kin = [device for device in devices if device.model == dut.model and device.name != dut.name
+           and device.drain != device.source]
+    feeding = [device for device in kin if device.gate == dut.drain]
     fed = {device.drain for device in feeding}
-    returning = [device for device in devices if device.model == dut.model and device.source in fed
-                 and device.bulk in fed]
+    returning = [device for device in kin if device.source in fed and device.bulk in fed]
     return feeding + returning
 
 
+def copy_of(device) -> str:
+    """The copy that an instance belongs to, its name without the _k that the generator gives each finger."""
+    return re.sub(r"_\d+$", "", device.name)
+
+
+def described(nets: tuple[str, ...], members: list) -> str:
+    return f"the group on {' '.join(nets)} ({', '.join(device.name for device in members)})"
+
+
 def check_copies(found: list, dut, source: str) -> None:
-    """Each net that copies with their gates on the DUT feed, and that copies in its own well carry back,
-    holds two or more of each, as many feeding as returning.
+    """Each net that copies with their gates on the DUT feed, and that copies in its own well carry back, is
+    fed by one group of devices on the same four nets and carried back by one, and each group holds exactly
+    two copies' worth of width, its copies being equally wide.
+
+    A folded copy is several instances, and M2 and M5 share all four nets, as do M3 and M4, so a count of
+    devices does not tell a missing copy from a missing finger (R28). The copy width comes from the netlist
+    that signoff passes, the generator's own, which names each finger after its copy (xm2_0 to xm2_3 for
+    M2): the width summed over one name is that copy's width. The feeding group is not held equal to the
+    returning one, because the loop candidates carry vout back on wider copies (32.2 um against 23 um).
 
     The sensor loop's M2 units also have their gates on the DUT but feed a net that no copy carries back, so
     they are judged with the loop and not counted here.
     """
-    feeding = [device for device in found if device.gate == dut.drain]
-    pairs = {}
-    for net in sorted({device.drain for device in feeding}):
-        returning = [device for device in found if device.source == net and device.bulk == net]
-        if returning:
-            pairs[net] = ([device for device in feeding if device.drain == net], returning)
-    names = ", ".join(device.name for device in found) or "none"
-    if not pairs:
+    groups: dict[tuple[str, ...], list] = {}
+    for device in found:
+        groups.setdefault((device.drain, device.gate, device.source, device.bulk), []).append(device)
+    carried = sorted({nets[0] for nets in groups if nets[1] == dut.drain}
+                     & {nets[2] for nets in groups if nets[2] == nets[3]})
+    if not carried:
+        names = ", ".join(device.name for device in found) or "none"
         raise BenchError(f"{source}: no copy of the DUT's Vsg is carried back to a net of its own: {names}")
-    for net, (into, back) in pairs.items():
-        if len(into) != len(back) or len(into) < 2:
-            raise BenchError(f"{source}: {len(into)} copies feed {net} and {len(back)} carry it back, "
-                             f"not two or more of each: {names}")
+    for net in carried:
+        into = [nets for nets in groups if nets[1] == dut.drain and nets[0] == net]
+        back = [nets for nets in groups if nets[2] == nets[3] == net]
+        for which, keys in (("feed", into), ("carry back", back)):
+            if len(keys) != 1:
+                listed = "; ".join(described(nets, groups[nets]) for nets in keys)
+                raise BenchError(f"{source}: {len(keys)} groups of copies {which} {net}, not one: {listed}")
+        for nets in (into[0], back[0]):
+            check_group(nets, groups[nets], source)
+
+
+def check_group(nets: tuple[str, ...], members: list, source: str) -> None:
+    # the kit's w is the width of every finger of a line together, so nf adds nothing to the sum
+    widths: dict[str, float] = {}
+    for device in members:
+        width = device.size("w")
+        if not width > 0:
+            raise BenchError(f"{source}: {device.name} has w={device.params['w']}, not a width")
+        widths[copy_of(device)] = widths.get(copy_of(device), 0.0) + width
+    copy = max(widths.values())
+    total = sum(widths.values())
+    listed = ", ".join(f"{name} {width:g} um" for name, width in widths.items())
+    if not math.isclose(total, COPIES * copy, rel_tol=WIDTH_TOLERANCE):
+        raise BenchError(f"{source}: {described(nets, members)} holds {total:g} um, not {COPIES} copies of "
+                         f"{copy:g} um ({listed})")
+    if not all(math.isclose(width, copy, rel_tol=WIDTH_TOLERANCE) for width in widths.values()):
+        raise BenchError(f"{source}: the copies of {described(nets, members)} differ in width by more than "
+                         f"{WIDTH_TOLERANCE:.1%}: {listed}")
 
 
 def judge(loop_vsg_mv: float, idle_na: list[float]) -> None:

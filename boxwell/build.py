@@ -3,9 +3,11 @@
 from __future__ import annotations
 
 import argparse
+import os
 import shutil
 import sys
 import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .configurations import candidates, configurations, laid_out_blocks
@@ -41,8 +43,11 @@ def build(out: Path) -> list[Path]:
             subcircuits.append(text)
         (staging / "spice" / "primitives.spice").write_text(
             spice.library("primitive library", subcircuits))
-        for block in laid_out_blocks():
-            _views(block, block.netlist(), staging)
+        # the extractors take most of a minute each in the router, so the blocks are drawn side by side
+        blocks = laid_out_blocks()
+        with ProcessPoolExecutor(max_workers=min(len(blocks), os.cpu_count() or 1)) as pool:
+            for done in [pool.submit(_views, block, block.netlist(), staging) for block in blocks]:
+                done.result()
 
         # the monitors are schematics, with the layouts of the blocks drawn so far beside them
         for configuration in [*configurations(), *candidates()]:

@@ -53,14 +53,14 @@ class Configuration:
         return f"nbti_monitor_{self.variant}"
 
     def monitor(self) -> Monitor:
-        cut_pfet = Mosfet(PFET, 8.0, 0.25)
+        cut_pfet = Mosfet(PFET, 4.0, 0.25, fingers=2)
         cut_nfet = Mosfet(NFET_LVT, 1.0, 0.35)
         bias = SpecificCurrentBias(
             mirror=Mosfet(PFET_LVT, 8.0, 8.0), ptat_unit=Mosfet(NFET_LVT, 5.0, 4.0),
-            ptat_wide=Mosfet(NFET_LVT, 5.0, 4.0, fingers=10), ptat_cascode=Mosfet(NFET_LVT, 8.0, 0.5),
+            ptat_wide=Mosfet(NFET_LVT, 5.0, 4.0, fingers=10), ptat_cascode=Mosfet(NFET_LVT, 4.0, 0.5, fingers=2),
             cascode=Mosfet(NFET_LVT, 2.5, 8.0), triode=Mosfet(NFET_LVT, 3.0, 8.0),
-            sink=Mosfet(NFET_LVT, self.sink_width, SINK_LENGTH), sink_cascode=Mosfet(NFET_LVT, 24.0, 0.5),
-            start_load=Mosfet(PFET, 0.42, 8.0), start_sense=Mosfet(NFET_LVT, 10.0, 1.0),
+            sink=Mosfet(NFET_LVT, self.sink_width, SINK_LENGTH), sink_cascode=Mosfet(NFET_LVT, 4.8, 0.5, fingers=5),
+            start_load=Mosfet(PFET, 0.42, 8.0), start_sense=Mosfet(NFET_LVT, 5.0, 1.0, fingers=2),
             start_inject=Mosfet(NFET_LVT, 1.0, 1.0), cut_pfet=cut_pfet, cut_nfet=cut_nfet,
             name=f"dut_bias_{self.variant}")
         if self.loop is None:
@@ -94,8 +94,9 @@ class Configuration:
         return Monitor(ModeSwitches(), extractor, follower, line, name=self.top)
 
 
-COPY = Mosfet(PFET, 23.0, 0.35)
-SOURCE_CUT = Mosfet(PFET, 40.0, 0.25)
+# each copy is 23 um wide and the cut 40 um, folded so that the extractor's layout is near square
+COPY = Mosfet(PFET, 5.75, 0.35, fingers=4)
+SOURCE_CUT = Mosfet(PFET, 5.0, 0.25, fingers=8)
 
 
 def configurations() -> list[Configuration]:
@@ -124,11 +125,11 @@ def candidates() -> list[Configuration]:
 
 
 def laid_out_blocks() -> list:
-    """The blocks of the monitors that have a layout, each once, since both variants share them."""
+    """The blocks of the monitors that have a layout, each once: the variants share all but the extractor."""
     found: dict[str, object] = {}
     for configuration in configurations():
         monitor = configuration.monitor()
-        for block in (monitor.switches, monitor.follower, monitor.line):
+        for block in (monitor.switches, monitor.follower, monitor.line, monitor.extractor):
             if found.setdefault(block.cell_name, block) != block:
                 raise ValueError(f"the variants hold two different cells named {block.cell_name}")
     return list(found.values())

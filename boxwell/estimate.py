@@ -112,20 +112,20 @@ def area_keys(variant: str) -> set[str]:
 
 
 def report(variant: str, result: Estimate, open_rows: set[str]) -> tuple[list[str], bool]:
-    lines = [f"{variant}: {'block':18} {'outline_um2':>12} {'gate_um2':>9} {'ratio':>6}  from"]
+    lines = [f"{variant}: {'block':20} {'outline_um2':>12} {'gate_um2':>9} {'ratio':>6}  from"]
     for part in result.parts:
         if part.outline is not None:
-            lines.append(f"{variant}: {part.name:18} {part.outline:12.2f} {part.gate:9.2f} {part.ratio:6.2f}  layout")
+            lines.append(f"{variant}: {part.name:20} {part.outline:12.2f} {part.gate:9.2f} {part.ratio:6.2f}  layout")
         else:
             source = result.borrowed[part.name]
             ratio = result.outline(part) / part.gate
-            lines.append(f"{variant}: {part.name:18} {result.outline(part):12.2f} {part.gate:9.2f} {ratio:6.2f}  "
+            lines.append(f"{variant}: {part.name:20} {result.outline(part):12.2f} {part.gate:9.2f} {ratio:6.2f}  "
                          f"ratio of {source}")
-    lines.append(f"{variant}: {'top wiring':18} {result.wiring:12.2f}  {WIRING:.0%} of the blocks")
+    lines.append(f"{variant}: {'top wiring':20} {result.wiring:12.2f}  {WIRING:.0%} of the blocks")
     over = result.total > LIMIT
     held = bool(area_keys(variant) & open_rows)
     verdict = "within" if not over else "over, with the area row open in signoff/pending" if held else "OVER"
-    lines.append(f"{variant}: {'estimate':18} {result.total:12.2f}  limit {LIMIT:.0f}, {verdict}")
+    lines.append(f"{variant}: {'estimate':20} {result.total:12.2f}  limit {LIMIT:.0f}, {verdict}")
 
     # an unlaid block past its budget is the same estimate over the limit, held open by the same row
     past_budget = False
@@ -140,7 +140,7 @@ def report(variant: str, result: Estimate, open_rows: set[str]) -> tuple[list[st
 
     gate = sum(part.gate for part in result.parts)
     gate_over = gate > GATE_LIMIT
-    lines.append(f"{variant}: {'gate area':18} {gate:12.2f}  limit {GATE_LIMIT:.0f}, "
+    lines.append(f"{variant}: {'gate area':20} {gate:12.2f}  limit {GATE_LIMIT:.0f}, "
                  f"{'OVER' if gate_over else 'within'}")
     return lines, (not (over or past_budget) or held) and not gate_over
 

@@ -9,8 +9,10 @@ from pathlib import Path
 
 from .tech import joined_lines
 
-# the outline shares of the plan's area budget, in um2 (design review R22)
-SHARES = {"delay_line": 500.0, "mode_switches": 150.0, "follower": 200.0}
+# the outline shares of the plan's area budget, in um2 (design review R22), and the extractor's of each
+# configuration, which leave the top wiring 650 um2 of the limit
+SHARES = {"delay_line": 500.0, "mode_switches": 150.0, "follower": 200.0, "extractor_core": 1500.0,
+          "extractor_always_on": 1500.0}
 
 
 class OutlineError(ValueError):
@@ -101,7 +103,7 @@ def gate_area(path: Path, cell: str) -> float:
 
 
 def report(build: Path, cells: list[str]) -> tuple[list[str], bool]:
-    lines = [f"{'block':14} {'outline_um2':>12} {'gate_um2':>9} {'ratio':>6} {'share_um2':>10}"]
+    lines = [f"{'block':20} {'outline_um2':>12} {'gate_um2':>9} {'ratio':>6} {'share_um2':>10}"]
     within = True
     for cell in cells:
         outline = lef_area(build / "lef" / f"{cell}.lef", cell)
@@ -111,7 +113,7 @@ def report(build: Path, cells: list[str]) -> tuple[list[str], bool]:
             raise OutlineError(f"{cell}: the plan gives the block no outline share")
         over = outline > share
         within = within and not over
-        lines.append(f"{cell:14} {outline:12.2f} {gates:9.2f} {outline / gates:6.2f} {share:10.0f}"
+        lines.append(f"{cell:20} {outline:12.2f} {gates:9.2f} {outline / gates:6.2f} {share:10.0f}"
                      + ("  over its share" if over else ""))
     return lines, within
 

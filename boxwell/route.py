@@ -53,6 +53,7 @@ class Router:
         self.ids: dict[str, int] = {}
         self.terminals: dict[str, list[Rect]] = {}
         self.obstacles: list[tuple[int, Rect, str]] = []
+        self._counts: dict[int, tuple[np.ndarray, tuple[int, int]]] = {}
         self._clear()
 
     def _clear(self) -> None:
@@ -93,8 +94,27 @@ class Router:
         if (rect.x0 - space < self.area.x0 - 1e-9 or rect.x1 + space > self.area.x1 + 1e-9
                 or rect.y0 - space < self.area.y0 - 1e-9 or rect.y1 + space > self.area.y1 + 1e-9):
             return False
-        window = grid[self._span(rect.grown(space))]
+        rows, columns = self._span(rect.grown(space))
+        counts = self._counts.get(id(grid))
+        if counts is not None:
+            table, (row0, column0) = counts
+            r0, r1, c0, c1 = rows.start - row0, rows.stop - row0, columns.start - column0, columns.stop - column0
+            if 0 <= r0 and r1 < table.shape[0] and 0 <= c0 and c1 < table.shape[1]:
+                return table[r1, c1] - table[r0, c1] - table[r1, c0] + table[r0, c0] == 0
+        window = grid[rows, columns]
         return not np.any((window != 0) & (window != net))
+
+    def _count_others(self, grids: list[np.ndarray], bound: Rect, net: int) -> None:
+        """Summed-area tables of the cells of other nets inside `bound`, one for each grid, so that a test
+        of a window there takes four look-ups. The net's own metal does not change them, so they hold while
+        the net is routed."""
+        rows, columns = self._span(bound)
+        self._counts = {}
+        for grid in grids:
+            window = grid[rows, columns]
+            table = np.zeros((window.shape[0] + 1, window.shape[1] + 1), dtype=np.int32)
+            np.cumsum(((window != 0) & (window != net)).cumsum(axis=0, dtype=np.int32), axis=1, out=table[1:, 1:])
+            self._counts[id(grid)] = (table, (rows.start, columns.start))
 
     # grid
 
@@ -132,6 +152,12 @@ class Router:
                 self._clear()
 
     def _route_net(self, net: str, rects: list[Rect], xs: list[float], ys: list[float], margin: float) -> None:
+        try:
+            self._route_one(net, rects, xs, ys, margin)
+        finally:
+            self._counts = {}
+
+    def _route_one(self, net: str, rects: list[Rect], xs: list[float], ys: list[float], margin: float) -> None:
         number = self._id(net)
         bound = rects[0]
         for rect in rects[1:]:
@@ -156,6 +182,7 @@ class Router:
             if k and group & tree:
                 joined[k] = True
 
+        self._count_others([*self.occupied, self.vias, self.zones], bound.grown(2 * PAD), number)
         cache: dict[tuple, bool] = {}
         banned_nodes: set[tuple[int, int, int]] = set()
         banned_vias: set[tuple[int, int]] = set()

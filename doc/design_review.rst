@@ -747,3 +747,101 @@ product's extractor, 651.80 um2 for the core monitor).
      - Open, listed misses of the checks. ``tests/test_blocks.py`` now holds the loops' pfet_01v8 at 0.25 um
        or more but the DUT and M2's units, which sit under DEGEN, and checks that DEGEN cuts them.
 
+
+
+Review of the extractor's floorplan
+-----------------------------------
+
+The extractor's floorplan was given, before it was drawn, to a reviewer who had no part in it, with the plan,
+the specification and the generated netlists: the folding of the large devices into fingers, the dummies and
+their nets, the matched groups in the primitive library's orders, the three tiers, the wells and the routing.
+It ran the project's benches on copies of the core and always-on netlists folded and with dummies as the plan
+gave them, and short decks of its own, with one thread a run and seed 1 (runs 1 to 13, not kept), and it
+worked the placement by reading. The offset that a placement would give is reasoned only, because the kit's
+models carry no gradient, no diffusion-length term and no well-edge term. The design review's R28, on the benches
+that find the copies, is met in the same change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+   * - R28
+     - The supply bench required four copies, so a netlist with each copy in four fingers gave sixteen and
+       stopped it, and the copies' dummies would count as copies carrying vout back.
+     - medium
+     - Group the devices found by their four nets, leave out a device whose drain is its source, and compare
+       each group's summed width with two copies.
+     - Fixed (``tests/test_copy_groups.py``: the folded netlist with dummies passes, the m5_missing and
+       half-width M5 netlists fail naming the group's nets and fingers). The budget bench sums the fingers of
+       the folded sink the same way (``tests/test_sensor_loop.py``).
+   * - F1
+     - The pair that sets Vout is M2 with M5 against M3 with M4, not M2 against M5, which share all four nets.
+       Vout moves 0.95 to 0.96 mV per mV of offset between the two groups, and the floorplan puts them in two
+       tiers, two wells and two facings (drawn: the feeding row at x 40.75 to 47.44 um facing down, the
+       returning row at 35.53 to 42.22 um facing up, on either side of the bar).
+     - high
+     - One row of the sixteen fingers in one facing, or both rows in one tier side by side, with equal
+       distances to their well edges.
+     - Open. Both rows sit across the bar from each other, 5.2 um apart in x, and mirror each other about it,
+       which keeps the current's direction. One tier for both needs about 10 um more width than the 1500 um2
+       share leaves.
+   * - F2
+     - Q3 stands alone between the two halves of Q4, with no dummy at its sides or at the inner ends of the
+       halves. Vout moves 2.9 to 3.1 mV per mV of Q3's offset.
+     - medium
+     - Dummies on both sides of Q3 and at the inner ends.
+     - Open. Four more dummies add about 2.6 um to the widest tier and put the cell past its share.
+   * - F3
+     - M6 copies Q3 into the DUT from two tiers away. Vout moves 0.8 to 1.1 mV per mV of M6's offset.
+     - medium
+     - Place M6 beside Q3.
+     - Open. M6 lies over Q3 in x (17.49 to 26.10 against 23.57 to 28.15 um) and about 17 um above it.
+   * - F4
+     - The 1:2 order treats P1 and P2 as one output, though P1 moves Vout 1.2 to 1.3 mV per mV and P2 under
+       0.1 mV, and the plan's dummy on s2 contradicts the drawn end column, which is g with every source on the
+       left.
+     - medium
+     - Split P0 and P1 into two fingers each, P1 P0 P2 P0 P1, and take the dummies' nets from the drawn ends.
+     - The dummies take the drawn end columns (s1 and g), and LVS passes. The split is open, since it needs
+       the mirror's row wider.
+   * - F5
+     - Folding alone moves the figures, the dummies by under 0.001 mV: at ss -40 C and 1.14 V the worst error
+       goes from -12.80 to -14.61 mV (core) and -13.09 to -14.75 mV (always-on), at tt 27 C from -3.59 to
+       -4.71 mV, mostly because M6C's narrower fingers lower its source from 56.8 to 52.3 mV and the DUT current
+       from 663 to 644 nA at ss -40 C.
+     - medium
+     - Emit the folded devices in the schematic, then run the study again and rebalance the sink.
+     - The schematic carries the folded devices, so signoff judges the rows on them. The study's runs predate
+       the folding and are not yet run again, and the sink is not rebalanced.
+   * - F6
+     - The budget bench stops on the folded netlist (one sink expected on the DUT's drain, five fingers found),
+       and the gate bench counts the dummies (558.71 becomes 592.76 um2).
+     - medium
+     - Sum the sink's fingers; state the dummies in the gate count.
+     - Fixed for the budget bench (see R28). The gate bench's hand count in ``tests/test_sensor_loop.py`` now
+       lists the dummies.
+   * - F7
+     - The dummies as planned carry at most 2e-20 A and add at most 1 pA of supply current in all seven states
+       at tt 27 C, ss -40 C and ff 125 C. A dummy's free end tied to a rail instead gives -25.1 mV of error
+       (M3 and M4), +99 to +296 mV (PTAT pair) or 5.40 nA of stress current (mirror).
+     - low
+     - Keep drain and source on one net in every dummy.
+     - Held: every dummy of the drawn cell has drain and source on the column that it shares.
+   * - F8
+     - The start-up net st runs through all three tiers. At ff -40 C and 1.14 V settling takes 2.9 us with no
+       added capacitance on st, 4.0 us with 50 fF and 8.8 us with 400 fF, and with 600 fF Vout ends 43 mV short.
+     - low
+     - Keep off_st and su_inject beside su_sense and st under 50 fF.
+     - They share one diffusion in the third tier, with su_load in the N-well beside it. Settling on the
+       extracted monitor is judged with the whole monitor's layout.
+   * - F9
+     - The plan misstates the stress path: MS passes stress_b to dut_gate, which toggles for the chip's life,
+       and dut_drain is the highest-impedance node in measure mode.
+     - low
+     - Route dut_drain like vout, away from pulse and delayed.
+     - Open for the monitor's top, where those nets meet.

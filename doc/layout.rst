@@ -193,6 +193,81 @@ cut-off, the sink and the sink's cut-off on one diffusion (vss, rail, sunk, vss)
 N-well ring on vdd. The channel lies above the tier. The cascode was one device of W = 16 um and is now four
 fingers of W = 4 um, the follower's own width, in the schematic as in the layout.
 
+Stacked tiers
+-------------
+
+The extractor is drawn by ``boxwell.stack.draw_stack`` in three tiers inside one substrate ring. The tiers face
+up and down in turn from the bottom: the first faces up, the second faces down onto a routing channel between
+them, and the third stands back to back with the second on a p-tap bar that runs across the ring and joins its
+sides. A group of a tier sits on the substrate, with its supply columns taken on li to the ring or the bar at
+its back, or in an N-well ring of its own on its bulk net, with met1 on the ring's back side only. A group may
+hold chains of two flavours, each run of one flavour drawn as one row, 0.74 um from the next. Every net that
+needs metal is joined by the maze router of the row style over the whole inner area, on met1 and met2. A supply
+that also has terminals elsewhere, such as vout, the bulk of M3 and M4, or vss at their gates and drains, is
+routed from the met1 of its rings or bars. A head that nothing joins, such as a port's only terminal, is
+lengthened into the channel to the least met1 area.
+
+.. list-table:: Spacing between the tiers
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - edges
+     - um
+     - reason
+   * - heads to heads of a facing tier
+     - 0.60
+     - room for the router
+   * - heads to the facing side of an N-well ring
+     - 0.30
+     - that side carries tap and li only, so the router crosses it
+   * - N-well to N-well of a facing tier, or across a bar
+     - 1.27
+     - nwell.2a; an N-well over a bar is lifted until it keeps this space
+   * - heads of the last tier to the ring
+     - 0.60
+     - room for the router; an N-well keeps 0.13 (diff/tap.11)
+
+Before anything is drawn, a group refuses a device whose body is not the group's net, naming the devices (so a
+copy with its body on vout is never drawn in the N-well on vdd), and the extractor refuses a matched group whose
+units differ in model, size or orientation, which in this style is the facing of the row (``tests/test_stack.py``).
+
+Extractor
+---------
+
+Each configuration has its own cell, ``extractor_core`` and ``extractor_always_on``, which differ in the DUT and
+the sink. The devices that must match are placed in the order of the primitive library's arrangements
+(``Extractor.matched``): M2 and M5 as a matched pair of four units a side (A B B A A B B A), M3 and M4 the same,
+Q3 with the ten Q4 units as a 1:10 ratioed mirror, and P1, P0 and P2 as a 1:2 one. Each matched row has a dummy
+at each end, of the unit's model and width and at most 1 um long, on the net of the column that it shares and
+with its gate on the group's gate, so it carries no current. The dummies are devices of the schematic, so LVS
+compares them. Large devices are folded into fingers, each an instance of the netlist: each copy into four of
+W = 5.75 um, the source cut into eight of 5 um, M6C into five of 4.8 um, Q4C, the branch cuts and UP_D into two
+of 4 um, and SU_SENSE into two of 5 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - tier
+     - groups, left to right
+   * - first, up
+     - On the substrate: the PTAT row (dummy, five Q4 units on one diffusion, Q3 alone, five Q4 units, dummy),
+       then Q4C.
+   * - second, down
+     - One N-well on vdd: the branch cuts and UP_D on one diffusion; the mirror row of pfet_01v8_lvt (dummy with
+       P1, P0, P2 with dummy, sources on the left); the source cut; the copies that feed vout with their dummies.
+   * - third, up
+     - On the substrate: C2 with C1 (g, x, vss), M6 with M6C, the cut-offs and the start-up nfets. An N-well on
+       vout with the copies that carry vout back and their dummies, above those that feed it. An N-well on vdd
+       with the start-up load and the DUT.
+
+signoff's drc (the kit's KLayout deck and Magic's full rules), lvs with pins and device sizes, pex and lef pass
+for both cells, and ``make rings`` finds each of their 73 devices in a proper ring. The drc run of signoff gives
+outlines of 1468.8 um2 (core, 56.02 by 26.22 um) and 1469.6 um2 (always-on, 56.05 by 26.22 um), against a share
+of 1500 um2 each, and ``make outline`` gives gate areas of 592.76 and 590.67 um2 with the dummies, ratios of 2.48
+and 2.49. The PTAT row sets the width, so the cell is about twice as wide as it is tall. The extractor's routing takes about
+45 s on one core, so ``make`` draws the blocks in parallel processes.
+
 Outlines
 --------
 
@@ -200,7 +275,7 @@ Outlines
 netlist, against its share of the area budget. ``make estimate`` (``boxwell/estimate.py``) estimates each
 monitor's outline: the laid-out blocks at their LEF outlines, each other block at its gate area times the
 outline-to-gate ratio of the laid-out block nearest to it in mean gate area per device, and the top wiring at
-15 % of the blocks, against 3000 um2. It prints the largest gate area of each estimated block that keeps the
+15 % of the blocks, against 3000 um2. With the extractor drawn, all four blocks come from their LEF outlines. It prints the largest gate area of each estimated block that keeps the
 estimate 10 % under the limit, which is that block's gate budget. An estimate over the limit fails unless the
 monitor's area row stands open in ``signoff/pending``. A missing LEF, a netlist without a block and a block with
 no gate area exit with 2 and name the block.

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from boxwell.estimate import GATE_LIMIT, LIMIT, SPARE, WIRING, Part, estimate, main, monitor_parts, nearest, report
@@ -134,4 +136,6 @@ def test_built_monitors_estimate_runs(capsys):
     out = capsys.readouterr().out
     assert code == 0, out
     for variant in ("core", "always_on"):
-        assert f"{variant}: gate budget of extractor_{variant}" in out
+        # every block, the extractor too, is laid out, so no block borrows a ratio
+        assert re.search(rf"^{variant}: extractor_{variant} +[0-9.]+ +[0-9.]+ +[0-9.]+  layout$", out, re.M), out
+        assert "ratio of" not in out

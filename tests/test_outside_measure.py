@@ -15,24 +15,28 @@ import supply  # noqa: E402
 CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
 
 
+def copies_found(devices, dut):
+    """The copies that the supply bench finds, each named once however many fingers it has."""
+    return sorted({supply.copy_of(device).split(".")[-1] for device in supply.copies(devices, dut)})
+
+
 @pytest.mark.parametrize("configuration", configurations(), ids=lambda c: c.variant)
 def test_the_copies_are_judged_with_the_loop(configuration):
     monitor = configuration.monitor()
     text = monitor.netlist()
     dut = monitor_bench.find_dut(text, "netlist", monitor.cell_name)
     devices = monitor_bench.flatten(monitor_bench.parse(text, "netlist"), monitor.cell_name, "netlist")
-    found = sorted(device.path[-1] for device in supply.copies(devices, dut))
-    assert found == ["xm2", "xm3", "xm4", "xm5"]
+    assert copies_found(devices, dut) == ["xm2", "xm3", "xm4", "xm5"]
 
 
 def test_a_missing_copy_is_seen():
     monitor = configurations()[0].monitor()
     lines = monitor.netlist().splitlines()
-    text = "\n".join(line for line in lines if not line.lower().startswith("xm5 "))
-    assert len(text.splitlines()) == len(lines) - 1
+    text = "\n".join(line for line in lines if not re.match(r"xm5(_\d+)? ", line, re.I))
+    assert len(text.splitlines()) < len(lines)
     dut = monitor_bench.find_dut(text, "netlist", monitor.cell_name)
     devices = monitor_bench.flatten(monitor_bench.parse(text, "netlist"), monitor.cell_name, "netlist")
-    assert sorted(device.path[-1] for device in supply.copies(devices, dut)) == ["xm2", "xm3", "xm4"]
+    assert copies_found(devices, dut) == ["xm2", "xm3", "xm4"]
 
 
 @pytest.mark.parametrize("configuration", configurations(), ids=lambda c: c.variant)

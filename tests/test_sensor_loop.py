@@ -45,9 +45,10 @@ def run_on(module, monitor, folder, monkeypatch, capsys, text=None, **header):
 
 
 def without(text, instance):
+    """The netlist with one instance left out, or every finger of it."""
     lines = text.splitlines()
-    kept = [line for line in lines if not line.lower().startswith(f"{instance} ")]
-    assert len(kept) == len(lines) - 1
+    kept = [line for line in lines if not re.match(rf"{instance}(_\d+)? ", line, re.I)]
+    assert len(kept) < len(lines)
     return "\n".join(kept)
 
 
@@ -76,7 +77,7 @@ def test_the_pair_is_four_units_of_the_duts_size_and_m3_m4_carry_k(variant):
     assert {part.device for part in pair} == {block.dut}
     # every unit has its gate on the DUT and its n-well on its own source
     assert {(part.gate, part.source, part.bulk) for part in pair} == {("dut_drain", "sd", "sd")}
-    ratio = parts["m3"].device.width / parts["m7"].device.width
+    ratio = parts["m3"].device.total_width / parts["m7"].device.total_width
     assert math.log(ratio) / math.log(4) == pytest.approx(0.245, abs=0.005)
     assert parts["m3"].device.length == parts["m7"].device.length
 
@@ -162,7 +163,7 @@ def test_a_copy_left_out_is_refused(variant, instance):
     configuration = next(item for item in [*configurations(), *LOOPS] if item.variant == variant)
     monitor = configuration.monitor()
     found, dut = copies_of(without(monitor.netlist(), instance), monitor.cell_name)
-    with pytest.raises(BenchError, match="carry it back"):
+    with pytest.raises(BenchError, match="not 2 copies"):
         supply.check_copies(found, dut, "netlist")
 
 
@@ -177,17 +178,20 @@ def test_an_extractor_with_no_copy_carried_back_is_refused():
 def test_the_loops_pair_is_judged_for_its_vsg_outside_measure_mode():
     monitor = loop().monitor()
     found, _ = copies_of(monitor.netlist(), monitor.cell_name)
-    assert sorted(device.path[-1] for device in found) == [
-        "xm2_0", "xm2_1", "xm2_2", "xm2_3", "xm3", "xm4", "xm7", "xm8"]
+    stems = sorted({supply.copy_of(device).split(".")[-1] for device in found})
+    assert stems == ["xm2", "xm3", "xm4", "xm7", "xm8"]
+    assert sorted(device.path[-1] for device in found if device.path[-1].startswith("xm2")) == [
+        "xm2_0", "xm2_1", "xm2_2", "xm2_3"]
 
 
 # gate area, against a count of W x L from the generator's sizes
 
 @pytest.mark.parametrize("variant, extractor_um2", [
     # m1, bias (cuts 6, mirror 192, up_d 2, two offs 0.7, q3 20, q4 200, q4c 4, c2 20, c1 24, m6c 12, m6 20.6,
-    # start-up 3.36 + 10 + 0.35 + 1), cut_m2 10, four copies 32.2, off_vout 0.35
+    # start-up 3.36 + 10 + 0.35 + 1), cut_m2 10, four copies 32.2, off_vout 0.35, and the dummies (mirror
+    # 2 x 8 x 1, PTAT pair 2 x 5 x 1, copies 4 x 5.75 x 0.35)
     ("core", 0.15 + 6 + 192 + 2 + 0.7 + 20 + 200 + 4 + 20 + 24 + 12 + 20.6 + 3.36 + 10 + 0.35 + 1 + 10 + 32.2
-     + 0.35),
+     + 0.35 + 16 + 10 + 8.05),
     # m1, degen, four pair units, m5 and m6, three cuts, start-up, cut_m7, m7 and m8, m3 and m4, off_vout
     ("core_loop", 0.15 + 4.5 + 0.6 + 40 + 1.05 + 3.36 + 10 + 0.35 + 1 + 10 + 16.1 + 22.54 + 0.35),
 ])
@@ -202,6 +206,14 @@ def test_gate_bench_without_an_extractor_call_fails():
     with pytest.raises(BenchError, match="0 times"):
         gate.extractor_cell(".subckt top a b\nXdut a b a a sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n",
                             "inline", "top")
+
+
+def test_budget_sums_the_fingers_of_the_products_folded_sink(tmp_path, monkeypatch, capsys):
+    configuration = next(item for item in configurations() if item.variant == "core")
+    status, out, err = run_on(budget, configuration.monitor(), tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    # the five fingers of M6C carry the DUT's current together, so the leakage into its drain is small
+    assert abs(float(re.search(r"^leakage_pa = (\S+)$", out, re.M)[1])) < 100
 
 
 def test_budget_takes_m6_and_not_the_start_up_as_the_loops_sink(tmp_path, monkeypatch, capsys):

@@ -3,6 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
+from ..matching import dummy
 from .netlist import Block, Device
 
 PORTS = ("out", "nbias", "meas", "meas_b", "vdd", "vss")
@@ -32,6 +33,9 @@ class SpecificCurrentBias(Block):
 
     nbias is Q3's gate, so that an nfet on it copies the reference current into the follower and the
     delay line. It is held at vss outside measure mode.
+
+    P1, P0 and P2 are drawn in the order of a 1:2 ratioed mirror, and Q3 with the ten Q4 units in the order of
+    a 1:10 one, each row with a dummy at each end.
     """
 
     mirror: Mosfet           # P0, P1, P2
@@ -77,4 +81,10 @@ class SpecificCurrentBias(Block):
             Device("su_sense", self.start_sense, "st", "nbias", "vss", "vss"),
             Device("off_st", self.cut_nfet, "st", "meas_b", "vss", "vss"),
             Device("su_inject", self.start_inject, "d", "st", "vss", "vss"),
+            # dummies at the ends of the matched rows, each on the net of the column that it shares, so that
+            # it carries no current
+            Device("dummy_p_left", dummy(self.mirror), "s1", "d", "s1", "vdd"),
+            Device("dummy_p_right", dummy(self.mirror), "g", "d", "g", "vdd"),
+            Device("dummy_q_left", dummy(self.ptat_unit), "dq", "nbias", "dq", "vss"),
+            Device("dummy_q_right", dummy(self.ptat_unit), "dq", "nbias", "dq", "vss"),
         )

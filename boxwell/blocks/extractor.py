@@ -1,8 +1,16 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
+import klayout.db as db
+
+from ..dense_rows import Chain, chained, check_cover, unfolded
 from ..devices import Mosfet
+from ..draw import Canvas
+from ..matching import Placement, check_matched, dummy, unit_order
+from ..primitives.matched_pair import MatchedPair
+from ..primitives.ratioed_mirror import RatioedMirror
+from ..stack import StackGroup, Tier, draw_stack
 from .netlist import Block, Call, Cell, Device
 
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -51,4 +59,84 @@ class Extractor(Block):
             Device("m3", self.copy, "vss", "vss", "vout", "vout"),
             Device("m4", self.copy, "vss", "vss", "vout", "vout"),
             Device("off_vout", self.cut_nfet, "vout", "meas_b", "vss", "vss"),
+            # dummies at the ends of the copies' rows, each on the net of the column that it shares
+            Device("dummy_m2_left", dummy(self.copy), "s2", "dut_drain", "s2", "vdd"),
+            Device("dummy_m2_right", dummy(self.copy), "s2", "dut_drain", "s2", "vdd"),
+            Device("dummy_m3_left", dummy(self.copy), "vout", "vss", "vout", "vout"),
+            Device("dummy_m3_right", dummy(self.copy), "vout", "vss", "vout", "vout"),
         )
+
+    # layout
+
+    def matched(self) -> dict[str, tuple[str, ...]]:
+        """Each matched group's fingers in drawing order, from the primitive library's arrangements: the copies
+        feeding vout and the copies carrying it back each as a matched pair, Q3 with Q4 as a 1:10 ratioed
+        mirror and P0 with P1 and P2 as a 1:2 one."""
+        devices = {device.name: device for device in self.devices()}
+
+        def fingers(name: str) -> tuple[str, ...]:
+            return tuple(finger.name for finger in unfolded(devices[name]))
+
+        def single(name: str) -> Mosfet:
+            return replace(devices[name].device, fingers=1)
+
+        feed = MatchedPair(single("m2"), units=len(fingers("m2"))).plan()
+        back = MatchedPair(single("m3"), units=len(fingers("m3"))).plan()
+        ptat = RatioedMirror(single("bias/q3"), ratio=len(fingers("bias/q4"))).plan()
+        mirror = RatioedMirror(single("bias/p0"), ratio=2).plan()
+        return {
+            "feed": unit_order(feed, {"a": fingers("m2"), "b": fingers("m5")}),
+            "back": unit_order(back, {"a": fingers("m3"), "b": fingers("m4")}),
+            "ptat": unit_order(ptat, {"in": fingers("bias/q3"), "out": fingers("bias/q4")}),
+            "mirror": unit_order(mirror, {"in": fingers("bias/p0"), "out": ("bias/p1", "bias/p2")}),
+        }
+
+    def tiers(self) -> list[Tier]:
+        """Three tiers: the PTAT row facing up; the vdd N-well facing down to it, with the mirror, the cuts and
+        the copies that feed vout; and, back to back with it over a p-tap bar, the triode pair, the sink, the
+        small nfets, the N-well on vout of the copies that carry it back, and a second N-well on vdd with the
+        start-up load and the DUT."""
+        devices = {finger.name: finger for device in self.devices() for finger in unfolded(device)}
+        matched = self.matched()
+
+        def chain(*names: str) -> Chain:
+            return Chain(tuple(devices[name] for name in names))
+
+        def row(*names: str) -> list[Chain]:
+            return chained([devices[name] for name in names])
+
+        def run(prefix: str) -> tuple[str, ...]:
+            return tuple(name for name in devices if name == prefix or name.startswith(prefix + "_"))
+
+        ptat = matched["ptat"]
+        half = len(ptat) // 2
+        p1, p0, p2 = matched["mirror"]
+        lower = Tier((StackGroup("psub", "vss", (
+            chain("bias/dummy_q_left", *ptat[:half]), chain(ptat[half]),
+            chain(*ptat[half + 1:], "bias/dummy_q_right"), *row(*run("bias/q4c")))),), "up")
+        supply = Tier((StackGroup("nwell", "vdd", (
+            *row(*run("bias/cut_p0"), *run("bias/cut_p1"), *run("bias/cut_p2"), *run("bias/up_d")),
+            chain("bias/dummy_p_left", p1), chain(p0), chain(p2, "bias/dummy_p_right"),
+            *row(*run("cut_m2")), chain("dummy_m2_left", *matched["feed"], "dummy_m2_right"))),), "down")
+        back = devices[matched["back"][0]].bulk
+        upper = Tier((
+            StackGroup("psub", "vss", (
+                *row("bias/c2", "bias/c1"), *row("bias/m6", *run("bias/m6c")),
+                *row("bias/off_nbias", "bias/off_g"), *row(*run("bias/su_sense"), "bias/off_st"),
+                *row("bias/su_inject", "off_vout"))),
+            StackGroup("nwell", back, (chain("dummy_m3_left", *matched["back"], "dummy_m3_right"),)),
+            StackGroup("nwell", "vdd", tuple(row("bias/su_load", "m1")))), "up")
+        tiers = [lower, supply, upper]
+        chains = [chain for tier in tiers for group in tier.groups for chain in group.chains]
+        check_cover(self.name, self.devices(), chains)
+        for group, names in matched.items():
+            facing = {device.name: tier.facing for tier in tiers for stack in tier.groups
+                      for line in stack.chains for device in line.devices}
+            check_matched(f"{self.name} {group}", [Placement(name, devices[name].device, facing[name])
+                                                   for name in names])
+        return tiers
+
+    def layout(self, layout: db.Layout) -> db.Cell:
+        canvas = Canvas(layout, self.name)
+        draw_stack(canvas, self.tiers(), self.ports)
+        return canvas.cell

@@ -12,10 +12,11 @@ mirror, the stacked cascode, the CMOS switch, the current-starved inverter stage
 `doc/primitives.rst` describes each cell and its sign-off figures. The monitor's mode switches, extractor, DUT
 bias, native follower and 8-stage delay line are built as SPICE in two configurations, the core-logic monitor
 (DUT W = 1 um, L = 0.15 um) and the always-on monitor (L = 0.18 um), and `doc/monitor_study.rst` gives their
-figures at every corner. The delay line, the mode switches and the follower are drawn in the dense row style
-of `doc/layout.rst`, one ring per well and supply, and are signed off as cells of the monitor. An outline
-estimate of each monitor gives the extractor's gate budget. The extractor's layout, the monitor's top and the
-DLL follow.
+figures at every corner. The delay line, the mode switches, the follower and the extractor of each
+configuration are drawn in the dense row style of `doc/layout.rst`, one ring per well and supply, and are
+signed off as cells of the monitor. The extractors' outlines are 1468.8 um2 (core) and 1469.6 um2
+(always-on), and the outline estimate from the four laid-out blocks puts each monitor near 2464 um2 against
+3000 um2 (`make estimate`). The monitor's top and the DLL follow.
 
 The product's extractor copies the DUT's Vsg at a current that its own specific-current reference sets: M2 and
 M5, gates on the DUT, feed a current into the output, and M3 and M4 turn it back into the same Vsg referred to
@@ -27,8 +28,8 @@ core against 12.7 mV for the copy (supply-range run), and no ratio or degenerati
 within the row. An aging shift also raises the DUT's Vsg against its unaged partner in the loop, so the loop
 current rises with the shift, and at the plan's 1:4 density aging_gain runs from 1.23 to 1.65 over every corner
 and supply on both DUTs, against 0.94 to 0.98 for the copy. The loop's one advantage is its extractor's 110 um2
-of gate against 559 um2. `doc/monitor_study.rst` gives the comparison and `doc/design_review.rst` its review. The copies are pfet_01v8 of W = 23 um, L = 0.35 um, so that they settle and keep their
-headroom at ss -40 C and 1.14 V. On the schematic both monitors meet vth_error, aging_gain and
+of gate against 559 um2. `doc/monitor_study.rst` gives the comparison and `doc/design_review.rst` its review. The copies are pfet_01v8 of W = 23 um, L = 0.35 um, drawn as four fingers of 5.75 um, so that they settle and
+keep their headroom at ss -40 C and 1.14 V. On the schematic both monitors meet vth_error, aging_gain and
 line_sensitivity at every locked corner and at 1.14 V and 1.26 V, hold a 40-sample sigma of 5.86 mV (core)
 and 6.00 mV (always-on) at tt 27 C, and have 652 and 650 um2 of gate (supply-range and mismatch runs, and
 `make estimate`). The outline estimate still gives the extractor a gate budget of 200 um2, which it misses,
@@ -61,7 +62,7 @@ means that everything that failed stands in `signoff/pending` with its reason.
 
 | folder | contents |
 |---|---|
-| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `dense_rows.py` and `route.py` (the row style and the delay line's router), `tiers.py` and `channel.py` (the two-tier floorplan and its channel router), `blocks/`, `configurations.py`, `views/`, the project's checks `ring_check.py`, `outline.py` and `estimate.py`, and `study_tables.py`, which writes the study's tables |
+| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `dense_rows.py` and `route.py` (the row style and its maze router), `tiers.py` and `channel.py` (the two-tier floorplan and its channel router), `stack.py` and `matching.py` (the extractor's stacked tiers and its matched groups), `blocks/`, `configurations.py`, `views/`, the project's checks `ring_check.py`, `outline.py` and `estimate.py`, and `study_tables.py`, which writes the study's tables |
 | `benches/` | ngspice decks of the primitive rows, and the monitor's command benches with their shared module `monitor_bench.py` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
