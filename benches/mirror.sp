@@ -1,6 +1,7 @@
 * ratioed mirror: output current against ratio times the input, output drain held at the input voltage
-.param iin = 1u
-.param ratio = 4
+* the input carries about Q3's current in the extractor, 0.7 uA at tt 27 C
+.param iin = 0.7u
+.param ratio = 10
 
 vdd vdd 0 {vdd}
 xmirror in out 0 0 ratioed_mirror

@@ -1,5 +1,7 @@
 * matched pair: gate offset at equal drain currents and equal drain voltages
-.param ibias = 1u
+* each side carries about what M2 or M5 carries in the extractor, 40 nA at tt 27 C, so the pair runs
+* in weak inversion as the copies do
+.param ibias = 40n
 .param vdrain = 0.6
 
 vdd vdd 0 {vdd}

@@ -373,3 +373,14 @@ def _region(rects: list[Rect], dbu: float) -> db.Region:
 def _box(rect: Rect, dbu: float) -> db.Box:
     return db.Box(int(round(rect.x0 / dbu)), int(round(rect.y0 / dbu)), int(round(rect.x1 / dbu)),
                   int(round(rect.y1 / dbu)))
+
+
+def span(rects: list[Rect]) -> float:
+    """Width plus height of the box round a net's terminals, by which the blocks order their nets, shortest
+    first."""
+    if not rects:
+        return 0.0
+    box = rects[0]
+    for rect in rects[1:]:
+        box = box.union(rect)
+    return box.width + box.height

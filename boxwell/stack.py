@@ -16,7 +16,7 @@ from . import tech
 from .dense_rows import Chain, draw_row, head_top
 from .draw import Canvas, Rect, centred, cut_positions
 from .primitives.guard_ring import GuardRing
-from .route import Router, Wire
+from .route import Router, Wire, span
 from .tech import RULES, snap
 from .tiers import RING_HEAD_SPACE, WELL_TO_INNER, clearance
 
@@ -306,7 +306,7 @@ def draw_stack(canvas: Canvas, tiers: list[Tier], ports: tuple[str, ...], substr
     if substrate in {net for net, _ in terminals} and not plan.bars:
         raise ValueError(f"a terminal on {substrate} needs a p-tap bar to reach the ring")
     nets = sorted({net for net, _ in terminals} | {net for net in islands if len(router.terminals.get(net, [])) > 1},
-                  key=lambda net: _span(router.terminals.get(net, [])))
+                  key=lambda net: span(router.terminals.get(net, [])))
     router.route(nets)
     # a head that nothing joins, such as a port's only terminal, is lengthened into the channel to the least
     # area of met1
@@ -333,12 +333,3 @@ def draw_stack(canvas: Canvas, tiers: list[Tier], ports: tuple[str, ...], substr
     extent = outer.extent
     canvas.boundary(extent)
     return extent
-
-
-def _span(rects: list[Rect]) -> float:
-    if not rects:
-        return 0.0
-    box = rects[0]
-    for rect in rects[1:]:
-        box = box.union(rect)
-    return box.width + box.height

@@ -105,9 +105,11 @@ Review of the plan
      - Loop devices of 8 um2 give a mismatch sigma of 7.3 to 7.8 mV against an 8 mV limit.
      - medium
      - A design sigma of 6.5 mV, with pfet_01v8_lvt loop devices and mirrors of 16 um2 or more.
-     - ``tests/test_primitives.py`` holds each side of the matched pair at 16 um2 or more. mismatch_sigma is
-       4.41 mV on the core and 4.45 mV on the always-on monitor (mismatch run), and the shares bench
-       lists each device's share. M2 to M5 are 25 um2 each.
+     - mismatch_sigma is 4.41 mV on the core and 4.45 mV on the always-on monitor (mismatch run of that
+       design), and the shares bench lists each device's share. The extractor's revision has since made M2 to
+       M5 pfet_01v8 of 8.05 um2 each (R23), and the matched pair's sign-off cell is now drawn at their size, four
+       units of 2.01 um2 a side, so ``tests/test_primitives.py`` no longer holds a side at 16 um2; the design
+       sigma is met by the mismatch run of the revised extractor (5.86 and 6.00 mV).
 
 Second review of the plan
 -------------------------

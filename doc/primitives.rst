@@ -42,9 +42,15 @@ on the substrate.
 Matched pair
 ------------
 
-``matched_pair`` is two sides of two pfet_01v8_lvt units each, W = 2 um and L = 4 um, so 16 um2 a side. The
-units are placed A B B A with a dummy at each end, and both sides share the source ``s``. The dummies have
-every terminal on ``b``, which is the N-well.
+``matched_pair`` is two sides of four pfet_01v8 units each, W = 5.75 um and L = 0.35 um, so each side is
+23 um wide. These are the extractor's copies, M2 with M5 and M3 with M4, which the extractor draws in this
+cell's order, so the sign-off cell checks the arrangement at the block's own size. The units are placed
+A B B A A B B A with a dummy at each end, and both sides share the source ``s``. The dummies have every
+terminal on ``b``, which is the N-well.
+
+A dummy has the unit's model and width and is as long as the unit up to 1 um (``boxwell.matching.dummy``),
+the same as the dummies at the ends of the extractor's rows. Beyond 1 um a longer dummy changes neither the
+diffusion nor the poly next to the end units. The pair's dummies are therefore full units of L = 0.35 um.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +69,13 @@ every terminal on ``b``, which is the N-well.
 Ratioed mirror
 --------------
 
-``ratioed_mirror`` is a 1:4 mirror of nfet_01v8_lvt units, W = 2 um and L = 4 um. The diode-connected input
-unit is placed in the middle of the four output units, with a dummy at each end.
+``ratioed_mirror`` is a 1:10 mirror of nfet_01v8_lvt units, W = 5 um and L = 4 um. These are the bias block's
+PTAT pair, Q3 and the ten units of Q4, which the extractor draws in this cell's order. The diode-connected input
+unit is placed in the middle, with five output units on each side and a dummy at each end. The dummies are
+W = 5 um and L = 1 um, by the rule given for the matched pair.
+
+In the bias block the sources of Q4 sit on ``x`` and not with Q3's, so the cell checks the arrangement, the
+dummies and the ratio at equal sources, and not the PTAT voltage.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +85,7 @@ unit is placed in the middle of the four output units, with a dummy at each end.
    * - ``in``
      - input, drain and gate of the input unit and the gates of the outputs
    * - ``out``
-     - drains of the four output units
+     - drains of the ten output units
    * - ``s``
      - sources
    * - ``b``
@@ -84,8 +95,8 @@ Stacked cascode
 ---------------
 
 ``stacked_cascode`` is a current sink of two nfet_01v8_lvt devices in series. The lower device, W = 2 um and
-L = 4 um as the unit of the ratioed mirror, sets the current from ``g``. The upper device, W = 2 um and L = 1 um,
-holds the lower drain still from ``gc``, and so raises the output resistance by about its own gain.
+L = 4 um, sets the current from ``g``. The upper device, W = 2 um and L = 1 um, holds the lower drain still
+from ``gc``, and so raises the output resistance by about its own gain.
 
 .. list-table::
    :header-rows: 1
@@ -163,13 +174,15 @@ and ``b`` (the ring).
 Sign-off figures
 ----------------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on the extracted layouts. The pair bench
-holds both drains at 0.6 V while each drain sources 1 uA, and reads the gate difference. The mirror bench
-feeds 1 uA into ``in`` and holds ``out`` at the input voltage. The cascode bench biases ``g`` from a kit diode
-of the lower device's size at 1 uA, puts ``gc`` 0.2 V above it and ``d`` at 0.6 V, and divides the small-signal
-output conductance of a lone kit device of the lower device's size, on the same gate, by that of the cascode.
-The stage bench drives the stage into a second stage and 20 fF, sets both starving devices from kit diodes
-that carry the control current, and steps that current through 8, 5.6, 4, 2.8 and 2 uA.
+The figures below come from ``signoff run signoff/primitives.toml -j 2`` on the extracted layouts, run on
+23 December 2026, except where another run is named. The pair bench holds both drains at 0.6 V while each drain
+sources 40 nA, about what M2 or M5 carries in the extractor at tt 27 C, and reads the gate difference. At that
+current the sides sit at a Vsg of 0.65 V, as the copies do. The mirror bench feeds 0.7 uA into ``in``, about
+Q3's current at tt 27 C, and holds ``out`` at the input voltage. The cascode bench biases ``g`` from a kit
+diode of the lower device's size at 1 uA, puts ``gc`` 0.2 V above it and ``d`` at 0.6 V, and divides the
+small-signal output conductance of a lone kit device of the lower device's size, on the same gate, by that of
+the cascode. The stage bench drives the stage into a second stage and 20 fF, sets both starving devices from
+kit diodes that carry the control current, and steps that current through 8, 5.6, 4, 2.8 and 2 uA.
 
 .. list-table::
    :header-rows: 1
@@ -186,9 +199,9 @@ that carry the control current, and steps that current through 8, 5.6, 4, 2.8 an
      - 9.1e-10 mV
    * - mirror_ratio
      - 1 %
-     - 7.3e-11 %
-     - 6.2e-10 %
-     - 1.9e-10 %
+     - 9.9e-10 %
+     - 4.0e-10 %
+     - 1.0e-9 %
    * - cascode_boost
      - at least 10
      - 30.8
@@ -219,34 +232,37 @@ The stage bench echoes the mean of the rising and falling delays at each step. T
      - ss -40 C
      - ff 125 C
    * - 8 uA
-     - 2.48 ns
-     - 2.58 ns
-     - 2.47 ns
+     - 2.21 ns
+     - 2.29 ns
+     - 2.21 ns
    * - 5.6 uA
-     - 3.49 ns
-     - 3.62 ns
-     - 3.50 ns
+     - 3.12 ns
+     - 3.22 ns
+     - 3.14 ns
    * - 4 uA
-     - 4.85 ns
-     - 5.02 ns
-     - 4.90 ns
+     - 4.34 ns
+     - 4.47 ns
+     - 4.40 ns
    * - 2.8 uA
-     - 6.87 ns
-     - 7.13 ns
-     - 6.93 ns
+     - 6.16 ns
+     - 6.36 ns
+     - 6.30 ns
    * - 2 uA
-     - 8.65 ns
-     - 8.97 ns
-     - 8.11 ns
+     - 8.34 ns
+     - 8.66 ns
+     - 7.96 ns
 
-On the schematic (``signoff sim signoff/primitives.toml stage --schematic``) the stage gave 1.93 ns at 8 uA and
-tt 27 C. A hand estimate agrees. The load is 20 fF, plus about 6 fF of gate at the next stage (two gates of
-0.35 um2 at about 8.5 fF/um2) and 1 to 2 fF of own drain, so about 27 fF. Swinging it by 0.6 V at 8 uA takes
-27 fF x 0.6 V / 8 uA = 2.0 ns. The extracted stage is about 0.55 ns slower at 8 uA, which at the same
-current is 7.3 fF more on the output. Extraction puts 3.5 fF of wiring on the stage's ``out`` and 3.8 fF on the
-next stage's ``in``, 7.3 fF together.
+On the schematic (``signoff sim signoff/primitives.toml stage --schematic --corner tt_27``, run on the same
+day) the stage gave 1.93 ns at 8 uA and tt 27 C. A hand estimate agrees. The load is 20 fF, plus about 6 fF of
+gate at the next stage (two gates of 0.35 um2 at about 8.5 fF/um2) and 1 to 2 fF of own drain, so about 27 fF.
+Swinging it by 0.6 V at 8 uA takes 27 fF x 0.6 V / 8 uA = 2.0 ns. The extracted stage is 0.28 ns slower at
+8 uA, which at the same current is about 3.7 fF more on the output. Nearly all of it is wiring, because the
+extracted netlist without its wiring capacitors gave 1.94 ns. Extraction puts 1.4 fF of wiring on the stage's
+``out`` and 1.3 fF on the next stage's ``in``, 2.7 fF together. Each of these includes 0.5 fF from ``in`` to
+``out`` across its stage, whose two ends swing in opposite directions, so that it counts about twice and brings
+the load to about 3.7 fF.
 
-The delay is not exactly inverse to the current. From 8 uA to 2 uA it grows 3.5 times at tt 27 C, not 4 times.
+The delay is not exactly inverse to the current. From 8 uA to 2 uA it grows 3.8 times at tt 27 C, not 4 times.
 The row asks only that it rises at every step.
 
 .. list-table::
@@ -256,20 +272,20 @@ The row asks only that it rises at every step.
      - area (um2)
      - wiring capacitance (fF)
    * - ``matched_pair``
-     - 282.74
-     - 62.19
+     - 185.82
+     - 52.89
    * - ``ratioed_mirror``
-     - 303.56
-     - 24.45
+     - 658.33
+     - 56.03
    * - ``stacked_cascode``
      - 71.07
      - 5.66
    * - ``cmos_switch``
-     - 76.77
-     - 9.26
+     - 26.96
+     - 4.10
    * - ``starved_inverter``
-     - 137.70
-     - 17.11
+     - 48.50
+     - 7.36
    * - ``native_nfet``
      - 35.24
      - 2.68
@@ -277,7 +293,7 @@ The row asks only that it rises at every step.
      - 77.72
      - 12.07
    * - ``guard_ring_psub``
-     - 75.75
+     - 75.74
      - 0
 
 signoff cannot run LVS on a lone guard ring, because it refuses a schematic with no device. The rings stand

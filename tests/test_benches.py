@@ -29,7 +29,7 @@ def test_pair_bench_reads_a_known_offset(offset, tmp_path):
 
 @pytest.mark.parametrize("error", [0.011, -0.011, 0.009, -0.009])
 def test_mirror_bench_reads_a_known_ratio_error(error, tmp_path):
-    figures = run("mirror.sp", "mirror_with_error.spice", {"gm": 4e-5 * (1 + error)}, tmp_path)
+    figures = run("mirror.sp", "mirror_with_error.spice", {"gm": 1e-4 * (1 + error)}, tmp_path)
     assert figures["ratio_error_pct"] == pytest.approx(abs(error) * 100, abs=0.01)
 
 

@@ -1,11 +1,15 @@
 import pytest
 
+from boxwell.configurations import configurations
+from boxwell.dense_rows import unfolded
 from boxwell.devices import Mosfet
+from boxwell.matching import dummy
 from boxwell.primitives.catalog import primitives
 from boxwell.primitives.guard_ring import GuardRing
 from boxwell.primitives.matched_pair import MatchedPair
 from boxwell.primitives.ratioed_mirror import RatioedMirror
 
+PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
@@ -19,39 +23,58 @@ def header(text):
 
 
 def test_pair_ports_and_devices():
-    pair = MatchedPair(Mosfet(PFET_LVT, 2.0, 4.0), units=2)
+    pair = MatchedPair(Mosfet(PFET, 5.75, 0.35), units=4)
     text = pair.spice()
     assert header(text) == [".subckt", "matched_pair", "d1", "d2", "g1", "g2", "s", "b"]
     lines = devices(text)
-    assert [line[1:5] for line in lines[1:-1]] == [["d1", "g1", "s", "b"], ["d2", "g2", "s", "b"],
-                                                    ["d2", "g2", "s", "b"], ["d1", "g1", "s", "b"]]
+    side_a, side_b = ["d1", "g1", "s", "b"], ["d2", "g2", "s", "b"]
+    assert [line[1:5] for line in lines[1:-1]] == [side_a, side_b, side_b, side_a] * 2
     assert lines[0][1:5] == lines[-1][1:5] == ["b", "b", "b", "b"]
+    # under 1 um long, a dummy is of the unit's size
+    assert {tuple(line[6:8]) for line in lines} == {("w=5.75", "l=0.35")}
     assert "m=" not in text
 
 
-def test_pair_sides_are_at_least_16_um2():
-    pair = next(item for item in primitives() if isinstance(item, MatchedPair))
-    area = pair.units * pair.device.total_width * pair.device.length
-    assert pair.device.model == PFET_LVT and area >= 16.0
-
-
 def test_mirror_ports_and_ratio():
-    mirror = RatioedMirror(Mosfet(NFET_LVT, 2.0, 4.0), ratio=4)
+    mirror = RatioedMirror(Mosfet(NFET_LVT, 5.0, 4.0), ratio=10)
     text = mirror.spice()
     assert header(text) == [".subckt", "ratioed_mirror", "in", "out", "s", "b"]
     lines = devices(text)
-    assert sum(line[1:4] == ["out", "in", "s"] for line in lines) == 4
+    assert sum(line[1:4] == ["out", "in", "s"] for line in lines) == 10
     assert sum(line[1:4] == ["in", "in", "s"] for line in lines) == 1
     assert sum(line[1:4] == ["b", "b", "b"] for line in lines) == 2
     # the input sits in the middle of the active devices
     active = [line[1] for line in lines[1:-1]]
-    assert active.index("in") == 2
+    assert active.index("in") == 5
+    assert {tuple(line[6:8]) for line in lines[1:-1]} == {("w=5", "l=4")}
+    assert lines[0][6:8] == lines[-1][6:8] == ["w=5", "l=1"]
 
 
 @pytest.mark.parametrize("ratio", [0, -1, 2.0, True])
 def test_mirror_refuses_a_garbled_ratio(ratio):
     with pytest.raises(ValueError, match="ratio"):
-        RatioedMirror(Mosfet(NFET_LVT, 2.0, 4.0), ratio=ratio)
+        RatioedMirror(Mosfet(NFET_LVT, 5.0, 4.0), ratio=ratio)
+
+
+@pytest.mark.parametrize("configuration", configurations(), ids=lambda configuration: configuration.variant)
+def test_pair_and_mirror_are_the_extractors_groups(configuration):
+    found = {device.name: device for device in configuration.monitor().extractor.devices()}
+
+    def fingers(name):
+        return [finger.device for finger in unfolded(found[name])]
+
+    pair, mirror = catalog("matched_pair"), catalog("ratioed_mirror")
+    for name in ("m2", "m5", "m3", "m4"):
+        assert fingers(name) == [pair.device] * pair.units
+    assert fingers("bias/q3") == [mirror.device]
+    assert fingers("bias/q4") == [mirror.device] * mirror.ratio
+
+    # the sign-off cells draw the dummies that the extractor draws
+    for cell, names in ((pair, ("dummy_m2_left", "dummy_m3_right")),
+                        (mirror, ("bias/dummy_q_left", "bias/dummy_q_right"))):
+        ends = [unit.device for unit in cell.plan().units if unit.name.startswith("dummy")]
+        assert ends == [dummy(cell.device)] * 2
+        assert [found[name].device for name in names] == ends
 
 
 def test_ring_ports_and_refusals():
@@ -71,7 +94,6 @@ def test_mixed_polarity_row_is_refused():
         DeviceRow("mixed", units, "b", ("a", "g", "s", "b"))
 
 
-PFET = "sky130_fd_pr__pfet_01v8"
 NFET_NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 
 
@@ -170,6 +192,8 @@ def test_bench_devices_match_the_catalog():
     deck = (ROOT / "benches" / "stage.sp").read_text()
     for device in (stage.starve_n, stage.starve_p):
         assert f"{device.model} w={device.width:g} l={device.length:g} nf=1" in deck
+    mirror = catalog("ratioed_mirror")
+    assert f".param ratio = {mirror.ratio}\n" in (ROOT / "benches" / "mirror.sp").read_text()
 
 
 def test_row_net_rules():

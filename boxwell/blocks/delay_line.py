@@ -9,7 +9,7 @@ from ..devices import Mosfet
 from ..draw import Canvas, Rect
 from ..primitives.guard_ring import GuardRing
 from ..primitives.starved_inverter import StarvedInverter
-from ..route import Router
+from ..route import Router, span
 from .. import tech
 from ..tech import RULES, snap
 from .logic import Nand2, Nor2
@@ -168,7 +168,7 @@ class DelayLine(Block):
         for row in drawn:
             for terminal in row.terminals:
                 router.terminal(terminal.net, terminal.met1)
-        router.route(sorted(routed, key=lambda net: _span(router.terminals.get(net, []))))
+        router.route(sorted(routed, key=lambda net: span(router.terminals.get(net, []))))
         router.draw(canvas)
 
         # signal ports on the met1 of their first terminal
@@ -178,13 +178,3 @@ class DelayLine(Block):
             canvas.label(tech.MET1, port, router.terminals[port][0])
         canvas.boundary(rings[0][0].extent)
         return canvas.cell
-
-
-def _span(rects: list[Rect]) -> float:
-    if not rects:
-        return 0.0
-    box = rects[0]
-    for rect in rects[1:]:
-        box = box.union(rect)
-    return box.width + box.height
-

@@ -27,11 +27,11 @@ def stage() -> StarvedInverter:
 
 
 def primitives() -> list:
-    # loop pair: two units a side of W = 2 um, L = 4 um, so 16 um2 a side (design review R11)
-    pair = MatchedPair(Mosfet(PFET_LVT, 2.0, 4.0), units=2, name="matched_pair")
-    # the 1:4 mirror that sets the current densities of the extractor
-    mirror = RatioedMirror(Mosfet(NFET_LVT, 2.0, 4.0), ratio=4, name="ratioed_mirror")
-    # current sink with the mirror's unit as its lower device
+    # the extractor's copies, M2 with M5 and M3 with M4
+    pair = MatchedPair(Mosfet(PFET, 5.75, 0.35), units=4, name="matched_pair")
+    # the extractor's PTAT pair, Q3 with the ten units of Q4
+    mirror = RatioedMirror(Mosfet(NFET_LVT, 5.0, 4.0), ratio=10, name="ratioed_mirror")
+    # current sink
     cascode = StackedCascode(Mosfet(NFET_LVT, 2.0, 4.0), Mosfet(NFET_LVT, 2.0, 1.0), name="stacked_cascode")
     # follower
     native = NativeDevice(Mosfet(NFET_NATIVE, 4.0, 0.5), name="native_nfet")

@@ -3,6 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
+from ..matching import dummy
 from .base import Primitive
 from .device_row import DeviceRow, Unit
 
@@ -30,9 +31,9 @@ class MatchedPair(Primitive):
         order: list[str] = []
         for k in range(self.units):
             order += ["a", "b"] if k % 2 == 0 else ["b", "a"]
-        units = [Unit(self.device, "b", "b", "b", "dummy_left")]
+        units = [Unit(dummy(self.device), "b", "b", "b", "dummy_left")]
         for k, side in enumerate(order):
             drain, gate = sides[side]
             units.append(Unit(self.device, drain, gate, "s", f"{side}{order[:k + 1].count(side)}"))
-        units.append(Unit(self.device, "b", "b", "b", "dummy_right"))
+        units.append(Unit(dummy(self.device), "b", "b", "b", "dummy_right"))
         return DeviceRow(self.name, tuple(units), "b", PORTS)

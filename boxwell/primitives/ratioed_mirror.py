@@ -3,6 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
+from ..matching import dummy
 from .base import Primitive
 from .device_row import DeviceRow, Unit
 
@@ -27,9 +28,9 @@ class RatioedMirror(Primitive):
 
     def plan(self) -> DeviceRow:
         left = self.ratio // 2
-        units = [Unit(self.device, "b", "b", "b", "dummy_left")]
+        units = [Unit(dummy(self.device), "b", "b", "b", "dummy_left")]
         units += [Unit(self.device, "out", "in", "s", f"out{k + 1}") for k in range(left)]
         units.append(Unit(self.device, "in", "in", "s", "in1"))
         units += [Unit(self.device, "out", "in", "s", f"out{k + 1}") for k in range(left, self.ratio)]
-        units.append(Unit(self.device, "b", "b", "b", "dummy_right"))
+        units.append(Unit(dummy(self.device), "b", "b", "b", "dummy_right"))
         return DeviceRow(self.name, tuple(units), "b", PORTS)
