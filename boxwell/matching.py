@@ -7,9 +7,9 @@ from dataclasses import dataclass
 from .devices import Mosfet
 from .primitives.device_row import DeviceRow
 
-# a dummy keeps the diffusion and the poly beside the end units like those inside the group; past this length
-# a longer dummy changes neither, so a dummy is as long as its unit up to this length
-DUMMY_LENGTH = 1.0
+# a dummy keeps the diffusion and the poly beside the end units like those inside the group, which a gate of
+# this length does as well as a longer one, so a dummy is as long as its unit up to this length
+DUMMY_LENGTH = 0.5
 
 
 def dummy(unit: Mosfet) -> Mosfet:

@@ -135,6 +135,26 @@ def _lift(group: StackGroup) -> float:
     return snap(clearance("ring", group.edge) + group.height)
 
 
+def _extent(placed: PlacedGroup) -> tuple[float, float]:
+    if placed.well is not None:
+        return placed.well
+    return placed.xs[0], snap(placed.xs[-1] + placed.group.chains[-1].length)
+
+
+def _across(a: PlacedGroup, b: PlacedGroup) -> bool:
+    """Whether two groups of neighbouring tiers lie within an N-well space of each other across."""
+    (a0, a1), (b0, b1) = _extent(a), _extent(b)
+    return a0 < b1 + RULES.nwell_space and b0 < a1 + RULES.nwell_space
+
+
+def _channel(lower: StackGroup, upper: StackGroup) -> float:
+    """The channel between two facing groups: room for the router between heads, less where one side is the
+    side of an N-well ring, which carries no met1 so that the router crosses it, and the N-well space between
+    two N-wells."""
+    wells = (lower.well == "nwell") + (upper.well == "nwell")
+    return (CHANNEL, WELL_CHANNEL, max(CHANNEL, RULES.nwell_space))[wells]
+
+
 def _front(group: StackGroup) -> float:
     """From a group's diffusion edge at its heads to the far edge of the heads, or of its N-well."""
     if group.well == "nwell":
@@ -180,23 +200,19 @@ def plan_stack(tiers: list[Tier]) -> StackPlan:
                 lift = _lift(group.group)
                 # an N-well over a bar keeps its space from an N-well of the tier under the bar
                 if k and group.well is not None and any(
-                        other.well is not None and other.well[0] < group.well[1] + RULES.nwell_space
-                        and group.well[0] < other.well[1] + RULES.nwell_space for other in plans[-1].groups):
+                        other.well is not None and _across(group, other) for other in plans[-1].groups):
                     lift = snap(lift + RULES.nwell_space - 2 * clearance("ring", "nwell") - RULES.ring_width)
                 lifts.append(lift)
             edge = snap(base + max(lifts))
             plans.append(TierPlan(tier, tuple(placed), edge, base))
             front = snap(edge + fronts)
             continue
-        below = plans[-1].tier
-        if below.has_well() and tier.has_well():
-            channel = max(CHANNEL, RULES.nwell_space)
-        elif below.has_well() or tier.has_well():
-            # the side of an N-well ring that faces the channel carries no met1, so the router crosses it
-            channel = WELL_CHANNEL
-        else:
-            channel = CHANNEL
-        edge = snap(front + channel + fronts)
+        # each group keeps its channel from every group of the tier below that lies across from it
+        edge = snap(front)
+        for upper in placed:
+            for lower in plans[-1].groups:
+                gap = _channel(lower.group, upper.group) if _across(lower, upper) else 0.0
+                edge = max(edge, snap(plans[-1].edge + _front(lower.group) + gap + _front(upper.group)))
         back = snap(edge + max(_lift(group) for group in tier.groups))
         plans.append(TierPlan(tier, tuple(placed), edge, back))
         if k + 1 < len(tiers):
@@ -305,8 +321,9 @@ def draw_stack(canvas: Canvas, tiers: list[Tier], ports: tuple[str, ...], substr
         router.terminal(net, rect)
     if substrate in {net for net, _ in terminals} and not plan.bars:
         raise ValueError(f"a terminal on {substrate} needs a p-tap bar to reach the ring")
+    # the nets of many terminals first, since they have the least choice, then the shortest first
     nets = sorted({net for net, _ in terminals} | {net for net in islands if len(router.terminals.get(net, [])) > 1},
-                  key=lambda net: span(router.terminals.get(net, [])))
+                  key=lambda net: (-len(router.terminals.get(net, [])), span(router.terminals.get(net, []))))
     router.route(nets)
     # a head that nothing joins, such as a port's only terminal, is lengthened into the channel to the least
     # area of met1

@@ -789,20 +789,23 @@ that find the copies, is met in the same change.
      - high
      - One row of the sixteen fingers in one facing, or both rows in one tier side by side, with equal
        distances to their well edges.
-     - Open. Both rows sit across the bar from each other, 5.2 um apart in x, and mirror each other about it,
-       which keeps the current's direction. One tier for both needs about 10 um more width than the 1500 um2
-       share leaves.
+     - Fixed. Both rows face up in the third tier, the feeding row in an N-well on vdd at x 36.08 to 42.77 um
+       and the returning row in the N-well on vout beside it at 45.62 to 52.31 um, each 0.79 um inside its
+       well, and the extractor checks the sixteen fingers as one group as well
+       (``tests/test_stack.py``).
    * - F2
      - Q3 stands alone between the two halves of Q4, with no dummy at its sides or at the inner ends of the
        halves. Vout moves 2.9 to 3.1 mV per mV of Q3's offset.
      - medium
      - Dummies on both sides of Q3 and at the inner ends.
-     - Open. Four more dummies add about 2.6 um to the widest tier and put the cell past its share.
+     - Fixed. Q3 sits between two dummies and each half of Q4 has a dummy at both ends, each 0.5 um long, the
+       length to which the dummies were shortened so that the row stays within the cell's width.
    * - F3
      - M6 copies Q3 into the DUT from two tiers away. Vout moves 0.8 to 1.1 mV per mV of M6's offset.
      - medium
      - Place M6 beside Q3.
-     - Open. M6 lies over Q3 in x (17.49 to 26.10 against 23.57 to 28.15 um) and about 17 um above it.
+     - Open. M6 lies in the third tier, its chain at x 17.49 to 26.10 um against Q3's at 23.86 to 30.02 um,
+       about 18 um above it; beside Q3 the PTAT row leaves no room in the width.
    * - F4
      - The 1:2 order treats P1 and P2 as one output, though P1 moves Vout 1.2 to 1.3 mV per mV and P2 under
        0.1 mV, and the plan's dummy on s2 contradicts the drawn end column, which is g with every source on the
@@ -826,7 +829,7 @@ that find the copies, is met in the same change.
      - medium
      - Sum the sink's fingers; state the dummies in the gate count.
      - Fixed for the budget bench (see R28). The gate bench's hand count in ``tests/test_sensor_loop.py`` now
-       lists the dummies.
+       lists the dummies (589.76 um2 on the core with the dummies as drawn).
    * - F7
      - The dummies as planned carry at most 2e-20 A and add at most 1 pA of supply current in all seven states
        at tt 27 C, ss -40 C and ff 125 C. A dummy's free end tied to a rail instead gives -25.1 mV of error
@@ -839,8 +842,9 @@ that find the copies, is met in the same change.
        added capacitance on st, 4.0 us with 50 fF and 8.8 us with 400 fF, and with 600 fF Vout ends 43 mV short.
      - low
      - Keep off_st and su_inject beside su_sense and st under 50 fF.
-     - They share one diffusion in the third tier, with su_load in the N-well beside it. Settling on the
-       extracted monitor is judged with the whole monitor's layout.
+     - Open. off_st shares su_sense's diffusion in the third tier, and su_inject and su_load sit in the
+       second, so st crosses the bar; its capacitance on the extracted monitor is judged with the whole
+       monitor's layout.
    * - F9
      - The plan misstates the stress path: MS passes stress_b to dut_gate, which toggles for the chip's life,
        and dut_drain is the highest-impedance node in measure mode.

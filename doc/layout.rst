@@ -237,12 +237,14 @@ Extractor
 Each configuration has its own cell, ``extractor_core`` and ``extractor_always_on``, which differ in the DUT and
 the sink. The devices that must match are placed in the order of the primitive library's arrangements
 (``Extractor.matched``): M2 and M5 as a matched pair of four units a side (A B B A A B B A), M3 and M4 the same,
-Q3 with the ten Q4 units as a 1:10 ratioed mirror, and P1, P0 and P2 as a 1:2 one. Each matched row has a dummy
-at each end, of the unit's model and width and at most 1 um long, on the net of the column that it shares and
-with its gate on the group's gate, so it carries no current. The dummies are devices of the schematic, so LVS
-compares them. Large devices are folded into fingers, each an instance of the netlist: each copy into four of
-W = 5.75 um, the source cut into eight of 5 um, M6C into five of 4.8 um, Q4C, the branch cuts and UP_D into two
-of 4 um, and SU_SENSE into two of 5 um.
+Q3 with the ten Q4 units as a 1:10 ratioed mirror, and P1, P0 and P2 as a 1:2 one. The copies that feed vout and
+those that carry it back are also checked as one group, since together they set Vout. Each matched row has a
+dummy at each end, and the PTAT row one at the inner end of each half of Q4 and on both sides of Q3, which
+stands on a diffusion of its own. A dummy has the unit's model and width and is at most 0.5 um long; it lies on
+the net of the column that it shares, with its gate on the group's gate, so it carries no current. The dummies
+are devices of the schematic, so LVS compares them. Large devices are folded into fingers, each an instance of
+the netlist: each copy into four of W = 5.75 um, the source cut into eight of 5 um, M6C into five of 4.8 um, Q4C,
+the branch cuts and UP_D into two of 4 um, and SU_SENSE into two of 5 um.
 
 .. list-table::
    :header-rows: 1
@@ -251,22 +253,24 @@ of 4 um, and SU_SENSE into two of 5 um.
    * - tier
      - groups, left to right
    * - first, up
-     - On the substrate: the PTAT row (dummy, five Q4 units on one diffusion, Q3 alone, five Q4 units, dummy),
-       then Q4C.
+     - On the substrate: the PTAT row (dummy, five Q4 units and a dummy on one diffusion; Q3 between two
+       dummies; a dummy, five Q4 units and a dummy).
    * - second, down
-     - One N-well on vdd: the branch cuts and UP_D on one diffusion; the mirror row of pfet_01v8_lvt (dummy with
-       P1, P0, P2 with dummy, sources on the left); the source cut; the copies that feed vout with their dummies.
+     - An N-well on vdd: the branch cuts and UP_D on one diffusion; the mirror row of pfet_01v8_lvt (dummy with
+       P1, P0, P2 with dummy, sources on the left); the start-up load with the DUT. On the substrate: Q4C, the
+       cut-offs of nbias and g, and the start-up's injector with the cut-off of vout.
    * - third, up
-     - On the substrate: C2 with C1 (g, x, vss), M6 with M6C, the cut-offs and the start-up nfets. An N-well on
-       vout with the copies that carry vout back and their dummies, above those that feed it. An N-well on vdd
-       with the start-up load and the DUT.
+     - On the substrate: C2 with C1 (g, x, vss), M6 with M6C, the start-up's sense with its cut-off. An N-well
+       on vdd with the source cut and the copies that feed vout, and beside it the N-well on vout with the
+       copies that carry it back.
 
 signoff's drc (the kit's KLayout deck and Magic's full rules), lvs with pins and device sizes, pex and lef pass
-for both cells, and ``make rings`` finds each of their 73 devices in a proper ring. The drc run of signoff gives
-outlines of 1468.8 um2 (core, 56.02 by 26.22 um) and 1469.6 um2 (always-on, 56.05 by 26.22 um), against a share
-of 1500 um2 each, and ``make outline`` gives gate areas of 592.76 and 590.67 um2 with the dummies, ratios of 2.48
-and 2.49. The PTAT row sets the width, so the cell is about twice as wide as it is tall. The extractor's routing takes about
-45 s on one core, so ``make`` draws the blocks in parallel processes.
+for both cells, and ``make rings`` finds each of their 77 devices in a proper ring. The drc run of signoff gives
+an outline of 1437.1 um2 for each (54.81 by 26.22 um), against a share of 1500 um2, and ``make outline`` gives
+gate areas of 589.76 um2 (core) and 587.67 um2 (always-on) with the dummies, ratios of 2.44 and 2.45. The PTAT
+row sets the width, so the cell is about twice as wide as it is tall. The router takes the nets of most
+terminals first, and the extractor's routing then takes about 40 s on one core, so ``make`` draws the blocks in
+parallel processes.
 
 Outlines
 --------

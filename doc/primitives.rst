@@ -48,9 +48,10 @@ cell's order, so the sign-off cell checks the arrangement at the block's own siz
 A B B A A B B A with a dummy at each end, and both sides share the source ``s``. The dummies have every
 terminal on ``b``, which is the N-well.
 
-A dummy has the unit's model and width and is as long as the unit up to 1 um (``boxwell.matching.dummy``),
-the same as the dummies at the ends of the extractor's rows. Beyond 1 um a longer dummy changes neither the
-diffusion nor the poly next to the end units. The pair's dummies are therefore full units of L = 0.35 um.
+A dummy has the unit's model and width and is as long as the unit up to 0.5 um (``boxwell.matching.dummy``),
+the same as the dummies at the ends of the extractor's rows. A dummy gives the end units the diffusion and the
+poly beside them that the inner units have, which a gate of 0.5 um does as well as a longer one. The pair's
+dummies are therefore full units of L = 0.35 um.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +73,9 @@ Ratioed mirror
 ``ratioed_mirror`` is a 1:10 mirror of nfet_01v8_lvt units, W = 5 um and L = 4 um. These are the bias block's
 PTAT pair, Q3 and the ten units of Q4, which the extractor draws in this cell's order. The diode-connected input
 unit is placed in the middle, with five output units on each side and a dummy at each end. The dummies are
-W = 5 um and L = 1 um, by the rule given for the matched pair.
+W = 5 um and L = 0.5 um, by the rule given for the matched pair. The extractor also puts dummies at the inner
+ends of the two halves and on both sides of Q3, which in its row stands on a diffusion of its own; in this cell
+the input shares the outputs' source and diffusion.
 
 In the bias block the sources of Q4 sit on ``x`` and not with Q3's, so the cell checks the arrangement, the
 dummies and the ratio at equal sources, and not the PTAT voltage.
@@ -199,9 +202,9 @@ kit diodes that carry the control current, and steps that current through 8, 5.6
      - 9.1e-10 mV
    * - mirror_ratio
      - 1 %
-     - 9.9e-10 %
+     - 1.3e-9 %
      - 4.0e-10 %
-     - 1.0e-9 %
+     - 9.9e-10 %
    * - cascode_boost
      - at least 10
      - 30.8
@@ -275,8 +278,8 @@ The row asks only that it rises at every step.
      - 185.82
      - 52.89
    * - ``ratioed_mirror``
-     - 658.33
-     - 56.03
+     - 647.43
+     - 55.78
    * - ``stacked_cascode``
      - 71.07
      - 5.66

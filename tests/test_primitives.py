@@ -47,7 +47,7 @@ def test_mirror_ports_and_ratio():
     active = [line[1] for line in lines[1:-1]]
     assert active.index("in") == 5
     assert {tuple(line[6:8]) for line in lines[1:-1]} == {("w=5", "l=4")}
-    assert lines[0][6:8] == lines[-1][6:8] == ["w=5", "l=1"]
+    assert lines[0][6:8] == lines[-1][6:8] == ["w=5", "l=0.5"]
 
 
 @pytest.mark.parametrize("ratio", [0, -1, 2.0, True])

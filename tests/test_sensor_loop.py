@@ -189,9 +189,9 @@ def test_the_loops_pair_is_judged_for_its_vsg_outside_measure_mode():
 @pytest.mark.parametrize("variant, extractor_um2", [
     # m1, bias (cuts 6, mirror 192, up_d 2, two offs 0.7, q3 20, q4 200, q4c 4, c2 20, c1 24, m6c 12, m6 20.6,
     # start-up 3.36 + 10 + 0.35 + 1), cut_m2 10, four copies 32.2, off_vout 0.35, and the dummies (mirror
-    # 2 x 8 x 1, PTAT pair 2 x 5 x 1, copies 4 x 5.75 x 0.35)
+    # 2 x 8 x 0.5, PTAT pair 6 x 5 x 0.5, copies 4 x 5.75 x 0.35)
     ("core", 0.15 + 6 + 192 + 2 + 0.7 + 20 + 200 + 4 + 20 + 24 + 12 + 20.6 + 3.36 + 10 + 0.35 + 1 + 10 + 32.2
-     + 0.35 + 16 + 10 + 8.05),
+     + 0.35 + 8 + 15 + 8.05),
     # m1, degen, four pair units, m5 and m6, three cuts, start-up, cut_m7, m7 and m8, m3 and m4, off_vout
     ("core_loop", 0.15 + 4.5 + 0.6 + 40 + 1.05 + 3.36 + 10 + 0.35 + 1 + 10 + 16.1 + 22.54 + 0.35),
 ])

@@ -70,6 +70,7 @@ def test_unit_order_refuses_a_missing_side_or_a_short_one():
 def test_a_dummy_is_the_unit_at_most_a_micron_long():
     assert dummy(UNIT) == Mosfet(PFET, 5.75, 0.35)
     assert dummy(Mosfet(NFET_LVT, 5.0, 4.0)) == Mosfet(NFET_LVT, 5.0, DUMMY_LENGTH)
+    assert DUMMY_LENGTH == 0.5
 
 
 def test_a_device_with_its_body_on_vout_is_refused_in_the_vdd_well():
@@ -112,3 +113,23 @@ def test_an_m5_of_another_width_is_refused_before_drawing():
     fields = {name: getattr(block, name) for name in block.__dataclass_fields__}
     with pytest.raises(ValueError, match="matched group extractor_core feed: m5_0 differs from m2_0 in width"):
         HalfM5(**fields).tiers()
+
+
+def test_copies_that_carry_vout_back_of_another_size_than_those_that_feed_it_are_refused():
+    block = extractor()
+
+    class ShortReturn(Extractor):
+        def parts(self):
+            return tuple(replace(part, device=replace(part.device, length=0.4)) if part.name in ("m3", "m4")
+                         else part for part in super().parts())
+
+    fields = {name: getattr(block, name) for name in block.__dataclass_fields__}
+    with pytest.raises(ValueError, match="matched group extractor_core copies: m3_0 differs from m2_0 in length"):
+        ShortReturn(**fields).tiers()
+
+
+def test_the_copies_that_feed_and_carry_back_vout_share_one_tier_and_facing():
+    tiers = extractor().tiers()
+    where = {device.name: (k, tier.facing) for k, tier in enumerate(tiers) for group in tier.groups
+             for chain in group.chains for device in chain.devices}
+    assert {where[name] for name in ("m2_0", "m5_3", "m3_0", "m4_3")} == {(2, "up")}

@@ -87,4 +87,9 @@ class SpecificCurrentBias(Block):
             Device("dummy_p_right", dummy(self.mirror), "g", "d", "g", "vdd"),
             Device("dummy_q_left", dummy(self.ptat_unit), "dq", "nbias", "dq", "vss"),
             Device("dummy_q_right", dummy(self.ptat_unit), "dq", "nbias", "dq", "vss"),
+            # and at the inner ends of the two halves of Q4 and on both sides of Q3, which stands between them
+            Device("dummy_q_inner_left", dummy(self.ptat_unit), "x", "nbias", "x", "vss"),
+            Device("dummy_q_inner_right", dummy(self.ptat_unit), "x", "nbias", "x", "vss"),
+            Device("dummy_q3_left", dummy(self.ptat_unit), "vss", "nbias", "vss", "vss"),
+            Device("dummy_q3_right", dummy(self.ptat_unit), "nbias", "nbias", "nbias", "vss"),
         )

@@ -92,10 +92,11 @@ class Extractor(Block):
         }
 
     def tiers(self) -> list[Tier]:
-        """Three tiers: the PTAT row facing up; the vdd N-well facing down to it, with the mirror, the cuts and
-        the copies that feed vout; and, back to back with it over a p-tap bar, the triode pair, the sink, the
-        small nfets, the N-well on vout of the copies that carry it back, and a second N-well on vdd with the
-        start-up load and the DUT."""
+        """Three tiers: the PTAT row facing up; facing down to it, the vdd N-well with the branch cuts, the
+        mirror, the start-up load and the DUT, and Q4C, the start-up's injector and three cut-offs on the
+        substrate; and, back to back with it over a p-tap bar, the triode pair, the sink and the start-up's
+        sense, then the copies that feed vout in
+        a second N-well on vdd beside those that carry it back in the N-well on vout, all in one facing."""
         devices = {finger.name: finger for device in self.devices() for finger in unfolded(device)}
         matched = self.matched()
 
@@ -112,24 +113,30 @@ class Extractor(Block):
         half = len(ptat) // 2
         p1, p0, p2 = matched["mirror"]
         lower = Tier((StackGroup("psub", "vss", (
-            chain("bias/dummy_q_left", *ptat[:half]), chain(ptat[half]),
-            chain(*ptat[half + 1:], "bias/dummy_q_right"), *row(*run("bias/q4c")))),), "up")
-        supply = Tier((StackGroup("nwell", "vdd", (
-            *row(*run("bias/cut_p0"), *run("bias/cut_p1"), *run("bias/cut_p2"), *run("bias/up_d")),
-            chain("bias/dummy_p_left", p1), chain(p0), chain(p2, "bias/dummy_p_right"),
-            *row(*run("cut_m2")), chain("dummy_m2_left", *matched["feed"], "dummy_m2_right"))),), "down")
+            chain("bias/dummy_q_left", *ptat[:half], "bias/dummy_q_inner_left"),
+            chain("bias/dummy_q3_left", ptat[half], "bias/dummy_q3_right"),
+            chain("bias/dummy_q_inner_right", *ptat[half + 1:], "bias/dummy_q_right"))),), "up")
+        supply = Tier((
+            StackGroup("nwell", "vdd", (
+                *row(*run("bias/cut_p0"), *run("bias/cut_p1"), *run("bias/cut_p2"), *run("bias/up_d")),
+                chain("bias/dummy_p_left", p1), chain(p0), chain(p2, "bias/dummy_p_right"),
+                *row("bias/su_load", "m1"))),
+            StackGroup("psub", "vss", (*row(*run("bias/q4c")), *row("bias/off_nbias", "bias/off_g"),
+                                       *row("bias/su_inject", "off_vout")))), "down")
         back = devices[matched["back"][0]].bulk
         upper = Tier((
             StackGroup("psub", "vss", (
                 *row("bias/c2", "bias/c1"), *row("bias/m6", *run("bias/m6c")),
-                *row("bias/off_nbias", "bias/off_g"), *row(*run("bias/su_sense"), "bias/off_st"),
-                *row("bias/su_inject", "off_vout"))),
-            StackGroup("nwell", back, (chain("dummy_m3_left", *matched["back"], "dummy_m3_right"),)),
-            StackGroup("nwell", "vdd", tuple(row("bias/su_load", "m1")))), "up")
+                *row(*run("bias/su_sense"), "bias/off_st"))),
+            StackGroup("nwell", "vdd", (*row(*run("cut_m2")),
+                                        chain("dummy_m2_left", *matched["feed"], "dummy_m2_right"))),
+            StackGroup("nwell", back, (chain("dummy_m3_left", *matched["back"], "dummy_m3_right"),))), "up")
         tiers = [lower, supply, upper]
         chains = [chain for tier in tiers for group in tier.groups for chain in group.chains]
         check_cover(self.name, self.devices(), chains)
-        for group, names in matched.items():
+        # the copies that feed vout and those that carry it back set Vout together, so they match as well
+        checks = {**matched, "copies": matched["feed"] + matched["back"]}
+        for group, names in checks.items():
             facing = {device.name: tier.facing for tier in tiers for stack in tier.groups
                       for line in stack.chains for device in line.devices}
             check_matched(f"{self.name} {group}", [Placement(name, devices[name].device, facing[name])

@@ -14,9 +14,8 @@ bias, native follower and 8-stage delay line are built as SPICE in two configura
 (DUT W = 1 um, L = 0.15 um) and the always-on monitor (L = 0.18 um), and `doc/monitor_study.rst` gives their
 figures at every corner. The delay line, the mode switches, the follower and the extractor of each
 configuration are drawn in the dense row style of `doc/layout.rst`, one ring per well and supply, and are
-signed off as cells of the monitor. The extractors' outlines are 1468.8 um2 (core) and 1469.6 um2
-(always-on), and the outline estimate from the four laid-out blocks puts each monitor near 2464 um2 against
-3000 um2 (`make estimate`). The monitor's top and the DLL follow.
+signed off as cells of the monitor. Each extractor's outline is 1437.1 um2, and the outline estimate from the
+four laid-out blocks puts each monitor at 2427.45 um2 against 3000 um2 (`make estimate`). The monitor's top and the DLL follow.
 
 The product's extractor copies the DUT's Vsg at a current that its own specific-current reference sets: M2 and
 M5, gates on the DUT, feed a current into the output, and M3 and M4 turn it back into the same Vsg referred to
