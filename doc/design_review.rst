@@ -821,8 +821,9 @@ that find the copies, is met in the same change.
        from 663 to 644 nA at ss -40 C.
      - medium
      - Emit the folded devices in the schematic, then run the study again and rebalance the sink.
-     - The schematic carries the folded devices, so signoff judges the rows on them. The study's runs predate
-       the folding and are not yet run again, and the sink is not rebalanced.
+     - The schematic carries the folded devices, so signoff judges the rows on them. The folded-supply-range
+       run gives a worst error of 14.45 mV (core) and 15.09 mV (always-on) at ss -40 C and 1.14 V, within the
+       row; the study's other runs predate the folding, and the sink is not rebalanced (open).
    * - F6
      - The budget bench stops on the folded netlist (one sink expected on the DUT's drain, five fingers found),
        and the gate bench counts the dummies (558.71 becomes 592.76 um2).

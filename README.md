@@ -31,8 +31,10 @@ of gate against 559 um2. `doc/monitor_study.rst` gives the comparison and `doc/d
 keep their headroom at ss -40 C and 1.14 V. On the schematic both monitors meet vth_error, aging_gain and
 line_sensitivity at every locked corner and at 1.14 V and 1.26 V, hold a 40-sample sigma of 5.86 mV (core)
 and 6.00 mV (always-on) at tt 27 C, and have 652 and 650 um2 of gate (supply-range and mismatch runs, and
-`make estimate`). The outline estimate still gives the extractor a gate budget of 200 um2, which it misses,
-because that budget would raise the sigma to about 10 mV; the study weighs this.
+`make estimate`). Those runs were made before the large devices were folded into fingers for the layout. The
+same benches on the folded netlists (folded-supply-range run) give a worst error of 14.45 mV on the core and
+15.09 mV on the always-on monitor, both at ss -40 C and 1.14 V, and gains of 0.949 to 0.973 and 0.939 to
+0.968.
 
 ## Commands
 
