@@ -18,7 +18,7 @@ from .draw import Canvas, Rect, centred, cut_positions
 from .primitives.guard_ring import GuardRing
 from .route import Router, Wire, span
 from .tech import RULES, snap
-from .tiers import RING_HEAD_SPACE, WELL_TO_INNER, clearance
+from .tiers import RING_HEAD_SPACE, WELL_TO_INNER, check_well, clearance, group_edge
 
 # room for the router between two facing tiers, and between the last tier and the ring
 CHANNEL = 0.6
@@ -38,14 +38,7 @@ class StackGroup:
     chains: tuple[Chain, ...]
 
     def __post_init__(self) -> None:
-        if self.well not in ("psub", "nwell"):
-            raise ValueError(f"a group is on psub or in an nwell, not {self.well!r}")
-        if not self.chains:
-            raise ValueError("a group needs at least one chain")
-        polarity = "n" if self.well == "psub" else "p"
-        for chain in self.chains:
-            if chain.kind.polarity != polarity:
-                raise ValueError(f"chain {chain.name}: a {chain.kind.polarity}fet cannot sit on {self.well}")
+        check_well(self.well, self.chains)
         strays = [device for chain in self.chains for device in chain.devices if device.bulk != self.net]
         if strays:
             bodies = sorted({device.bulk for device in strays})
@@ -55,9 +48,7 @@ class StackGroup:
 
     @property
     def edge(self) -> str:
-        if self.well == "nwell":
-            return "nwell"
-        return "native" if self.chains[0].kind.thick_oxide else "diffusion"
+        return group_edge(self.well, self.chains)
 
     @property
     def height(self) -> float:

@@ -34,14 +34,8 @@ class Group:
     chains: tuple[Chain, ...]
 
     def __post_init__(self) -> None:
-        if self.well not in ("psub", "nwell"):
-            raise ValueError(f"a group is on psub or in an nwell, not {self.well!r}")
-        if not self.chains:
-            raise ValueError("a group needs at least one chain")
-        polarity = "n" if self.well == "psub" else "p"
+        check_well(self.well, self.chains)
         for chain in self.chains:
-            if chain.kind.polarity != polarity:
-                raise ValueError(f"chain {chain.name}: a {chain.kind.polarity}fet cannot sit on {self.well}")
             if chain.pitch < VERTICAL:
                 raise ValueError(f"chain {chain.name}: its pins need a pitch of {VERTICAL} um, not {chain.pitch}")
         bulks = {chain.bulk for chain in self.chains}
@@ -54,14 +48,30 @@ class Group:
 
     @property
     def edge(self) -> str:
-        """What the group shows its neighbours: native or low-voltage diffusion, or an N-well."""
-        if self.well == "nwell":
-            return "nwell"
-        return "native" if self.chains[0].kind.thick_oxide else "diffusion"
+        return group_edge(self.well, self.chains)
 
     @property
     def height(self) -> float:
         return max(chain.height for chain in self.chains)
+
+
+def check_well(well: str, chains: tuple[Chain, ...]) -> None:
+    """Refuses a group on neither psub nor an N-well, an empty one, and a chain of the other polarity."""
+    if well not in ("psub", "nwell"):
+        raise ValueError(f"a group is on psub or in an nwell, not {well!r}")
+    if not chains:
+        raise ValueError("a group needs at least one chain")
+    polarity = "n" if well == "psub" else "p"
+    for chain in chains:
+        if chain.kind.polarity != polarity:
+            raise ValueError(f"chain {chain.name}: a {chain.kind.polarity}fet cannot sit on {well}")
+
+
+def group_edge(well: str, chains: tuple[Chain, ...]) -> str:
+    """What a group shows its neighbours: native or low-voltage diffusion, or an N-well."""
+    if well == "nwell":
+        return "nwell"
+    return "native" if chains[0].kind.thick_oxide else "diffusion"
 
 
 def clearance(a: str, b: str) -> float:
