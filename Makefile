@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 VARIANTS := core always_on
 
-.PHONY: all views test unit rings outline estimate extracted signoff pending study tables lock clean
+.PHONY: all views blocks pictures extracted-runs test unit rings outline estimate extracted signoff pending study tables lock clean
 
 all: views
 
@@ -18,8 +18,17 @@ $(VENV)/installed: requirements.txt
 views: $(VENV)/installed
 	$(PY) -m boxwell.build $(BUILD)
 
+# the pictures of the monitors' tops in the layout reference, written from the built GDS; not part of make test
+pictures: views
+	$(PY) -m boxwell.pictures $(BUILD)/gds doc/pictures $(foreach variant,$(VARIANTS),nbti_monitor_$(variant))
+
+# the primitives and blocks without the monitors' tops, for a fault that leaves a block no top can join
+blocks: $(VENV)/installed
+	$(PY) -m boxwell.build $(BUILD) --blocks
+
 unit: views
-	$(PY) -m pytest -q tests
+	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
+	  echo "time: unit tests $$(( $$(date +%s) - start )) s"; exit $$status
 
 # every device of every laid-out block inside a closed ring of its well's tap
 rings: views
@@ -63,7 +72,21 @@ study: views
 	$(RUN) cold_samples core_loop aging --corner ss_m40,ff_m40 --at vdd=1.14 --samples 40
 	$(RUN) cold_samples always_on_loop aging --corner ss_m40,ff_m40 --at vdd=1.14 --samples 40
 	for variant in core always_on core_loop always_on_loop; do $(RUN) gate $$variant gate --corner tt_27 || exit 1; done
+	$(MAKE) extracted-runs
 	$(MAKE) tables
+
+# the whole monitor's rows on the extracted top beside the schematic's, and the comparison of capacitance alone
+# with resistance and capacitance at tt 27 C on the core monitor; the extracted run is each variant's sign-off
+# run
+extracted-runs: views
+	@set -e; for variant in $(VARIANTS); do \
+	  $(RUN) schematic $$variant "extract aging line supply vcdl tempco"; \
+	  $(RUN) schematic_samples $$variant mismatch --corner tt_27 --samples 40; \
+	  signoff run signoff/nbti_monitor.toml -D variant=$$variant -D top=nbti_monitor_$$variant; \
+	  mkdir -p doc/runs/extracted; \
+	  cp build/signoff/nbti_monitor-$$variant/spec/values.csv doc/runs/extracted/$$variant.csv; done
+	$(RUN) capacitance core "extract vcdl" --extracted --corner tt_27
+	$(RUN) resistance core "extract vcdl" --extracted --corner tt_27 -D parasitics=rc
 
 # the study's result tables, written from doc/runs/
 tables: $(VENV)/installed
@@ -71,9 +94,11 @@ tables: $(VENV)/installed
 
 # signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR
 signoff: views
-	signoff run signoff/primitives.toml
-	@set -e; for variant in $(VARIANTS); do \
-	  signoff run signoff/nbti_monitor.toml -D variant=$$variant -D top=nbti_monitor_$$variant; done
+	@start=$$(date +%s); status=0; signoff run signoff/primitives.toml || status=$$?; \
+	  echo "time: signoff primitives $$(( $$(date +%s) - start )) s"; exit $$status
+	@set -e; for variant in $(VARIANTS); do start=$$(date +%s); \
+	  signoff run signoff/nbti_monitor.toml -D variant=$$variant -D top=nbti_monitor_$$variant; \
+	  echo "time: signoff $$variant $$(( $$(date +%s) - start )) s"; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -55,7 +55,8 @@ def least_squares(xs: list[float], ys: list[float]) -> tuple[float, float]:
 
 
 def figures(delay_ns: dict[float, float], vth_mv: dict[float, float], supply_ns: dict[float, float]):
-    """The four delay figures from the shift sweep and the two supplies."""
+    """The four delay figures from the shift sweep and the two supplies, and the delay at the least and the
+    greatest shift."""
     shifts = sorted(delay_ns)
     if shifts != sorted(SHIFTS_MV) or sorted(vth_mv) != shifts:
         raise BenchError(f"need the delay and |Vth| at shifts {list(SHIFTS_MV)}, got {shifts} and {sorted(vth_mv)}")
@@ -76,7 +77,9 @@ def figures(delay_ns: dict[float, float], vth_mv: dict[float, float], supply_ns:
     return [("monotonic", monotonic),
             ("fit_residual_pct", 100 * residual / abs(span)),
             ("line_mv_per_mv", abs(supply_change / per_shift)),
-            ("taps_per_sweep", span / TAP_NS)]
+            ("taps_per_sweep", span / TAP_NS),
+            ("delay_zero_ns", delay_ns[shifts[0]]),
+            ("delay_full_ns", delay_ns[shifts[-1]])]
 
 
 def bench(monitor: Monitor):

@@ -169,9 +169,15 @@ def leaf(net: str) -> str:
     return re.split(r"[./]", net)[-1]
 
 
+def piece_of(net: str) -> str:
+    """The net that a piece of an extraction with resistance belongs to: signoff names the pieces of NET as
+    NET__ and a suffix of Magic's."""
+    return re.sub(r"__\w+$", "", leaf(net))
+
+
 def find_dut(text: str, source: str, top: str, model: str = DUT_MODEL, gate_net: str = DUT_GATE) -> Placed:
     devices = flatten(parse(text, source), top, source)
-    matches = [device for device in devices if device.model == model and leaf(device.gate) == gate_net]
+    matches = [device for device in devices if device.model == model and piece_of(device.gate) == gate_net]
     if len(matches) != 1:
         found = ", ".join(device.name for device in matches) or "none"
         raise BenchError(f"{source}: needs exactly one {model} with its gate on {gate_net} under {top}, "

@@ -6,8 +6,9 @@ from __future__ import annotations
 import math
 import re
 import sys
+from pathlib import Path
 
-from monitor_bench import BenchError, Monitor, inputs, main, one
+from monitor_bench import BenchError, Monitor, find_dut, flatten, inputs, main, one, parse
 
 LOOP_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 LINE = "xline"
@@ -21,6 +22,7 @@ DWELL_S = 10e-6
 # weak inversion
 COPIES = 2
 WIDTH_TOLERANCE = 1e-3
+SCHEMATIC = "build/spice/{top}.spice"
 # (ms, en_b) at each dwell: en_b changes first into measure mode and back, then ms first
 SEQUENCE = ((0, 1), (0, 0), (1, 0), (1, 1), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1))
 STATIC = (("stress", 0, 1, 0), ("stress", 0, 1, 1), ("stress", 0, 0, 0), ("stress", 0, 0, 1),
@@ -51,17 +53,19 @@ def stressing(vsg: list[tuple[str, str, float]]) -> tuple[tuple[str, str, float]
 
 
 def copies(devices: list, dut) -> list:
-    """M2 and M5, of the DUT's model with their gates on its drain, and M3 and M4, sourcing and bulked on
-    the net that M2 and M5 feed.
+    """M2 and M5, of the DUT's model with their gates on its drain, and M3 and M4, bulked on a net that M2 and
+    M5 reach and with a terminal on it.
 
-    A device with its drain on its own source carries no current, so the dummies at the ends of the copies'
-    rows are left out.
+    A device's drain and source are the same diffusion turned round, and an extraction names them either way,
+    so neither the search nor the grouping below reads which is which. A device with its drain on its own
+    source carries no current, so the dummies at the ends of the copies' rows are left out.
     """
     kin = [device for device in devices if device.model == dut.model and device.name != dut.name
            and device.drain != device.source]
     feeding = [device for device in kin if device.gate == dut.drain]
-    fed = {device.drain for device in feeding}
-    returning = [device for device in kin if device.source in fed and device.bulk in fed]
+    fed = {net for device in feeding for net in (device.drain, device.source)}
+    returning = [device for device in kin if device.gate != dut.drain and device.bulk in fed
+                 and device.bulk in (device.drain, device.source)]
     return feeding + returning
 
 
@@ -74,37 +78,85 @@ def described(nets: tuple[str, ...], members: list) -> str:
     return f"the group on {' '.join(nets)} ({', '.join(device.name for device in members)})"
 
 
-def check_copies(found: list, dut, source: str) -> None:
-    """Each net that copies with their gates on the DUT feed, and that copies in its own well carry back, is
-    fed by one group of devices on the same four nets and carried back by one, and each group holds exactly
-    two copies' worth of width, its copies being equally wide.
+def copy_groups(found: list, dut, source: str) -> list[tuple[str, tuple[str, ...], list, tuple[str, ...], list]]:
+    """For each net that copies with their gates on the DUT feed and that copies in its own well carry back:
+    the net, the feeding group's four nets and devices, and the returning group's.
 
-    A folded copy is several instances, and M2 and M5 share all four nets, as do M3 and M4, so a count of
-    devices does not tell a missing copy from a missing finger (R28). The copy width comes from the netlist
-    that signoff passes, the generator's own, which names each finger after its copy (xm2_0 to xm2_3 for
-    M2): the width summed over one name is that copy's width. The feeding group is not held equal to the
-    returning one, because the loop candidates carry vout back on wider copies (32.2 um against 23 um).
-
-    The sensor loop's M2 units also have their gates on the DUT but feed a net that no copy carries back, so
-    they are judged with the loop and not counted here.
+    A folded copy is several instances, and M2 and M5 share all four nets, as do M3 and M4, so the devices
+    are grouped by their four nets (R28), drain and source taken as a pair. Each such net must be fed by exactly one group and carried back by
+    exactly one. The sensor loop's M2 units also have their gates on the DUT but feed a net that no copy
+    carries back, so they are judged with the loop and not counted here.
     """
-    groups: dict[tuple[str, ...], list] = {}
+    groups: dict[tuple, list] = {}
     for device in found:
-        groups.setdefault((device.drain, device.gate, device.source, device.bulk), []).append(device)
-    carried = sorted({nets[0] for nets in groups if nets[1] == dut.drain}
-                     & {nets[2] for nets in groups if nets[2] == nets[3]})
+        groups.setdefault((frozenset((device.drain, device.source)), device.gate, device.bulk), []).append(device)
+    feeding = [key for key in groups if key[1] == dut.drain]
+    carried = sorted({net for key in feeding for net in key[0]}
+                     & {key[2] for key in groups if key[1] != dut.drain and key[2] in key[0]})
     if not carried:
         names = ", ".join(device.name for device in found) or "none"
         raise BenchError(f"{source}: no copy of the DUT's Vsg is carried back to a net of its own: {names}")
+
+    def other(key: tuple, net: str) -> str:
+        return next(name for name in key[0] if name != net)
+
+    result = []
     for net in carried:
-        into = [nets for nets in groups if nets[1] == dut.drain and nets[0] == net]
-        back = [nets for nets in groups if nets[2] == nets[3] == net]
+        into = [key for key in feeding if net in key[0]]
+        back = [key for key in groups if key[1] != dut.drain and key[2] == net and net in key[0]]
+        # each group is named drain, gate, source, bulk as the generator draws it: a feeding copy drains
+        # into the net, and a returning one sources from it
+        named = {key: (net, key[1], other(key, net), key[2]) for key in into}
+        named.update({key: (other(key, net), key[1], net, key[2]) for key in back})
         for which, keys in (("feed", into), ("carry back", back)):
             if len(keys) != 1:
-                listed = "; ".join(described(nets, groups[nets]) for nets in keys)
+                listed = "; ".join(described(named[key], groups[key]) for key in keys)
                 raise BenchError(f"{source}: {len(keys)} groups of copies {which} {net}, not one: {listed}")
-        for nets in (into[0], back[0]):
-            check_group(nets, groups[nets], source)
+        into_key, back_key = into[0], back[0]
+        result.append((net, named[into_key], groups[into_key], named[back_key], groups[back_key]))
+    return result
+
+
+def check_copies(found: list, dut, source: str) -> None:
+    """Each group that feeds or carries back a net holds exactly two copies' worth of width, its copies being
+    equally wide.
+
+    The copy width comes from the generator's own netlist, which names each finger after its copy (xm2_0 to
+    xm2_3 for M2): the width summed over one name is that copy's width. The feeding group is not held equal
+    to the returning one, because the loop candidates carry vout back on wider copies (32.2 um against 23 um).
+    """
+    for _, into, feeding, back, returning in copy_groups(found, dut, source):
+        for nets, members in ((into, feeding), (back, returning)):
+            check_group(nets, members, source)
+
+
+def summed(members: list, source: str) -> float:
+    total = 0.0
+    for device in members:
+        width = device.size("w")
+        if not width > 0:
+            raise BenchError(f"{source}: {device.name} has w={device.params['w']}, not a width")
+        total += width
+    return total
+
+
+def check_against(found: list, dut, source: str, schematic: list, schematic_dut, schematic_source: str) -> None:
+    """The copies of a netlist whose device names are not the generator's, such as Magic's extraction, held to
+    the schematic's: as many carried nets, and each feeding and returning group of the same summed width
+    within WIDTH_TOLERANCE, in the order of their widths. The schematic's groups are judged copy by copy."""
+    check_copies(schematic, schematic_dut, schematic_source)
+    want = sorted((summed(feeding, schematic_source), summed(returning, schematic_source))
+                  for _, _, feeding, _, returning in copy_groups(schematic, schematic_dut, schematic_source))
+    have = sorted(((summed(feeding, source), summed(returning, source)), (into, back, feeding, returning))
+                  for _, into, feeding, back, returning in copy_groups(found, dut, source))
+    if len(have) != len(want):
+        raise BenchError(f"{source}: {len(have)} nets carried back by copies, the schematic has {len(want)}")
+    for (widths, (into, back, feeding, returning)), expected in zip(have, want):
+        for which, width, wanted, nets, members in (("feeding", widths[0], expected[0], into, feeding),
+                                                    ("returning", widths[1], expected[1], back, returning)):
+            if not math.isclose(width, wanted, rel_tol=WIDTH_TOLERANCE):
+                raise BenchError(f"{source}: {described(nets, members)} holds {width:g} um of {which} copies, "
+                                 f"the schematic {wanted:g} um")
 
 
 def check_group(nets: tuple[str, ...], members: list, source: str) -> None:
@@ -140,7 +192,16 @@ def bench(monitor: Monitor):
     devices = monitor.devices()
     # the copies are the DUT's own model, so the model alone does not find them
     found = copies(devices, monitor.dut)
-    check_copies(found, monitor.dut, source)
+    # the schematic that the generator wrote, by which an extracted netlist's copies are judged
+    schematic_path = Path(SCHEMATIC.format(top=monitor.setting.top))
+    try:
+        schematic_text = schematic_path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the schematic {schematic_path}: {error}") from None
+    schematic_dut = find_dut(schematic_text, str(schematic_path), monitor.setting.top)
+    schematic = copies(flatten(parse(schematic_text, str(schematic_path)), monitor.setting.top,
+                               str(schematic_path)), schematic_dut)
+    check_against(found, monitor.dut, source, schematic, schematic_dut, str(schematic_path))
     loop = [device for device in devices if device.model == LOOP_MODEL] + found
     # the level shifter's load and the output gates are logic at vdd; their Vsg is printed and not judged
     logic = [device for device in devices if device.model != LOOP_MODEL and "pfet" in device.model

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import heapq
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -13,15 +14,41 @@ from .tech import GRID, RULES, snap
 
 WIRE = 0.17
 PAD = RULES.via + 2 * RULES.met_via_enclosure
-FILL_PITCH = 0.46
-VIA_SPACE = 0.17
 DBU = 0.001
-LAYERS = (tech.MET1, tech.MET2)
-# met1 is left to the terminals where it can be, so a step on it costs more than one on met2
-COST = {0: 2.0, 1: 1.0}
-VIA_COST = 0.8
 # passing over another net's terminal can take its only way out, so it costs extra
 CROWDING = 3.0
+# a grid cell holds the number of the net that occupies it; a top cell's grids run to tens of millions
+# of cells, so they are kept in two bytes
+CELL = np.int16
+
+
+@dataclass(frozen=True)
+class Metals:
+    """The two metals that a router joins nets on, the lower one first in each pair, and the via between them.
+
+    Terminals lie on the first metal. Occupancy is kept on a grid of `grid` um, and a shape marks every grid
+    cell that it touches, so a spacing test is never short by a fraction of a cell.
+    """
+
+    layers: tuple[tech.Layer, tech.Layer]
+    wires: tuple[float, float]
+    spaces: tuple[float, float]
+    pads: tuple[float, float]
+    via: tech.Layer
+    cut: float
+    cut_space: float
+    costs: tuple[float, float]
+    via_cost: float
+    pitch: float
+    grid: float = GRID
+    # a route starts only from grid points that leave its whole wire on the terminal
+    inset: bool = False
+
+
+# inside a block: met1 is left to the terminals where it can be, so a step on it costs more than one on met2
+BLOCK_METALS = Metals(layers=(tech.MET1, tech.MET2), wires=(WIRE, WIRE),
+                      spaces=(RULES.met1_space, RULES.met2_space), pads=(PAD, PAD), via=tech.VIA1,
+                      cut=RULES.via, cut_space=RULES.via_space, costs=(2.0, 1.0), via_cost=0.8, pitch=0.46)
 
 
 class RoutingError(ValueError):
@@ -40,16 +67,18 @@ class Wire:
 
 
 class Router:
-    """Joins the met1 terminals of each net on met1 and met2, keeping every other net's metal at its spacing.
+    """Joins the terminals of each net on two metals, by default met1 and met2 inside a block, keeping every
+    other net's metal at its spacing.
 
     The grid has a line through the centre of every terminal and further lines at a fixed pitch. Occupancy
-    is kept on the manufacturing grid, so a spacing check is exact.
+    is kept on the manufacturing grid inside a block, so a spacing check there is exact.
     """
 
-    def __init__(self, area: Rect):
+    def __init__(self, area: Rect, metals: Metals = BLOCK_METALS):
         self.area = area
-        self.columns = int(round(area.width / GRID))
-        self.rows = int(round(area.height / GRID))
+        self.metals = metals
+        self.columns = int(math.ceil(area.width / metals.grid - 1e-6))
+        self.rows = int(math.ceil(area.height / metals.grid - 1e-6))
         self.ids: dict[str, int] = {}
         self.terminals: dict[str, list[Rect]] = {}
         self.obstacles: list[tuple[int, Rect, str]] = []
@@ -57,37 +86,48 @@ class Router:
         self._clear()
 
     def _clear(self) -> None:
-        self.occupied = [np.zeros((self.rows, self.columns), dtype=np.int32) for _ in LAYERS]
-        self.vias = np.zeros((self.rows, self.columns), dtype=np.int32)
+        self.occupied = [np.zeros((self.rows, self.columns), dtype=CELL) for _ in self.metals.layers]
+        self.vias = np.zeros((self.rows, self.columns), dtype=CELL)
         self.wires: list[Wire] = []
         self.via_centres: list[tuple[str, float, float]] = []
         for layer, rect, net in self.obstacles:
-            self.occupied[layer][self._span(rect)] = self._id(net)
+            self._grid(layer)[self._span(rect)] = self._id(net)
+
+    def _grid(self, layer: int) -> np.ndarray:
+        return self.vias if layer == 2 else self.occupied[layer]
 
     def _id(self, net: str) -> int:
-        return self.ids.setdefault(net, len(self.ids) + 1)
+        number = self.ids.setdefault(net, len(self.ids) + 1)
+        if number > np.iinfo(CELL).max:
+            raise RoutingError(net, f"more than {np.iinfo(CELL).max} nets in one router")
+        return number
+
+    def release(self) -> None:
+        """Frees the grids once routing is done; the wires and vias stay for drawing."""
+        self.occupied, self.vias, self.zones, self._counts = [], None, None, {}
 
     def _span(self, rect: Rect) -> tuple[slice, slice]:
-        x0 = max(0, int(round((rect.x0 - self.area.x0) / GRID)))
-        x1 = min(self.columns, int(round((rect.x1 - self.area.x0) / GRID)))
-        y0 = max(0, int(round((rect.y0 - self.area.y0) / GRID)))
-        y1 = min(self.rows, int(round((rect.y1 - self.area.y0) / GRID)))
+        grid = self.metals.grid
+        x0 = max(0, int(math.floor((rect.x0 - self.area.x0) / grid + 1e-6)))
+        x1 = min(self.columns, int(math.ceil((rect.x1 - self.area.x0) / grid - 1e-6)))
+        y0 = max(0, int(math.floor((rect.y0 - self.area.y0) / grid + 1e-6)))
+        y1 = min(self.rows, int(math.ceil((rect.y1 - self.area.y0) / grid - 1e-6)))
         return slice(y0, y1), slice(x0, x1)
 
     def obstacle(self, layer: int, rect: Rect, net: str) -> None:
-        """Metal already drawn; layer 0 is met1 and 1 is met2."""
+        """Metal already drawn; layer 0 is the first metal of the pair, 1 the second and 2 their via."""
         self.obstacles.append((layer, rect, net))
-        self.occupied[layer][self._span(rect)] = self._id(net)
+        self._grid(layer)[self._span(rect)] = self._id(net)
 
     def terminal(self, net: str, rect: Rect) -> None:
         self.obstacle(0, rect, net)
         self.terminals.setdefault(net, []).append(rect)
 
     def _crowding(self) -> np.ndarray:
-        zones = np.zeros((self.rows, self.columns), dtype=np.int32)
+        zones = np.zeros((self.rows, self.columns), dtype=CELL)
         for net, rects in self.terminals.items():
             for rect in rects:
-                zones[self._span(rect.grown(PAD / 2))] = self._id(net)
+                zones[self._span(rect.grown(self.metals.pads[0] / 2))] = self._id(net)
         return zones
 
     def _free(self, grid: np.ndarray, rect: Rect, space: float, net: int) -> bool:
@@ -121,11 +161,13 @@ class Router:
     def _lines(self, centres: list[float], low: float, high: float) -> list[float]:
         lines = sorted({snap(c) for c in centres if low <= c <= high})
         fill = []
-        position = low + PAD / 2 + RULES.met1_space
-        while position <= high - PAD / 2 - RULES.met1_space:
-            if all(abs(position - line) >= FILL_PITCH / 2 for line in lines):
+        edge = max(self.metals.pads) / 2 + max(self.metals.spaces)
+        pitch = self.metals.pitch
+        position = low + edge
+        while position <= high - edge:
+            if all(abs(position - line) >= pitch / 2 for line in lines):
                 fill.append(snap(position))
-            position += FILL_PITCH
+            position += pitch
         return sorted(set(lines + fill))
 
     def route(self, order: list[str], margin: float = 3.0, attempts: int = 12) -> None:
@@ -167,7 +209,16 @@ class Router:
         local_y = [y for y in ys if bound.y0 <= y <= bound.y1]
         index_x = {x: k for k, x in enumerate(local_x)}
 
+        metals = self.metals
+
         def inside(rect: Rect) -> set[tuple[int, int, int]]:
+            # with inset, a wire that starts at a terminal lies on it for its whole width, so that the two
+            # leave no neck where they meet; a terminal too small for that keeps its centre lines
+            inset = metals.wires[0] / 2 if metals.inset else 0.0
+            found = {(0, index_x[x], j) for x in local_x if rect.x0 + inset - 1e-9 <= x <= rect.x1 - inset + 1e-9
+                     for j, y in enumerate(local_y) if rect.y0 + inset - 1e-9 <= y <= rect.y1 - inset + 1e-9}
+            if found or not inset:
+                return found
             return {(0, index_x[x], j) for x in local_x if rect.x0 <= x <= rect.x1
                     for j, y in enumerate(local_y) if rect.y0 <= y <= rect.y1}
 
@@ -182,7 +233,7 @@ class Router:
             if k and group & tree:
                 joined[k] = True
 
-        self._count_others([*self.occupied, self.vias, self.zones], bound.grown(2 * PAD), number)
+        self._count_others([*self.occupied, self.vias, self.zones], bound.grown(2 * max(metals.pads)), number)
         cache: dict[tuple, bool] = {}
         banned_nodes: set[tuple[int, int, int]] = set()
         banned_vias: set[tuple[int, int]] = set()
@@ -193,8 +244,9 @@ class Router:
             key = ("n",) + node
             if key not in cache:
                 layer, i, j = node
-                square = centred(local_x[i], local_y[j], WIRE, WIRE)
-                cache[key] = self._free(self.occupied[layer], square, RULES.met1_space, number)
+                wire = metals.wires[layer]
+                square = centred(local_x[i], local_y[j], wire, wire)
+                cache[key] = self._free(self.occupied[layer], square, metals.spaces[layer], number)
             return cache[key]
 
         def via_free(i: int, j: int) -> bool:
@@ -202,18 +254,18 @@ class Router:
                 return False
             key = ("v", i, j)
             if key not in cache:
-                pad = centred(local_x[i], local_y[j], PAD, PAD)
-                cut = centred(local_x[i], local_y[j], RULES.via, RULES.via)
-                cache[key] = (self._free(self.occupied[0], pad, RULES.met1_space, number)
-                              and self._free(self.occupied[1], pad, RULES.met2_space, number)
-                              and self._free(self.vias, cut, VIA_SPACE, number))
+                cut = centred(local_x[i], local_y[j], metals.cut, metals.cut)
+                cache[key] = (all(self._free(self.occupied[k], centred(local_x[i], local_y[j], metals.pads[k],
+                                                                       metals.pads[k]), metals.spaces[k], number)
+                                  for k in (0, 1))
+                              and self._free(self.vias, cut, metals.cut_space, number))
             return cache[key]
 
         def edge_free(a: tuple[int, int, int], b: tuple[int, int, int]) -> bool:
             key = ("e",) + a + b
             if key not in cache:
                 cache[key] = self._free(self.occupied[a[0]], self._segment(a, b, local_x, local_y),
-                                        RULES.met1_space, number)
+                                        metals.spaces[a[0]], number)
             return cache[key]
 
         def crowding(a: tuple[int, int, int], b: tuple[int, int, int]) -> float:
@@ -237,9 +289,9 @@ class Router:
                 for layer, x, y in conflicts:
                     for node in path:
                         near = abs(local_x[node[1]] - x) + abs(local_y[node[2]] - y)
-                        if near < 2 * PAD:
+                        if near < 2 * max(metals.pads):
                             banned_vias.add(node[1:])
-                        if node[0] == layer and near < PAD and node not in tree:
+                        if node[0] == layer and near < metals.pads[layer] and node not in tree:
                             banned_nodes.add(node)
                 if len(banned_nodes) + len(banned_vias) == before:
                     raise RoutingError(net, f"pieces of the net too close at {conflicts[0][1:]}")
@@ -252,11 +304,11 @@ class Router:
                     joined[k] = True
             cache.clear()
 
-    @staticmethod
-    def _segment(a, b, xs, ys) -> Rect:
+    def _segment(self, a, b, xs, ys) -> Rect:
         x0, x1 = sorted((xs[a[1]], xs[b[1]]))
         y0, y1 = sorted((ys[a[2]], ys[b[2]]))
-        return Rect(snap(x0 - WIRE / 2), snap(y0 - WIRE / 2), snap(x1 + WIRE / 2), snap(y1 + WIRE / 2))
+        half = self.metals.wires[a[0]] / 2
+        return Rect(snap(x0 - half), snap(y0 - half), snap(x1 + half), snap(y1 + half))
 
     def _search(self, tree, groups, joined, xs, ys, node_free, via_free, edge_free, crowding):
         targets = set()
@@ -282,8 +334,8 @@ class Router:
                 ni, nj = i + di, j + dj
                 if 0 <= ni < len(xs) and 0 <= nj < len(ys):
                     step = abs(xs[ni] - xs[i]) + abs(ys[nj] - ys[j])
-                    steps.append(((layer, ni, nj), COST[layer] * step, True))
-            steps.append(((1 - layer, i, j), VIA_COST, False))
+                    steps.append(((layer, ni, nj), self.metals.costs[layer] * step, True))
+            steps.append(((1 - layer, i, j), self.metals.via_cost, False))
             for following, price, flat in steps:
                 if not node_free(following) and following not in targets:
                     continue
@@ -306,8 +358,8 @@ class Router:
                 pieces.append((a[0], self._segment(a, b, xs, ys)))
             else:
                 x, y = xs[a[1]], ys[a[2]]
-                pad = centred(x, y, PAD, PAD)
-                pieces += [(0, pad), (1, pad)]
+                pads = self.metals.pads
+                pieces += [(0, centred(x, y, pads[0], pads[0])), (1, centred(x, y, pads[1], pads[1]))]
                 vias.append((x, y))
         return pieces, vias
 
@@ -315,13 +367,14 @@ class Router:
         """Places where the path comes within spacing of metal of its own net that it does not touch."""
         pieces, _ = self._pieces(path, xs, ys)
         dbu = DBU
-        space = int(round(RULES.met1_space / dbu))
         found = []
         for layer in (0, 1):
+            space = int(round(self.metals.spaces[layer] / dbu))
             new = _region([rect for index, rect in pieces if index == layer], dbu)
             if new.is_empty():
                 continue
-            old = _region([wire.rect for wire in self.wires if wire.net == net and wire.layer == LAYERS[layer]]
+            old = _region([wire.rect for wire in self.wires
+                           if wire.net == net and wire.layer == self.metals.layers[layer]]
                           + (self.terminals.get(net, []) if layer == 0 else []), dbu)
             merged = (old + new).merged()
             for pair in merged.isolated_check(space).each():
@@ -334,24 +387,25 @@ class Router:
     def _commit(self, net: str, number: int, path, xs, ys) -> None:
         pieces, vias = self._pieces(path, xs, ys)
         for layer, rect in pieces:
-            self.wires.append(Wire(LAYERS[layer], net, rect))
+            self.wires.append(Wire(self.metals.layers[layer], net, rect))
             self.occupied[layer][self._span(rect)] = number
         for x, y in vias:
-            self.vias[self._span(centred(x, y, RULES.via, RULES.via))] = number
+            self.vias[self._span(centred(x, y, self.metals.cut, self.metals.cut))] = number
             self.via_centres.append((net, x, y))
 
-    def draw(self, canvas: Canvas) -> None:
+    def draw(self, canvas: Canvas, check: bool = True) -> None:
         """Draws the wires and vias, with the notches between pieces of one net filled."""
         layout = canvas.layout
         dbu = layout.dbu
-        close = int(round(RULES.met1_space / 2 / dbu))
-        for layer in LAYERS:
+        metals = self.metals
+        for layer in metals.layers:
+            close = int(round(metals.spaces[metals.layers.index(layer)] / 2 / dbu))
             for net in {wire.net for wire in self.wires if wire.layer == layer}:
                 region = db.Region()
                 for wire in self.wires:
                     if wire.layer == layer and wire.net == net:
                         region.insert(_box(wire.rect, dbu))
-                if layer == tech.MET1:
+                if layer == metals.layers[0]:
                     for rect in self.terminals.get(net, []):
                         region.insert(_box(rect, dbu))
                 region = region.merged().sized(close).sized(-close)
@@ -359,8 +413,9 @@ class Router:
                 region.move(int(round(ox / dbu)), int(round(oy / dbu)))
                 canvas.cell.shapes(canvas.index(layer)).insert(region)
         for _, x, y in self.via_centres:
-            canvas.rect(tech.VIA1, centred(x, y, RULES.via, RULES.via))
-        check_metal(canvas)
+            canvas.rect(metals.via, centred(x, y, metals.cut, metals.cut))
+        if check:
+            check_metal(canvas)
 
 
 def _region(rects: list[Rect], dbu: float) -> db.Region:

@@ -29,6 +29,8 @@ MCON = Layer("mcon", 67, 44)
 MET1 = Layer("met1", 68, 20)
 VIA1 = Layer("via", 68, 44)
 MET2 = Layer("met2", 69, 20)
+VIA2 = Layer("via2", 69, 44)
+MET3 = Layer("met3", 70, 20)
 NSDM = Layer("nsdm", 93, 44)
 PSDM = Layer("psdm", 94, 20)
 LVTN = Layer("lvtn", 125, 44)
@@ -44,9 +46,11 @@ MET1_LABEL = Layer("met1.label", 68, 5)
 MET1_PIN = Layer("met1.pin", 68, 16)
 MET2_LABEL = Layer("met2.label", 69, 5)
 MET2_PIN = Layer("met2.pin", 69, 16)
+MET3_LABEL = Layer("met3.label", 70, 5)
+MET3_PIN = Layer("met3.pin", 70, 16)
 
-LABELS = {MET1: (MET1_LABEL, MET1_PIN), MET2: (MET2_LABEL, MET2_PIN)}
-LEF_NAMES = {LI: "li1", MET1: "met1", MET2: "met2"}
+LABELS = {MET1: (MET1_LABEL, MET1_PIN), MET2: (MET2_LABEL, MET2_PIN), MET3: (MET3_LABEL, MET3_PIN)}
+LEF_NAMES = {LI: "li1", MET1: "met1", MET2: "met2", MET3: "met3"}
 
 GRID = 0.005
 
@@ -83,6 +87,13 @@ class Rules:
     met_via_enclosure: float = 0.085     # via.5a and m2.5 on every side
     met2_width: float = 0.14
     met2_space: float = 0.14
+    via2: float = 0.20                   # via2.1a
+    via2_space: float = 0.20             # via2.2
+    met2_via2_enclosure: float = 0.085   # via2.4 and via2.5, taken on every side
+    met3_via2_enclosure: float = 0.065   # m3.4
+    met3_width: float = 0.30             # m3.1
+    met3_space: float = 0.30             # m3.2, below 3 um of width
+    met3_area: float = 0.24              # m3.6
     implant_enclosure: float = 0.125     # nsd.5a, psd.5a
     implant_width: float = 0.38
     implant_space: float = 0.38          # nsd.1, psd.1

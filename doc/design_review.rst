@@ -851,4 +851,118 @@ that find the copies, is met in the same change.
        and dut_drain is the highest-impedance node in measure mode.
      - low
      - Route dut_drain like vout, away from pulse and delayed.
-     - Open for the monitor's top, where those nets meet.
+     - Partly met. The top routes dut_drain without a keep-out of its own. In the core top it stays at least
+       1.8 um from delayed's metal and 20 um from pulse's, and it crosses meas and meas_b, which hold still
+       through a measurement. These distances were read from the router's wires of one build by a script
+       that was not kept. vout stays at least 4.1 um from every digital net.
+
+Review of the monitor assembly
+------------------------------
+
+The plan of the monitor's top was given, before the top was routed, to a reviewer who had no part in it, with
+the built block layouts, the generator and the architecture's sections on the assembly, the pins, the modes and
+the sign-off. The plan covered the floorplan, the via stacks over the blocks' ports, the straps, the router on
+met3 and met2, vout's keep-out, the pins and the generator's own checks. The reviewer:
+
+- ran KLayout scripts on the block GDS: a search for stack places on every port, a scan for met2 near the
+  edges that face the channel, and a connectivity pass over li to met3 of both tops;
+- ran the kit's KLayout deck and Magic's full DRC on two early tops, and the KLayout deck on three fault tops;
+- ran dry runs of the fault patches and a stand-in for the follower_wire fault;
+- ran no LVS, extraction or bench.
+
+Its report was read against the builds of the same hour before the findings were taken. It found the pin
+order, the area (2767 um2) and vout's spacing from every digital net sound on those builds. R29, from the
+plan's review, is met in the same change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R29
+     - The follower_wire fault's patch replaced the follower with a block that had no layout, so a top drawn
+       from the monitor's parts fails to build, and a top drawn from the dataclass's fields would keep the
+       whole follower.
+     - medium
+     - The top is drawn from ``Monitor.parts()``. The patch gives its replacement block (the sink and its
+       cut-offs) a layout of its own.
+     - ``tests/test_fault_layouts.py`` applies every fault patch of ``signoff/nbti_monitor.toml`` to a copy
+       and builds what its fault's build draws, both tops among them. The earlier patch, kept as
+       ``tests/cases/follower_wire_without_layout.patch``, must fail and name the part. The fault list of the
+       whole-monitor sign-off run holds follower_wire.
+   * - A1
+     - The follower_wire fault could not be built. Its patch no longer applied to ``monitor.py``, and its
+       block had no layout. With a stand-in layout, vout also reached the line's rail, and the keep-out round
+       the long vout route cut the extractor's left-hand pins off ("meas_b: no path").
+     - high
+     - Regenerate the patch and give the block a layout. Route vout first between the extractor, the follower
+       and the pin, and route a further end of vout last. Give the keep-out to vout itself, so that other nets
+       stay out of it and vout may pass.
+     - Done as proposed. ``tests/test_fault_layouts.py`` builds the patched tops. The fault is caught by the
+       sign-off run on both variants.
+   * - A2
+     - The channel between the rows has no spare room for crossings. Both facing blocks have long met2 bars
+       near that edge (the delay line at local y 8.04 to 8.21, the extractor at 0.68 to 1.31). So no net leaves
+       the line northwards between top x 3.5 and 43.8, and none enters the extractor from below between x 2.2
+       and 31. All seven crossings of the vss strap are met2 bridges between x 49 and 65, and rail climbs the
+       left margin.
+     - medium
+     - Widen the channel to about 3 um (about 2900 um2), or keep a 1 um band free of met2 along the blocks'
+       facing edges.
+     - Open. The strap is 2.14 um as built, and the crossings fit. A block change that moves those bars can
+       leave a net unroutable, and then the build names it.
+   * - A3
+     - A vdd strap over the delay line's top bar would join vdd to rail. That bar, from local x 0.775 to 40.855,
+       is the n-tap ring of the stages' well, on rail. The line's vdd is only at x 42.485 to 47.525.
+     - low
+     - Place strap stacks only on the met1 under the block's own label of the net.
+     - As built: each strap's stacks are searched on the metal under the block's label of that net, mapped
+       through the call. ``check_nets`` and the top's LVS would find such a short.
+   * - A4
+     - Some ports had no stack place, or only one small window. On the follower, four met2 jumpers of other
+       nets crossed the vout bar, 0.47 um apart, where a pad needs 0.65 um. The extractor's dut_gate has one
+       window of 0.14 by 0.14 um, and meas one of 0.48 by 0.08 um.
+     - low
+     - Add a block-level test that every port keeps a place under the top's stack rules.
+     - The follower draws its native pair on two diffusions, so that vout runs on channel met2. A stack may
+       also stand beside the end of a port's met1, joined to it by a stub. Open: no block-level test of the
+       places; a port without one fails the top's build and names the port.
+   * - A5
+     - An early build had m1.2 errors at a follower stack in both variants. The met1 patch on nbias rose 0.005 um
+       above the bar and stood 0.08 um from a riser of the same net. The plan checked a patch only against other
+       nets' met1.
+     - low
+     - Check each pad merged with the net's own metal before taking its place.
+     - ``boxwell.assembly._clean`` refuses a place whose pads leave a notch or a neck in the net's metal
+       (``tests/test_assembly.py``). The drc of both tops passes in the sign-off runs.
+   * - A6
+     - signoff reads labels from the top cell alone, so the blocks' labels never reach Magic. Under a layout
+       fault, a bench can probe only the top's own labels of the inter-block nets. The area row's reason in
+       ``signoff/pending`` was out of date.
+     - low
+     - Name the inter-block nets from the calls' nets, so that a fault that removes a net writes no label for
+       it. Mend the pending row.
+     - As built: the top labels each inter-block net on met3 from the nets of its stacks. The area row has
+       left ``signoff/pending``, since the outline meets it.
+   * - A7
+     - The architecture gives vout met2, and the plan runs it on met3: about 6 um between the blocks and a 9 um
+       rise to its pin.
+     - low
+     - Make one of the two texts match the other.
+     - The blocks' met2 leaves vout no room, so it runs on met3, where no other net comes within 1 um. The
+       layout reference states this, and the difference from the architecture stays recorded here.
+   * - A8
+     - Found by the resistance run of the monitor study, not by the reviewer. With wire resistance, the core's
+       worst error at tt 27 C moves by 1.09 mV and its delay by 3.4 %, past the 1 mV and 1 % that call for
+       resistance in the sign-off. The DUT's current falls by about 5 %, since the blocks' vdd and vss sit up
+       to 0.75 mV from the pins, and the DUT's source reaches vdd through 2.97 kOhm of li.
+     - medium
+     - Give the extractor's supply columns and rings metal where the currents run, until resistance moves
+       every figure by less than 1 mV and 1 %, or make the sign-off extract resistance.
+     - Open. The sign-off extracts capacitance alone, since the delay bench with resistance took about
+       25 minutes at one corner. The monitor study's resistance section gives the figures (capacitance and
+       resistance runs).

@@ -187,11 +187,16 @@ Mode switches
 Follower
 --------
 
-One lower tier holds, left to right, the native follower and the four fingers of its cascode on one
-thick-oxide diffusion (rail, inner, drain, inner, drain, inner) under one poly head on vout, then the rail's
-cut-off, the sink and the sink's cut-off on one diffusion (vss, rail, sunk, vss), then the drain cut-off in an
-N-well ring on vdd. The channel lies above the tier. The cascode was one device of W = 16 um and is now four
-fingers of W = 4 um, the follower's own width, in the schematic as in the layout.
+One lower tier holds, left to right, the native follower on a thick-oxide diffusion of its own, the four
+fingers of its cascode on a second (inner, drain, inner, drain, inner), then the rail's cut-off, the sink and
+the sink's cut-off on one diffusion (vss, rail, sunk, vss), then the drain cut-off in an N-well ring on vdd.
+The channel lies above the tier. The cascode was one device of W = 16 um and is now four fingers of W = 4 um,
+the follower's own width, in the schematic as in the layout.
+
+The follower and its cascode shared one diffusion under one poly head on vout until the monitor's top was
+drawn. The met2 of the drains crossed that head all along, 0.47 um apart, so no via stack could reach vout from
+above. With two diffusions vout has two heads, which the channel joins on met2, and the top reaches that met2.
+The cell grew from 13.50 by 8.49 um to 14.09 by 8.95 um.
 
 Stacked tiers
 -------------
@@ -271,6 +276,82 @@ gate areas of 589.76 um2 (core) and 587.67 um2 (always-on) with the dummies, rat
 row sets the width, so the cell is about twice as wide as it is tall. The router takes the nets of most
 terminals first, and the extractor's routing then takes about 40 s on one core, so ``make`` draws the blocks in
 parallel processes.
+
+Monitor top
+-----------
+
+``Monitor.layout`` (``boxwell/blocks/monitor.py``) draws ``nbti_monitor_core`` and ``nbti_monitor_always_on``
+from the cells of the monitor's parts, by the name of each call, and the top holds no device of its own. The
+floorplan (``Floorplan``) puts the delay line and the mode switches in the lower row, and the extractor above
+them with the follower beside it. The follower's vout label is in line with the extractor's. Each block keeps
+1 um from the outline and 1.2 um from its neighbours.
+
+.. image:: pictures/nbti_monitor_core.png
+   :alt: the core monitor's top cell: the extractor at the upper left, the follower at the upper right, the
+         delay line at the lower left and the mode switches at the lower right
+
+The core monitor's top cell, drawn by ``make pictures`` (``boxwell/pictures.py``) from the built GDS. The
+always-on monitor's is ``pictures/nbti_monitor_always_on.png`` and looks the same, since only the extractor's
+DUT and sink differ.
+
+The top reaches each port of a block from above through a via stack (``boxwell.assembly.Access``). The stack's
+place is searched on the block's metal under the port's label:
+
+- a via2 on the net's own met2, with a met2 pad kept 0.14 um from the block's other met2;
+- or a via1 and a via2 on the net's met1, with both pads clear of other metal;
+- or, where the block's met2 crosses the port's met1 all along, a stack beside the end of the met1, joined to
+  it by a met1 stub.
+
+A place is taken only where the pads leave no notch or neck in the net's own metal. Each stack lies as near as
+it can to the centre of the net's other ends. A port with no place fails the build, naming the net, the port
+and the block.
+
+Supplies are straps on met3:
+
+- vss runs along the channel between the rows, on via stacks every 3 um along the outer rings that face it;
+- vdd runs over the vdd line of the delay line and the mode switches, and over the extractor's vdd line;
+- the follower's supplies, and the joins between the straps, are routed.
+
+The stacks of each strap are found only on the metal under the block's own label of that net. On the delay
+line, for example, the bar that runs along the top at the same height is the rail's ring, not vdd.
+
+The other nets run on met3, and cross on met2, by ``boxwell.route.Router`` with the pair ``TOP_METALS``:
+
+- wires 0.3 um wide on met3 and 0.17 um on met2, and vias of via2;
+- occupancy on a 0.01 um grid, where a shape marks every cell that it touches, so a spacing test is never
+  short;
+- every block's met2 an obstacle of a foreign net;
+- a step on met2 costs four times one on met3.
+
+vout is routed first, between the extractor, the follower and its pin. Its metal, grown by 1 um, then belongs
+to vout on both metals, so no other net runs or crosses within 1 um of it. A further end of vout, which only
+the follower_wire fault makes, is routed last from the metal routed so far. In the core top, vout is about 6 um
+of met3 between the blocks and a 9 um rise on met3 to its pin. The architecture gives vout met2, which the
+blocks' own met2 leaves no room for. Each net's met2 and met3 are drawn as one region with the gaps under the
+spacing filled, and the inter-block nets (dut_gate, dut_drain, nbias, rail, meas, meas_b) are named by met3
+labels over their stacks, since signoff reads labels from the top cell alone.
+
+The pins are met3 pads on the outline:
+
+- clockwise from the top left corner: vout and delayed on the top edge, vdd and vss on the right edge where
+  their straps end, ms, en_b and stress_b on the bottom edge under the switches, and pulse under the line's
+  start;
+- which reads, as a cycle, as the pin table's order: vdd, vss, ms, en_b, stress_b, pulse, vout, delayed;
+- ``check_pin_order`` refuses any other order.
+
+After drawing, the generator checks its own work and fails, naming the net or the place:
+
+- ``check_nets`` extracts the connectivity of li to met3 over the whole top with KLayout and probes each net's
+  stacks, straps, pins and block labels. A net left in two pieces, or one piece holding two nets, fails.
+- ``check_metal`` tests the spacing and width of met2, met3 and via2, and the least area of met3.
+
+``tests/test_assembly.py`` covers these checks: a joined top passes; an unrouted net, two nets joined, a probe
+off the metal and met3 under its spacing fail; and the real core top with the router's meas wires left out
+fails and names meas.
+
+The LEF (``build/lef/nbti_monitor_*.lef``) gives the size, the eight pins on met3 and an obstruction on li1,
+met1, met2 and met3, all the metal but the pins. The outline is 72.1 by 38.38 um, 2767.2 um2, on both
+configurations (figure nbti_monitor_core.area_um2 of signoff's drc in the CI run of this change).
 
 Outlines
 --------

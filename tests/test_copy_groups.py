@@ -141,3 +141,50 @@ def test_the_bench_without_its_netlist_fails(tmp_path, monkeypatch, capsys):
     assert monitor_bench.main(supply.bench, [TOP]) == 1
     out, err = capsys.readouterr()
     assert "cannot read the netlist" in err and not out
+
+
+# an extracted netlist: the extraction's own device names, drain and source named either way round
+
+def extracted(text, turned=("xm2_1", "xm5_2", "xm3_0", "xm4_3")):
+    """The case as an extraction names it: every device X0, X1 and so on, and the named fingers with their
+    drain and source exchanged."""
+    lines, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "sky130_fd_pr__" in line:
+            if words[0].lower() in turned:
+                words[1], words[3] = words[3], words[1]
+            words[0] = f"X{count}"
+            count += 1
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def held_to_schematic(text):
+    schematic, schematic_dut = found_in(CASE.read_text())
+    found, dut = found_in(text)
+    supply.check_against(found, dut, "extracted", schematic, schematic_dut, "schematic")
+
+
+def test_an_extraction_with_turned_fingers_meets_the_schematic():
+    held_to_schematic(extracted(CASE.read_text()))
+
+
+@pytest.mark.parametrize("instance, which, width", [("xm5_3", "feeding", 40.25), ("xm4_3", "returning", 40.25)],
+                         ids=["feeding_short", "returning_short"])
+def test_an_extraction_a_finger_short_fails_in_either_group(instance, which, width):
+    with pytest.raises(BenchError, match=f"holds {width:g} um of {which} copies, the schematic 46 um"):
+        held_to_schematic(extracted(without(instance)))
+
+
+def test_an_extraction_a_finger_wide_fails():
+    # 0.1 % is 0.046 um of 46 um: 0.05 um more fails, 0.04 um more passes
+    held_to_schematic(extracted(resized("xm2_0", 5.79)))
+    with pytest.raises(BenchError, match="holds 46.05 um of feeding copies"):
+        held_to_schematic(extracted(resized("xm2_0", 5.80)))
+
+
+def test_an_extraction_without_copies_fails():
+    with pytest.raises(BenchError, match="no copy of the DUT's Vsg is carried back"):
+        held_to_schematic(extracted(without("xm2", "xm5", "xm3", "xm4")))

@@ -34,6 +34,14 @@ def test_straight_delay_has_no_residual_and_its_taps():
     assert figure(figures, "taps_per_sweep") == pytest.approx(10.0 / 2.5)
 
 
+def test_the_delays_are_those_at_zero_and_the_greatest_shift():
+    # a sweep handed over in falling order of shift gives the same two delays
+    sweep = dict(reversed(list(straight(start=40.0, per_mv=0.3).items())))
+    figures = delay.figures(sweep, VTH, {1.14: 40.0, 1.26: 40.0})
+    assert figure(figures, "delay_zero_ns") == pytest.approx(40.0)
+    assert figure(figures, "delay_full_ns") == pytest.approx(55.0)
+
+
 @pytest.mark.parametrize("supplies", [{1.14: 100.0, 1.26: 109.6}, {1.14: 109.6, 1.26: 100.0}])
 def test_line_figure_is_the_supply_change_over_the_slope_against_the_shift(supplies):
     # 9.6 ns over 120 mV against 0.2 ns per mV of shift: 0.4 mV/mV in either sense

@@ -92,6 +92,32 @@ xb out out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
     assert dut.criterion_current == pytest.approx(100e-9 / 0.15)
 
 
+# an extraction with resistance names the pieces of a net NET__ and a suffix
+RC = """
+.subckt top dut_gate vdd vout
+X0 vout dut_gate__label9xt5 vdd__label2xt70 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X1 vout dut_gatex vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+R0 dut_gate dut_gate__label9xt5 12.5
+.ends top
+"""
+
+
+def test_the_dut_is_found_on_a_piece_of_its_gate_net():
+    assert monitor_bench.find_dut(RC, "inline", "top").name == "xmon.x0"
+
+
+def test_two_duts_on_pieces_of_the_gate_net_fail():
+    text = RC.replace("dut_gatex", "dut_gate__label9xt4")
+    with pytest.raises(BenchError, match="found 2"):
+        monitor_bench.find_dut(text, "inline", "top")
+
+
+def test_a_net_that_only_begins_like_the_gate_net_is_not_it():
+    text = RC.replace("dut_gate__label9xt5", "dut_gate_b")
+    with pytest.raises(BenchError, match="found 0"):
+        monitor_bench.find_dut(text, "inline", "top")
+
+
 def test_criterion_current_takes_w_as_the_width_of_all_fingers():
     text = ".subckt top g\nxa g g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2\n.ends top\n"
     text = text.replace("g g", "dut_gate dut_gate").replace("top g", "top dut_gate vdd")

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from boxwell.study_tables import (CORNERS, SUPPLIES, TABLES, Column, Runs, Table, TableError, corner_rows,
+from boxwell.study_tables import (CORNERS, SUPPLIES, TABLES, Column, Runs, Table, TableError, corner_rows, read_values,
                                   list_tables, main, render, rewrite)
 from tests.conftest import ROOT
 
@@ -66,6 +66,20 @@ def complete_runs(runs):
             for row, values in (("vth_error", (5.0, 4.6)), ("aging_gain", GAINS), ("line_sensitivity", (0.01,)))
             for value in values])
         write(runs, f"cold_samples/{variant}", samples("ss_m40", low=(0.95, 0.9, 0.88, 0.85)) + samples("ff_m40"))
+    extracted = {"vth_error": [4.7, 3.1], "aging_gain": GAINS, "line_sensitivity": [0.02], "error_tempco": [0.11],
+                 "measure_current": [7.4, 7.2], "stress_current": [2.4, 0.5], "delay_line_sensitivity": [0.04],
+                 "delay_linearity": [0.47], "delay_monotonic": [1]}
+    for variant in ("core", "always_on"):
+        for run in ("schematic", "extracted"):
+            write(runs, f"{run}/{variant}", [(row, corner, value) for corner in CORNERS
+                                             for row, values in extracted.items() for value in values])
+        write(runs, f"schematic_samples/{variant}", [("mismatch_sigma", "tt_27, sigma of 40 samples", 4.8)])
+        with (runs / "extracted" / f"{variant}.csv").open("a") as handle:
+            handle.write(f'mismatch_sigma,"tt_27, sigma of 40 samples",6.2,mV,layout\n'
+                         f"area,the bounding box of nbti_monitor_{variant},2767.2,um2,layout\n")
+    for run in ("capacitance", "resistance"):
+        write(runs, f"{run}/core", [("vth_error", "tt_27", 4.7), ("delay_zero", "tt_27", 264.8),
+                                    ("delay_full", "tt_27", 276.0)])
     return runs
 
 
@@ -392,3 +406,12 @@ def test_every_list_table_has_a_data_row(path):
     empty = [f"{path.relative_to(ROOT)} line {start + 1}: {caption or 'no caption'}"
              for start, end, caption in list_tables(lines) if data_rows(lines[start:end]) < 1]
     assert not empty, "list-tables without a data row:\n" + "\n".join(empty)
+
+
+def test_the_outline_of_a_cell_is_read_and_a_bare_outline_is_not(tmp_path):
+    write_text(tmp_path, "run/core", ["area,the bounding box of nbti_monitor_core,2767.2,um2,layout"])
+    (value,) = read_values(tmp_path / "run" / "core.csv")
+    assert (value.row, value.corner, value.value) == ("area", "outline", 2767.2)
+    write_text(tmp_path, "run/bare", ["area,the bounding box of,2767.2,um2,layout"])
+    with pytest.raises(TableError, match="unknown where"):
+        read_values(tmp_path / "run" / "bare.csv")

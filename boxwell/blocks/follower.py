@@ -61,11 +61,14 @@ class Follower(Block):
         """The native pair on one thick-oxide diffusion, the sink with its cut-offs on another, and the drain
         cut-off in an N-well on vdd."""
         devices = {device.name: device for device in self.devices()}
-        native = Chain((devices["mf"], *unfolded(devices["cascode"])), VERTICAL)
+        # the follower and its cascode on diffusions of their own, so that vout, their gates, runs through the
+        # channel on met2, where the top reaches it from above; on one diffusion, the drains' met2 crossed its
+        # one gate bar all along
+        native = [Chain((devices["mf"],), VERTICAL), Chain(tuple(unfolded(devices["cascode"])), VERTICAL)]
         sink = Chain((devices["off_rail"], devices["sink"], devices["cut_sink"]), VERTICAL)
         cut = Chain((devices["cut_drain"],), VERTICAL)
-        check_cover(self.name, self.devices(), [native, sink, cut])
-        return {"native": [native], "substrate": [sink], "vdd": [cut]}
+        check_cover(self.name, self.devices(), [*native, sink, cut])
+        return {"native": native, "substrate": [sink], "vdd": [cut]}
 
     def layout(self, layout: db.Layout) -> db.Cell:
         canvas = Canvas(layout, self.name)

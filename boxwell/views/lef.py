@@ -14,8 +14,9 @@ def _rect(box: db.DBox) -> str:
     return f"RECT {_number(box.left)} {_number(box.bottom)} {_number(box.right)} {_number(box.top)} ;"
 
 
-def pins(cell: db.Cell) -> dict[str, list[tuple[tech.Layer, db.DBox]]]:
-    """Each label's pin shape, found under the label's text on the same metal."""
+def pins(cell: db.Cell, ports: tuple[str, ...] | None = None) -> dict[str, list[tuple[tech.Layer, db.DBox]]]:
+    """Each label's pin shape, found under the label's text on the same metal. Given the ports, a label of
+    another name names a net and is passed over, and a port without a pin is an error."""
     layout = cell.layout()
     found: dict[str, list[tuple[tech.Layer, db.DBox]]] = {}
     for metal, (label_layer, pin_layer) in tech.LABELS.items():
@@ -27,6 +28,8 @@ def pins(cell: db.Cell) -> dict[str, list[tuple[tech.Layer, db.DBox]]]:
         for text in cell.shapes(label_index).each():
             if not text.is_text():
                 continue
+            if ports is not None and text.dtext.string not in ports:
+                continue
             point = db.DPoint(text.dtext.x, text.dtext.y)
             under = [box for box in shapes if box.contains(point)]
             if len(under) != 1:
@@ -34,10 +37,13 @@ def pins(cell: db.Cell) -> dict[str, list[tuple[tech.Layer, db.DBox]]]:
             found.setdefault(text.dtext.string, []).append((metal, under[0]))
     if not found:
         raise ValueError(f"{cell.name}: no labelled pins")
+    missing = [port for port in ports or () if port not in found]
+    if missing:
+        raise ValueError(f"{cell.name}: no pin for the ports {', '.join(missing)}")
     return found
 
 
-def write_lef(cell: db.Cell, supplies: dict[str, str] | None = None) -> str:
+def write_lef(cell: db.Cell, supplies: dict[str, str] | None = None, ports: tuple[str, ...] | None = None) -> str:
     supplies = supplies or {}
     layout = cell.layout()
     box = boundary(cell)
@@ -53,7 +59,7 @@ def write_lef(cell: db.Cell, supplies: dict[str, str] | None = None) -> str:
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {_number(box.width())} BY {_number(box.height())} ;",
     ]
-    found = pins(cell)
+    found = pins(cell, ports)
     pin_region = {metal: db.Region() for metal in tech.LEF_NAMES}
     for name in sorted(found):
         use = supplies.get(name, "SIGNAL")

@@ -6,16 +6,20 @@ and an 8-stage current-starved delay line turn into a pulse delay. Every cell is
 `boxwell` from frozen dataclasses that emit SPICE, GDS (through klayout.db) and LEF. Benches run in ngspice on
 the kit's `libs.tech/combined/sky130.lib.spice`.
 
-This release holds the generator base, the primitive library, the whole monitor at schematic level and the
-delay line, the mode switches and the follower laid out. The primitives are the N-well and P-substrate guard rings, the matched pair, the ratioed
+This release holds the generator base, the primitive library and the whole monitor laid out in both
+configurations, each signed off on its extracted netlist. The primitives are the N-well and P-substrate guard rings, the matched pair, the ratioed
 mirror, the stacked cascode, the CMOS switch, the current-starved inverter stage and the native device, and
 `doc/primitives.rst` describes each cell and its sign-off figures. The monitor's mode switches, extractor, DUT
 bias, native follower and 8-stage delay line are built as SPICE in two configurations, the core-logic monitor
 (DUT W = 1 um, L = 0.15 um) and the always-on monitor (L = 0.18 um), and `doc/monitor_study.rst` gives their
 figures at every corner. The delay line, the mode switches, the follower and the extractor of each
 configuration are drawn in the dense row style of `doc/layout.rst`, one ring per well and supply, and are
-signed off as cells of the monitor. Each extractor's outline is 1437.1 um2, and the outline estimate from the
-four laid-out blocks puts each monitor at 2427.45 um2 against 3000 um2 (`make estimate`). The monitor's top and the DLL follow.
+signed off as cells of the monitor. Each monitor's top cell places the four blocks whole and joins them on met3
+and met2, with vdd and vss straps on met3 and the eight pins on the outline in the pin table's order. The
+outline is 72.1 by 38.38 um, 2767.2 um2 against 3000 um2 (signoff's drc), and signoff passes drc, lvs, pex, lef
+and every row of the specification on the extracted netlist of both monitors, with the fault list caught
+(`doc/layout.rst`, and the section on the whole monitor extracted in `doc/monitor_study.rst`). The DLL
+follows.
 
 The product's extractor copies the DUT's Vsg at a current that its own specific-current reference sets: M2 and
 M5, gates on the DUT, feed a current into the output, and M3 and M4 turn it back into the same Vsg referred to
@@ -40,10 +44,14 @@ same benches on the folded netlists (folded-supply-range run) give a worst error
 
 | command | does |
 |---|---|
-| `make` | builds every view into `build/`: GDS, SPICE and LEF of each primitive and of each laid-out block, and the SPICE of both monitors |
+| `make` | builds every view into `build/`: GDS, SPICE and LEF of each primitive, of each block and of both monitors' top cells |
 | `make test` | runs the unit tests, the guard ring check and the outline script on every laid-out block and the outline estimate of both monitors, then `signoff run` on the primitives and on both monitor variants, then prints `signoff/pending` |
 
 `make` makes a virtual environment in `.venv` from `/usr/bin/python3` and installs `requirements.txt` into it.
+`make blocks` builds the primitives and blocks without the tops, which the guard_ring_missing fault uses.
+`make pictures` draws the tops into `doc/pictures/` for the layout reference. `make extracted-runs` makes
+the runs that set the extracted monitor's rows beside the schematic's, and the comparison of capacitance alone
+with resistance and capacitance.
 `make extracted` writes the extracted netlists of the laid-out blocks, which the study's extracted benches
 simulate. `make study` repeats the study's runs through `signoff sim` and keeps each run's `values.csv` in
 `doc/runs/`, and `make tables` writes the study's result tables from them; a unit test fails while a table
@@ -63,18 +71,19 @@ means that everything that failed stands in `signoff/pending` with its reason.
 
 | folder | contents |
 |---|---|
-| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `dense_rows.py` and `route.py` (the row style and its maze router), `tiers.py` and `channel.py` (the two-tier floorplan and its channel router), `stack.py` and `matching.py` (the extractor's stacked tiers and its matched groups), `blocks/`, `configurations.py`, `views/`, the project's checks `ring_check.py`, `outline.py` and `estimate.py`, and `study_tables.py`, which writes the study's tables |
+| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `dense_rows.py` and `route.py` (the row style and its maze router), `tiers.py` and `channel.py` (the two-tier floorplan and its channel router), `stack.py` and `matching.py` (the extractor's stacked tiers and its matched groups), `assembly.py` (the top's via stacks over the blocks' ports and its own checks of nets and metal), `blocks/`, `pictures.py`, `configurations.py`, `views/`, the project's checks `ring_check.py`, `outline.py` and `estimate.py`, and `study_tables.py`, which writes the study's tables |
 | `benches/` | ngspice decks of the primitive rows, and the monitor's command benches with their shared module `monitor_bench.py` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | the primitive library reference, the layout reference, the monitor study and the design review table, and in `doc/runs/` the study runs' figures |
+| `doc/` | the primitive library reference, the layout reference with the tops' pictures in `doc/pictures/`, the monitor study and the design review table, and in `doc/runs/` the study runs' figures |
 
 ## Routing
 
 The delay line's signal nets are joined by the project's own router, `boxwell/route.py`, a maze search on met1
 and met2 that keeps every other net's metal at its spacing on the manufacturing grid. The blocks drawn in tiers
 use `boxwell/channel.py`, a left-edge channel router with doglegs and vertical constraints, on met1 verticals
-and met2 tracks. kfactory's electrical
+and met2 tracks. The monitors' tops use the same maze router on met3 and met2 (`TOP_METALS` in
+`boxwell/assembly.py`), with the blocks' met2 as obstacles. kfactory's electrical
 `route_bundle` joins start ports to end ports in bundles on one layer, with obstacles given as boxes, while
 the rows need nets of up to a dozen terminals joined on two layers with vias among the terminals of other
 nets, so no maintained library was taken for it.
