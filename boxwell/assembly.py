@@ -11,7 +11,7 @@ import klayout.db as db
 
 from . import tech
 from .draw import Canvas, Rect, centred
-from .route import Metals
+from .route import Metals, dbu_box
 from .tech import RULES, snap
 
 DBU = 0.001
@@ -33,11 +33,6 @@ TOP_METALS = Metals(layers=(tech.MET3, tech.MET2), wires=(RULES.met3_width, MET2
 
 class AssemblyError(ValueError):
     """A top cell that cannot be drawn as asked; the message names the net or the port."""
-
-
-def _box(rect: Rect) -> db.Box:
-    return db.Box(int(round(rect.x0 / DBU)), int(round(rect.y0 / DBU)), int(round(rect.x1 / DBU)),
-                  int(round(rect.y1 / DBU)))
 
 
 def _rect(box: db.Box) -> Rect:
@@ -160,7 +155,7 @@ class PlacedBlock:
         for key in both:
             both[key] = taken.clear(both[key])
             if band is not None:
-                both[key] &= db.Region(_box(band))
+                both[key] &= db.Region(dbu_box(band))
         return both["met2"], both["met1"]
 
     def access(self, port: str, target: tuple[float, float], taken: "Taken", band: Rect | None = None,
@@ -182,7 +177,7 @@ class PlacedBlock:
                     found.append((far, site))
                     break
                 # a pad that leaves a notch in the net's metal; the search goes on without the place
-                region = region - db.Region(_box(centred(point[0], point[1], 0.1, 0.1)))
+                region = region - db.Region(dbu_box(centred(point[0], point[1], 0.1, 0.1)))
         if found:
             site = min(found, key=lambda item: item[0])[1]
             taken.add(site)
@@ -220,14 +215,14 @@ class PlacedBlock:
                     y = snap(box.y1 + reach if sign > 0 else box.y0 - reach)
                     stub = Rect(snap(x - half), min(box.y1 - 0.01, y) if sign > 0 else snap(y - half),
                                 snap(x + half), snap(y + half) if sign > 0 else max(box.y0 + 0.01, y))
-                metal = db.Region(_box(stub)) + db.Region(_box(centred(x, y, VIA1_PAD, VIA1_PAD)))
+                metal = db.Region(dbu_box(stub)) + db.Region(dbu_box(centred(x, y, VIA1_PAD, VIA1_PAD)))
                 if not (metal & forbidden1).is_empty():
                     continue
-                if not (db.Region(_box(centred(x, y, VIA2_MET2, VIA2_MET2))) & forbidden2).is_empty():
+                if not (db.Region(dbu_box(centred(x, y, VIA2_MET2, VIA2_MET2))) & forbidden2).is_empty():
                     continue
-                if not (db.Region(_box(centred(x, y, RULES.via, RULES.via))) & cuts).is_empty():
+                if not (db.Region(dbu_box(centred(x, y, RULES.via, RULES.via))) & cuts).is_empty():
                     continue
-                if (taken.clear(db.Region(_box(centred(x, y, 0.01, 0.01))))).is_empty():
+                if (taken.clear(db.Region(dbu_box(centred(x, y, 0.01, 0.01))))).is_empty():
                     continue
                 if not _clean(Access(self.nets[port], x, y, True, pad, stub), met1, db.Region()):
                     continue
@@ -262,14 +257,14 @@ TRIES = 40
 
 def _clean(site: Access, met1: db.Region, met2: db.Region) -> bool:
     """Whether the stack's pads leave no notch or neck in the net's metal that they join."""
-    window = db.Region(_box(centred(site.x, site.y, 2.0, 2.0)))
-    layers = [(met2 + db.Region(_box(site.met2)), RULES.met2_space, RULES.met2_width)]
+    window = db.Region(dbu_box(centred(site.x, site.y, 2.0, 2.0)))
+    layers = [(met2 + db.Region(dbu_box(site.met2)), RULES.met2_space, RULES.met2_width)]
     if site.from_met1:
-        pad = db.Region(_box(centred(site.x, site.y, VIA1_PAD, VIA1_PAD)))
+        pad = db.Region(dbu_box(centred(site.x, site.y, VIA1_PAD, VIA1_PAD)))
         if site.stub is not None:
-            pad += db.Region(_box(site.stub))
+            pad += db.Region(dbu_box(site.stub))
         layers = [(met1 + pad, RULES.met1_space, RULES.met1_width),
-                  (db.Region(_box(site.met2)), RULES.met2_space, RULES.met2_width)]
+                  (db.Region(dbu_box(site.met2)), RULES.met2_space, RULES.met2_width)]
     for region, space, width in layers:
         merged = (region & window.sized(500)).merged()
         for check in (merged.space_check(int(round(space / DBU))), merged.width_check(int(round(width / DBU)))):
@@ -311,16 +306,16 @@ class Taken:
         self.keep_out = db.Region()
 
     def add(self, site: Access) -> None:
-        self.met2.insert(_box(site.met2))
-        self.met3.insert(_box(site.met3))
-        self.via2.insert(_box(centred(site.x, site.y, RULES.via2, RULES.via2)))
+        self.met2.insert(dbu_box(site.met2))
+        self.met3.insert(dbu_box(site.met3))
+        self.via2.insert(dbu_box(centred(site.x, site.y, RULES.via2, RULES.via2)))
         if site.from_met1:
-            self.met1.insert(_box(centred(site.x, site.y, VIA1_PAD, VIA1_PAD)))
+            self.met1.insert(dbu_box(centred(site.x, site.y, VIA1_PAD, VIA1_PAD)))
         if site.stub is not None:
-            self.met1.insert(_box(site.stub))
+            self.met1.insert(dbu_box(site.stub))
 
     def block(self, layer: tech.Layer, rect: Rect) -> None:
-        {tech.MET2: self.met2, tech.MET3: self.met3}[layer].insert(_box(rect))
+        {tech.MET2: self.met2, tech.MET3: self.met3}[layer].insert(dbu_box(rect))
 
     def clear(self, centres: db.Region) -> db.Region:
         """The centres whose stack keeps its spacing to everything taken."""

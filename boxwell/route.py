@@ -404,10 +404,10 @@ class Router:
                 region = db.Region()
                 for wire in self.wires:
                     if wire.layer == layer and wire.net == net:
-                        region.insert(_box(wire.rect, dbu))
+                        region.insert(dbu_box(wire.rect, dbu))
                 if layer == metals.layers[0]:
                     for rect in self.terminals.get(net, []):
-                        region.insert(_box(rect, dbu))
+                        region.insert(dbu_box(rect, dbu))
                 region = region.merged().sized(close).sized(-close)
                 ox, oy = canvas.origin
                 region.move(int(round(ox / dbu)), int(round(oy / dbu)))
@@ -421,11 +421,12 @@ class Router:
 def _region(rects: list[Rect], dbu: float) -> db.Region:
     region = db.Region()
     for rect in rects:
-        region.insert(_box(rect, dbu))
+        region.insert(dbu_box(rect, dbu))
     return region
 
 
-def _box(rect: Rect, dbu: float) -> db.Box:
+def dbu_box(rect: Rect, dbu: float = DBU) -> db.Box:
+    """A rectangle in um as a box in database units."""
     return db.Box(int(round(rect.x0 / dbu)), int(round(rect.y0 / dbu)), int(round(rect.x1 / dbu)),
                   int(round(rect.y1 / dbu)))
 

@@ -8,7 +8,7 @@ from .. import tech
 from ..assembly import (KEEP_OUT, TOP_METALS, VIA2_MET3, Access, AssemblyError, PlacedBlock, Taken, check_metal,
                         check_nets)
 from ..draw import Canvas, Rect, centred
-from ..route import Router, span
+from ..route import Router, dbu_box, span
 from ..tech import RULES, snap
 from ..views import gds
 from .follower import Follower
@@ -82,7 +82,7 @@ def draw_merged(canvas: Canvas, layer: tech.Layer, rects: list[Rect], space: flo
     close = int(round(space / 2 * 1000))
     region = db.Region()
     for rect in rects:
-        region.insert(db.Box(*(int(round(v * 1000)) for v in (rect.x0, rect.y0, rect.x1, rect.y1))))
+        region.insert(dbu_box(rect))
     canvas.cell.shapes(canvas.index(layer)).insert(region.merged().sized(close).sized(-close))
 
 
@@ -208,6 +208,7 @@ class Floorplan:
         for net in self.monitor.ports:
             if net not in ("vdd", "vss"):
                 ends.setdefault(net, []).append(pin_places[net])
+
         def target(name: str, port: str) -> tuple[float, float]:
             block = self.blocks[name]
             own = block.labels[port][1:]
@@ -233,7 +234,7 @@ class Floorplan:
         first.release()
         vout_metal = [wire.rect for wire in first.wires] + terminals["vout"]
         for rect in vout_metal:
-            taken.keep_out.insert(db.Box(*(int(round(v * 1000)) for v in (rect.x0, rect.y0, rect.x1, rect.y1))))
+            taken.keep_out.insert(dbu_box(rect))
         # a further end of vout, which only a fault that joins another port to vout makes, is routed last,
         # from the metal routed so far
         terminals["vout"] += [wire.rect for wire in first.wires if wire.layer == tech.MET3]
