@@ -32,16 +32,16 @@ unit: views
 
 # every device of every laid-out block inside a closed ring of its well's tap
 rings: views
-	$(PY) -m boxwell.ring_check $(BUILD)/gds --blocks
+	$(PY) -m boxwell.checks.ring_check $(BUILD)/gds --blocks
 
 # outline, gate area and ratio of each laid-out block against its share of the area budget
 outline: views
-	$(PY) -m boxwell.outline $(BUILD)
+	$(PY) -m boxwell.checks.outline $(BUILD)
 
 # each monitor's outline: laid-out blocks from their LEF, the rest at a laid-out block's ratio, and the top
 # wiring; an estimate over the limit passes only while the area row stands open in signoff/pending
 estimate: views
-	$(PY) -m boxwell.estimate $(BUILD) --pending signoff/pending
+	$(PY) -m boxwell.checks.estimate $(BUILD) --pending signoff/pending
 
 # the extracted netlists of the laid-out blocks, which the study's extracted benches simulate
 extracted: views

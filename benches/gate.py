@@ -9,7 +9,7 @@ from monitor_bench import BenchError, Monitor, main, parse
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from boxwell.outline import OutlineError, gate_figures  # noqa: E402
+from boxwell.checks.outline import OutlineError, gate_figures  # noqa: E402
 
 EXTRACTOR = "xextractor"
 

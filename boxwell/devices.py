@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import tech
-from .draw import Canvas, Rect, centred, cut_positions
+from .layout.draw import Canvas, Rect, centred, cut_positions
 from .tech import RULES, KitError, snap
 
 SHORT_NAMES = {

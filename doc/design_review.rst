@@ -937,7 +937,7 @@ plan's review, is met in the same change.
        nets' met1.
      - low
      - Check each pad merged with the net's own metal before taking its place.
-     - ``boxwell.assembly._clean`` refuses a place whose pads leave a notch or a neck in the net's metal
+     - ``boxwell.layout.assembly._clean`` refuses a place whose pads leave a notch or a neck in the net's metal
        (``tests/test_assembly.py``). The drc of both tops passes in the sign-off runs.
    * - A6
      - signoff reads labels from the top cell alone, so the blocks' labels never reach Magic. Under a layout

@@ -12,7 +12,7 @@ Row style
 
 A block flattens its parts into kit devices (``Block.devices``), so a call of a primitive or a logic gate
 gives its devices with the block's net names, and inner nets named ``call/net``. The block then groups the
-devices into chains (``boxwell.dense_rows.Chain``). A chain is a run of devices of one model on one diffusion,
+devices into chains (``boxwell.layout.dense_rows.Chain``). A chain is a run of devices of one model on one diffusion,
 each sharing a source or drain column with the next, so a chain is only possible where the two nets allow.
 The generator turns each device to meet its neighbour and refuses a chain whose neighbours share no net.
 
@@ -46,7 +46,7 @@ The generator turns each device to meet its neighbour and refuses a chain whose 
      - A device of several fingers is drawn as single fingers in one chain, named as the netlist names them
        (``cascode_0`` to ``cascode_3``).
 
-Signal nets are joined by ``boxwell.route.Router``, a maze router on met1 and met2 over a grid that has a line
+Signal nets are joined by ``boxwell.layout.route.Router``, a maze router on met1 and met2 over a grid that has a line
 through the centre of every terminal and further lines at 0.46 um. Occupancy is kept on the 0.005 um
 manufacturing grid, so each spacing test is exact. A wire keeps 0.14 um from every other net's metal and from
 the pieces of its own net that it does not touch, and a via keeps 0.17 um from every other via. A step on met1 costs twice one on met2, and a step over another net's
@@ -59,7 +59,7 @@ Tiers
 -----
 
 The mode switches, the follower and the sign-off cells of the CMOS switch and the stage are drawn by
-``boxwell.tiers.draw_tiers`` in up to two tiers inside one substrate ring. The lower tier holds groups side by
+``boxwell.layout.tiers.draw_tiers`` in up to two tiers inside one substrate ring. The lower tier holds groups side by
 side: nfets on the substrate, and pfets in an N-well ring on their bulk. The upper tier holds N-well groups only
 and is drawn upside down, so that the poly heads of both tiers face the routing channel between them and the
 supply columns of each tier run away from it, into the side of their ring. Where each tier is one group with as
@@ -114,7 +114,7 @@ Every terminal of a routed net enters the channel at a pin on the channel's edge
 where a via pad clears the met1 of the heads. A head goes there on met1, from over the middle gate under it.
 A column goes there on met1 between
 the heads beside it where they leave 0.14 um, and otherwise by a via on its strip, a met2 stub through the row
-of heads and a second via at the pin. ``boxwell.channel`` joins the pins with met1 verticals to met2 tracks at
+of heads and a second via at the pin. ``boxwell.layout.channel`` joins the pins with met1 verticals to met2 tracks at
 a pitch of 0.46 um. Each net is cut at every pin into segments, so that a net can change track (a dogleg), and
 the segments go onto tracks by the left-edge rule. An upper pin less than 0.385 um from a lower pin of another
 net puts its segment on a track above the other's, so that the two verticals never overlap. Two nets that would
@@ -201,7 +201,7 @@ The cell grew from 13.50 by 8.49 um to 14.09 by 8.95 um.
 Stacked tiers
 -------------
 
-The extractor is drawn by ``boxwell.stack.draw_stack`` in three tiers inside one substrate ring. The tiers face
+The extractor is drawn by ``boxwell.layout.stack.draw_stack`` in three tiers inside one substrate ring. The tiers face
 up and down in turn from the bottom: the first faces up, the second faces down onto a routing channel between
 them, and the third stands back to back with the second on a p-tap bar that runs across the ring and joins its
 sides. A group of a tier sits on the substrate, with its supply columns taken on li to the ring or the bar at
@@ -294,7 +294,7 @@ The core monitor's top cell, drawn by ``make pictures`` (``boxwell/pictures.py``
 always-on monitor's is ``pictures/nbti_monitor_always_on.png`` and looks the same, since only the extractor's
 DUT and sink differ.
 
-The top reaches each port of a block from above through a via stack (``boxwell.assembly.Access``). The stack's
+The top reaches each port of a block from above through a via stack (``boxwell.layout.assembly.Access``). The stack's
 place is searched on the block's metal under the port's label:
 
 - a via2 on the net's own met2, with a met2 pad kept 0.14 um from the block's other met2;
@@ -315,7 +315,7 @@ Supplies are straps on met3:
 The stacks of each strap are found only on the metal under the block's own label of that net. On the delay
 line, for example, the bar that runs along the top at the same height is the rail's ring, not vdd.
 
-The other nets run on met3, and cross on met2, by ``boxwell.route.Router`` with the pair ``TOP_METALS``:
+The other nets run on met3, and cross on met2, by ``boxwell.layout.route.Router`` with the pair ``TOP_METALS``:
 
 - wires 0.3 um wide on met3 and 0.17 um on met2, and vias of via2;
 - occupancy on a 0.01 um grid, where a shape marks every cell that it touches, so a spacing test is never
@@ -357,7 +357,7 @@ Outlines
 --------
 
 ``make outline`` prints each laid-out block's outline from its LEF and its gate area from its generated
-netlist, against its share of the area budget. ``make estimate`` (``boxwell/estimate.py``) estimates each
+netlist, against its share of the area budget. ``make estimate`` (``boxwell/checks/estimate.py``) estimates each
 monitor's outline: the laid-out blocks at their LEF outlines, each other block at its gate area times the
 outline-to-gate ratio of the laid-out block nearest to it in mean gate area per device, and the top wiring at
 15 % of the blocks, against 3000 um2. With the extractor drawn, all four blocks come from their LEF outlines. It prints the largest gate area of each estimated block that keeps the
@@ -368,7 +368,7 @@ no gate area exit with 2 and name the block.
 Guard ring check
 ----------------
 
-``python -m boxwell.ring_check build/gds --blocks`` (``make rings``) reads the GDS of every laid-out block and
+``python -m boxwell.checks.ring_check build/gds --blocks`` (``make rings``) reads the GDS of every laid-out block and
 finds each device as the overlap of poly and diffusion. It requires every device to lie in a hole of a closed
 ring of the tap of its well (n-tap for a pfet, p-tap for an nfet), with the li over that ring closed round the
 device too, no stretch of the ring more than 1 um from a licon, an n-tap ring inside the device's own N-well,

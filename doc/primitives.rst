@@ -48,7 +48,7 @@ cell's order, so the sign-off cell checks the arrangement at the block's own siz
 A B B A A B B A with a dummy at each end, and both sides share the source ``s``. The dummies have every
 terminal on ``b``, which is the N-well.
 
-A dummy has the unit's model and width and is as long as the unit up to 0.5 um (``boxwell.matching.dummy``),
+A dummy has the unit's model and width and is as long as the unit up to 0.5 um (``boxwell.layout.matching.dummy``),
 the same as the dummies at the ends of the extractor's rows. A dummy gives the end units the diffusion and the
 poly beside them that the inner units have, which a gate of 0.5 um does as well as a longer one. The pair's
 dummies are therefore full units of L = 0.35 um.

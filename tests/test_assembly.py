@@ -5,9 +5,9 @@ import klayout.db as db
 import pytest
 
 from boxwell import tech
-from boxwell.assembly import AssemblyError, PlacedBlock, Taken, check_metal, check_nets
+from boxwell.layout.assembly import AssemblyError, PlacedBlock, Taken, check_metal, check_nets
 from boxwell.blocks.monitor import Floorplan
-from boxwell.draw import Canvas, Rect
+from boxwell.layout.draw import Canvas, Rect
 from boxwell.views import gds
 
 from tests.conftest import ROOT
@@ -134,7 +134,7 @@ def test_a_missing_pin_fails():
 def test_a_route_left_out_of_the_monitor_is_named(monkeypatch):
     """The core monitor drawn round the built blocks with the router's meas wires dropped once routed: the
     generator names meas, before any drc."""
-    from boxwell import route
+    from boxwell.layout import route
     from boxwell.configurations import configurations
 
     built = ROOT / "build" / "gds"
@@ -167,12 +167,12 @@ def _bar_and_riser():
 
 
 def test_a_stack_that_leaves_a_notch_in_its_own_net_is_refused():
-    from boxwell.assembly import Access, _clean
+    from boxwell.layout.assembly import Access, _clean
     # its met1 pad reaches 0.07 um above the bar, 0.13 um under the riser of the same net
     assert not _clean(Access("a", 2.7, 0.25, True), _bar_and_riser(), db.Region())
 
 
 @pytest.mark.parametrize("x", [0.5, 1.5])
 def test_a_stack_clear_of_the_riser_is_taken(x):
-    from boxwell.assembly import Access, _clean
+    from boxwell.layout.assembly import Access, _clean
     assert _clean(Access("a", x, 0.17, True), _bar_and_riser(), db.Region())

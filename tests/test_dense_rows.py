@@ -2,10 +2,10 @@ import klayout.db as db
 import pytest
 
 from boxwell.blocks.netlist import Device
-from boxwell.dense_rows import END_COLUMN, STEP_COLUMN, Chain, draw_row
+from boxwell.layout.dense_rows import END_COLUMN, STEP_COLUMN, Chain, draw_row
 from boxwell.devices import Mosfet
-from boxwell.draw import Canvas, Rect
-from boxwell.route import Router, RoutingError
+from boxwell.layout.draw import Canvas, Rect
+from boxwell.layout.route import Router, RoutingError
 from boxwell.views import gds
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"

@@ -2,7 +2,7 @@ import pytest
 
 from boxwell import tech
 from boxwell.devices import Mosfet
-from boxwell.draw import cut_positions
+from boxwell.layout.draw import cut_positions
 from boxwell.tech import KitError, parse_bins
 from tests.conftest import ROOT
 

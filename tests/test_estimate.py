@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from boxwell.estimate import GATE_LIMIT, LIMIT, SPARE, WIRING, Part, estimate, main, monitor_parts, nearest, report
-from boxwell.outline import OutlineError, gate_figures
+from boxwell.checks.estimate import GATE_LIMIT, LIMIT, SPARE, WIRING, Part, estimate, main, monitor_parts, nearest, report
+from boxwell.checks.outline import OutlineError, gate_figures
 from tests.conftest import ROOT
 from tests.test_outline import lef
 

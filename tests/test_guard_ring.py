@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from boxwell.ring_extraction import extract, problems
+from boxwell.checks.ring_extraction import extract, problems
 from tests.conftest import ROOT
 
 RINGS = [("guard_ring_nwell", "vdd"), ("guard_ring_psub", "vss")]

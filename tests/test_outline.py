@@ -1,6 +1,6 @@
 import pytest
 
-from boxwell.outline import OutlineError, gate_area, lef_area, main
+from boxwell.checks.outline import OutlineError, gate_area, lef_area, main
 from boxwell.views import gds
 from tests.conftest import ROOT
 from tests.test_ring_check import built

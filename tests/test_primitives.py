@@ -1,9 +1,9 @@
 import pytest
 
 from boxwell.configurations import configurations
-from boxwell.dense_rows import unfolded
+from boxwell.layout.dense_rows import unfolded
 from boxwell.devices import Mosfet
-from boxwell.matching import dummy
+from boxwell.layout.matching import dummy
 from boxwell.primitives.catalog import primitives
 from boxwell.primitives.guard_ring import GuardRing
 from boxwell.primitives.matched_pair import MatchedPair

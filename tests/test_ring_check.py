@@ -5,7 +5,7 @@ import pytest
 
 from boxwell import tech
 from boxwell.configurations import laid_out_blocks
-from boxwell.ring_check import RingCheckError, block_supplies, check, main
+from boxwell.checks.ring_check import RingCheckError, block_supplies, check, main
 from tests.conftest import ROOT
 
 SUPPLIES = {("p", None): {"vdd"}, ("n", None): {"vss"}}

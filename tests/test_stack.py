@@ -7,12 +7,12 @@ import pytest
 from boxwell.blocks.extractor import Extractor
 from boxwell.blocks.netlist import Device
 from boxwell.configurations import configurations
-from boxwell.dense_rows import Chain
+from boxwell.layout.dense_rows import Chain
 from boxwell.devices import Mosfet
-from boxwell.matching import DUMMY_LENGTH, Placement, check_matched, dummy, unit_order
+from boxwell.layout.matching import DUMMY_LENGTH, Placement, check_matched, dummy, unit_order
 from boxwell.primitives.matched_pair import MatchedPair
 from boxwell.primitives.ratioed_mirror import RatioedMirror
-from boxwell.stack import StackGroup, Tier, plan_stack
+from boxwell.layout.stack import StackGroup, Tier, plan_stack
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"

@@ -2,13 +2,13 @@ import klayout.db as db
 import pytest
 
 from boxwell.blocks.netlist import Device
-from boxwell.channel import PAD, TRACK, VERTICAL, Channel, ChannelError, Pin, draw_wiring, tracks
-from boxwell.dense_rows import Chain, draw_row, unfolded
+from boxwell.layout.channel import PAD, TRACK, VERTICAL, Channel, ChannelError, Pin, draw_wiring, tracks
+from boxwell.layout.dense_rows import Chain, draw_row, unfolded
 from boxwell.devices import Mosfet
-from boxwell.draw import Canvas, Rect
+from boxwell.layout.draw import Canvas, Rect
 from boxwell.primitives.catalog import switch
 from boxwell.tech import RULES
-from boxwell.tiers import Group, clearance, draw_primitive, draw_tiers, floorplan
+from boxwell.layout.tiers import Group, clearance, draw_primitive, draw_tiers, floorplan
 from boxwell.views import gds
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"

@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
-from ..matching import dummy
+from ..layout.matching import dummy
 from .netlist import Block, Device
 
 PORTS = ("out", "nbias", "meas", "meas_b", "vdd", "vss")

@@ -4,12 +4,12 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..dense_rows import Chain, check_cover, draw_row, head_top, routed_nets
+from ..layout.dense_rows import Chain, check_cover, draw_row, head_top, routed_nets
 from ..devices import Mosfet
-from ..draw import Canvas, Rect
+from ..layout.draw import Canvas, Rect
 from ..primitives.guard_ring import GuardRing
 from ..primitives.starved_inverter import StarvedInverter
-from ..route import Router, span
+from ..layout.route import Router, span
 from .. import tech
 from ..tech import RULES, snap
 from .logic import Nand2, Nor2

@@ -4,13 +4,13 @@ from dataclasses import dataclass, replace
 
 import klayout.db as db
 
-from ..dense_rows import Chain, chained, check_cover, unfolded
+from ..layout.dense_rows import Chain, chained, check_cover, unfolded
 from ..devices import Mosfet
-from ..draw import Canvas
-from ..matching import Placement, check_matched, dummy, unit_order
+from ..layout.draw import Canvas
+from ..layout.matching import Placement, check_matched, dummy, unit_order
 from ..primitives.matched_pair import MatchedPair
 from ..primitives.ratioed_mirror import RatioedMirror
-from ..stack import StackGroup, Tier, draw_stack
+from ..layout.stack import StackGroup, Tier, draw_stack
 from .netlist import Block, Call, Cell, Device
 
 PFET = "sky130_fd_pr__pfet_01v8"

@@ -4,12 +4,12 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..dense_rows import Chain, check_cover, unfolded
+from ..layout.dense_rows import Chain, check_cover, unfolded
 from ..devices import Mosfet
-from ..draw import Canvas
+from ..layout.draw import Canvas
 from ..primitives.cmos_switch import OFF_PFET_MIN_LENGTH
 from .netlist import Block, Device
-from ..tiers import VERTICAL, Group, draw_tiers
+from ..layout.tiers import VERTICAL, Group, draw_tiers
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"

@@ -4,14 +4,14 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..dense_rows import Chain, check_cover
+from ..layout.dense_rows import Chain, check_cover
 from ..devices import Mosfet
-from ..draw import Canvas
+from ..layout.draw import Canvas
 from ..primitives.catalog import switch as catalog_switch
 from ..primitives.cmos_switch import CmosSwitch
 from .logic import LOGIC_PFET, Inverter, Nand2
 from .netlist import Block, Call, Device
-from ..tiers import VERTICAL, Group, draw_tiers
+from ..layout.tiers import VERTICAL, Group, draw_tiers
 
 
 @dataclass(frozen=True)

@@ -5,10 +5,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from ..assembly import (KEEP_OUT, TOP_METALS, VIA2_MET3, Access, AssemblyError, PlacedBlock, Taken, check_metal,
-                        check_nets)
-from ..draw import Canvas, Rect, centred
-from ..route import Router, dbu_box, span
+from ..layout.assembly import (KEEP_OUT, TOP_METALS, VIA2_MET3, Access, AssemblyError, PlacedBlock, Taken,
+                               check_metal, check_nets)
+from ..layout.draw import Canvas, Rect, centred
+from ..layout.route import Router, dbu_box, span
 from ..tech import RULES, snap
 from ..views import gds
 from .follower import Follower

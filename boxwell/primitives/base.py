@@ -27,8 +27,8 @@ class Primitive:
     def dense_layout(self, layout: db.Layout) -> db.Cell:
         """The primitive's sign-off cell in the row style of the blocks, with one ring for each well."""
         from ..blocks.netlist import Device
-        from ..draw import Canvas
-        from ..tiers import draw_primitive
+        from ..layout.draw import Canvas
+        from ..layout.tiers import draw_primitive
 
         canvas = Canvas(layout, self.cell_name)
         devices = [(Device(unit.name, unit.device, unit.drain, unit.gate, unit.source, bulk), bulk)

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import tech
 from ..devices import DeviceLayout, Mosfet
-from ..draw import Canvas, Rect
+from ..layout.draw import Canvas, Rect
 from ..tech import RULES, snap
 from ..views import spice
 from .guard_ring import GuardRing

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from ..draw import Canvas, Rect
+from ..layout.draw import Canvas, Rect
 from ..tech import snap
 from ..views import spice
 from .device_row import CLEARANCE, COLUMN, PAD, PIN_LENGTH, TRACK_PITCH, DeviceRow

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from ..draw import Canvas, Rect, centred, cut_positions
+from ..layout.draw import Canvas, Rect, centred, cut_positions
 from ..tech import RULES, snap
 from ..views import spice
 

@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..devices import Mosfet
-from ..matching import dummy
+from ..layout.matching import dummy
 from .base import Primitive
 from .device_row import DeviceRow, Unit
 

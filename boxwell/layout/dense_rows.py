@@ -3,12 +3,12 @@ from __future__ import annotations
 from dataclasses import dataclass, replace
 from typing import TYPE_CHECKING
 
-from . import tech
+from .. import tech
 from .draw import Canvas, Rect, centred, cut_positions
-from .tech import RULES, snap
+from ..tech import RULES, snap
 
 if TYPE_CHECKING:
-    from .blocks.netlist import Device
+    from ..blocks.netlist import Device
 
 END_COLUMN = RULES.sd_extension
 # a column between gates of two widths is widened so that the wide diffusion keeps 0.25 um past its gate

@@ -12,12 +12,12 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import tech
+from .. import tech
 from .dense_rows import Chain, draw_row, head_top
 from .draw import Canvas, Rect, centred, cut_positions
-from .primitives.guard_ring import GuardRing
+from ..primitives.guard_ring import GuardRing
 from .route import Router, Wire, span
-from .tech import RULES, snap
+from ..tech import RULES, snap
 from .tiers import RING_HEAD_SPACE, WELL_TO_INNER, check_well, clearance, group_edge
 
 # room for the router between two facing tiers, and between the last tier and the ring

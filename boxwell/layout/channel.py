@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import tech
+from .. import tech
 from .draw import Canvas, Rect
-from .tech import RULES, snap
+from ..tech import RULES, snap
 
 WIRE = 0.17
 PAD = RULES.via + 2 * RULES.met_via_enclosure

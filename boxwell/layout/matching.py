@@ -4,8 +4,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .devices import Mosfet
-from .primitives.device_row import DeviceRow
+from ..devices import Mosfet
+from ..primitives.device_row import DeviceRow
 
 # a dummy keeps the diffusion and the poly beside the end units like those inside the group, which a gate of
 # this length does as well as a longer one, so a dummy is as long as its unit up to this length

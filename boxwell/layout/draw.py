@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import tech
-from .tech import RULES, snap
+from .. import tech
+from ..tech import RULES, snap
 
 
 @dataclass(frozen=True)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import tech
+from .. import tech
 
 # a ring whose contacts leave more than this much of it uncontacted is not tied all round
 CONTACT_REACH = 1.0
@@ -206,7 +206,7 @@ def main(argv: list[str] | None = None) -> int:
                         help="check every laid-out block of the monitors, its rings' nets taken from its devices")
     args = parser.parse_args(argv)
     if args.blocks:
-        from .configurations import laid_out_blocks
+        from ..configurations import laid_out_blocks
         jobs = [(args.gds / f"{block.cell_name}.gds", block.cell_name, block_supplies(block))
                 for block in laid_out_blocks()]
     elif args.cell and args.nwell and args.psub:

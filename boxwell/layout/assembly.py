@@ -9,10 +9,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import tech
+from .. import tech
 from .draw import Canvas, Rect, centred
 from .route import Metals, dbu_box
-from .tech import RULES, snap
+from ..tech import RULES, snap
 
 DBU = 0.001
 VIA1_PAD = RULES.via + 2 * RULES.met_via_enclosure

@@ -5,7 +5,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .tech import KitError, pdk_root
+from ..tech import KitError, pdk_root
 
 
 # signoff's lvs refuses a schematic with no device, so a lone guard ring is extracted here with Magic

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from .tech import joined_lines
+from ..tech import joined_lines
 
 # the outline shares of the plan's area budget, in um2 (design review R22), and the extractor's of each
 # configuration, which leave the top wiring 650 um2 of the limit
@@ -125,7 +125,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     cells = args.cells
     if not cells:
-        from .configurations import laid_out_blocks
+        from ..configurations import laid_out_blocks
         cells = [block.cell_name for block in laid_out_blocks()]
     try:
         lines, within = report(args.build, cells)

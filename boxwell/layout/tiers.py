@@ -5,15 +5,15 @@ from typing import TYPE_CHECKING
 
 import klayout.db as db
 
-from . import tech
+from .. import tech
 from .dense_rows import HEAD_GAP, Chain, Terminal, chain_gap, chained, draw_row, head_top, routed_nets, unfolded
 from .channel import PAD, VERTICAL, WIRE, Channel, ChannelError, Pin, Wiring, draw_wiring
 from .draw import Canvas, Rect
-from .primitives.guard_ring import GuardRing
-from .tech import RULES, snap
+from ..primitives.guard_ring import GuardRing
+from ..tech import RULES, snap
 
 if TYPE_CHECKING:
-    from .blocks.netlist import Device
+    from ..blocks.netlist import Device
 
 # room between a tier's poly heads and the side of an N-well ring beyond them
 RING_HEAD_SPACE = 0.15

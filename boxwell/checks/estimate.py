@@ -159,7 +159,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--pending", type=Path, help="signoff/pending, whose open area row holds an estimate over "
                                                      "the limit open")
     args = parser.parse_args(argv)
-    from .configurations import configurations, laid_out_blocks
+    from ..configurations import configurations, laid_out_blocks
 
     laid_out = {block.cell_name for block in laid_out_blocks()}
     passed = True

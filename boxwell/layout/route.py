@@ -7,10 +7,10 @@ from dataclasses import dataclass
 import klayout.db as db
 import numpy as np
 
-from . import tech
+from .. import tech
 from .channel import check_metal
 from .draw import Canvas, Rect, centred
-from .tech import GRID, RULES, snap
+from ..tech import GRID, RULES, snap
 
 WIRE = 0.17
 PAD = RULES.via + 2 * RULES.met_via_enclosure

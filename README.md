@@ -71,7 +71,9 @@ means that everything that failed stands in `signoff/pending` with its reason.
 
 | folder | contents |
 |---|---|
-| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `dense_rows.py` and `route.py` (the row style and its maze router), `tiers.py` and `channel.py` (the two-tier floorplan and its channel router), `stack.py` and `matching.py` (the extractor's stacked tiers and its matched groups), `assembly.py` (the top's via stacks over the blocks' ports and its own checks of nets and metal), `blocks/`, `pictures.py`, `configurations.py`, `views/`, the project's checks `ring_check.py`, `outline.py` and `estimate.py`, and `study_tables.py`, which writes the study's tables |
+| `boxwell/` | the generator: `tech.py` (layers, rules and the kit's model bins), `devices.py`, `primitives/`, `blocks/`, `configurations.py`, `views/`, `pictures.py`, and `study_tables.py`, which writes the study's tables |
+| `boxwell/layout/` | the layout engines: `draw.py` (the canvas), `dense_rows.py` and `route.py` (the row style and its maze router), `tiers.py` and `channel.py` (the two-tier floorplan and its channel router), `stack.py` and `matching.py` (the extractor's stacked tiers and its matched groups), and `assembly.py` (the top's via stacks over the blocks' ports and its own checks of nets and metal) |
+| `boxwell/checks/` | the project's own checks of the drawn blocks: `ring_check.py` and `ring_extraction.py` (the guard rings), `outline.py` (outlines and gate areas) and `estimate.py` (the monitors' area estimate) |
 | `benches/` | ngspice decks of the primitive rows, and the monitor's command benches with their shared module `monitor_bench.py` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
@@ -79,11 +81,11 @@ means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Routing
 
-The delay line's signal nets are joined by the project's own router, `boxwell/route.py`, a maze search on met1
+The delay line's signal nets are joined by the project's own router, `boxwell/layout/route.py`, a maze search on met1
 and met2 that keeps every other net's metal at its spacing on the manufacturing grid. The blocks drawn in tiers
-use `boxwell/channel.py`, a left-edge channel router with doglegs and vertical constraints, on met1 verticals
+use `boxwell/layout/channel.py`, a left-edge channel router with doglegs and vertical constraints, on met1 verticals
 and met2 tracks. The monitors' tops use the same maze router on met3 and met2 (`TOP_METALS` in
-`boxwell/assembly.py`), with the blocks' met2 as obstacles. kfactory's electrical
+`boxwell/layout/assembly.py`), with the blocks' met2 as obstacles. kfactory's electrical
 `route_bundle` joins start ports to end ports in bundles on one layer, with obstacles given as boxes, while
 the rows need nets of up to a dozen terminals joined on two layers with vias among the terminals of other
 nets, so no maintained library was taken for it.
