@@ -107,9 +107,11 @@ def bench(monitor: Monitor):
     notes += [f"worst error at {worst_shift:g} mV: {worst_error:+.2f} mV",
               f"after release from stress mode: vout {released:.2f} mV, error {release_error:+.2f} mV, "
               f"moved {moving:+.2f} mV over the last {SETTLE_S * 1e6:g} us"]
-    # worst_mv and release_mv keep the sign for the study's tables; the row judges error_mv
+    # worst_mv, release_mv and shift_error_mv, one at each shift in the sweep's order, keep the sign for the
+    # study's tables; the row judges error_mv
     return [("error_mv", abs(worst_error)), ("error_mv", abs(release_error)), ("settle_mv", abs(moving)),
-            ("worst_mv", worst_error), ("release_mv", release_error)], notes
+            ("worst_mv", worst_error), ("release_mv", release_error),
+            *(("shift_error_mv", errors[shift]) for shift in SHIFTS_MV)], notes
 
 
 if __name__ == "__main__":

@@ -174,6 +174,8 @@ def test_extract_keeps_the_sign_of_an_offset_in_its_study_figures(offset_mv, tmp
     assert figures["worst_mv"] == [pytest.approx(offset_mv, abs=0.05)]
     assert figures["release_mv"] == [pytest.approx(offset_mv, abs=0.05)]
     assert figures["error_mv"] == [pytest.approx(abs(offset_mv), abs=0.05)] * 2
+    # one error at each of the five shifts, in the sweep's order
+    assert figures["shift_error_mv"] == [pytest.approx(offset_mv, abs=0.05)] * 5
 
 
 def test_reference_of_a_half_micron_device_moves_by_the_shift(tmp_path, monkeypatch, capsys):

@@ -20,6 +20,8 @@ CROWDING = 3.0
 # a grid cell holds the number of the net that occupies it; a top cell's grids run to tens of millions
 # of cells, so they are kept in two bytes
 CELL = np.int16
+# the side, in grid cells, of the blocks whose summed-area table finds a window in open ground free at once
+BLOCK = 16
 
 
 @dataclass(frozen=True)
@@ -49,6 +51,20 @@ class Metals:
 BLOCK_METALS = Metals(layers=(tech.MET1, tech.MET2), wires=(WIRE, WIRE),
                       spaces=(RULES.met1_space, RULES.met2_space), pads=(PAD, PAD), via=tech.VIA1,
                       cut=RULES.via, cut_space=RULES.via_space, costs=(2.0, 1.0), via_cost=0.8, pitch=0.46)
+
+
+def _blocks(cells: np.ndarray) -> np.ndarray:
+    """The summed-area table of the blocks of BLOCK by BLOCK cells that hold a true cell, with a row and a
+    column of zeros in front."""
+    height, width = cells.shape
+    rows, columns = -(-height // BLOCK), -(-width // BLOCK)
+    padded = np.zeros((rows * BLOCK, columns * BLOCK), dtype=bool)
+    padded[:height, :width] = cells
+    held = np.logical_or.reduce(padded.reshape(rows, BLOCK, columns * BLOCK), axis=1)
+    held = np.logical_or.reduce(held.reshape(rows, columns, BLOCK), axis=2)
+    table = np.zeros((rows + 1, columns + 1), dtype=np.int32)
+    np.cumsum(held.cumsum(axis=0, dtype=np.int32), axis=1, out=table[1:, 1:])
+    return table
 
 
 class RoutingError(ValueError):
@@ -134,27 +150,40 @@ class Router:
         if (rect.x0 - space < self.area.x0 - 1e-9 or rect.x1 + space > self.area.x1 + 1e-9
                 or rect.y0 - space < self.area.y0 - 1e-9 or rect.y1 + space > self.area.y1 + 1e-9):
             return False
-        rows, columns = self._span(rect.grown(space))
+        # self._span(rect.grown(space)), written out, since the search asks this about a million times a block
+        grid_step, x, y = self.metals.grid, self.area.x0, self.area.y0
+        left = max(0, int(math.floor((round(round((rect.x0 - space) / GRID) * GRID, 4) - x) / grid_step + 1e-6)))
+        right = min(self.columns,
+                    int(math.ceil((round(round((rect.x1 + space) / GRID) * GRID, 4) - x) / grid_step - 1e-6)))
+        bottom = max(0, int(math.floor((round(round((rect.y0 - space) / GRID) * GRID, 4) - y) / grid_step + 1e-6)))
+        top = min(self.rows, int(math.ceil((round(round((rect.y1 + space) / GRID) * GRID, 4) - y) / grid_step - 1e-6)))
         counts = self._counts.get(id(grid))
         if counts is not None:
-            table, (row0, column0) = counts
-            r0, r1, c0, c1 = rows.start - row0, rows.stop - row0, columns.start - column0, columns.stop - column0
-            if 0 <= r0 and r1 < table.shape[0] and 0 <= c0 and c1 < table.shape[1]:
-                return table[r1, c1] - table[r0, c1] - table[r1, c0] + table[r0, c0] == 0
-        window = grid[rows, columns]
+            others, coarse, (row0, column0) = counts
+            r0, r1, c0, c1 = bottom - row0, top - row0, left - column0, right - column0
+            if 0 <= r0 and r1 < others.shape[0] and 0 <= c0 and c1 < others.shape[1]:
+                if r1 <= r0 or c1 <= c0:
+                    return True
+                # the blocks that cover the window hold no cell of another net, or else the window is read
+                b0, b1, d0, d1 = r0 // BLOCK, (r1 - 1) // BLOCK + 1, c0 // BLOCK, (c1 - 1) // BLOCK + 1
+                if coarse[b1, d1] - coarse[b0, d1] - coarse[b1, d0] + coarse[b0, d0] == 0:
+                    return True
+                return not others[r0:r1, c0:c1].any()
+        window = grid[bottom:top, left:right]
         return not np.any((window != 0) & (window != net))
 
     def _count_others(self, grids: list[np.ndarray], bound: Rect, net: int) -> None:
-        """Summed-area tables of the cells of other nets inside `bound`, one for each grid, so that a test
-        of a window there takes four look-ups. The net's own metal does not change them, so they hold while
-        the net is routed."""
+        """The cells of other nets inside `bound`, one map for each grid, with a summed-area table of the
+        blocks of BLOCK by BLOCK cells that hold any, so that a window in open ground is found free by four
+        look-ups, and one near other metal by reading its cells. The net's own metal does not change them,
+        so they hold while the net is routed."""
         rows, columns = self._span(bound)
         self._counts = {}
         for grid in grids:
             window = grid[rows, columns]
-            table = np.zeros((window.shape[0] + 1, window.shape[1] + 1), dtype=np.int32)
-            np.cumsum(((window != 0) & (window != net)).cumsum(axis=0, dtype=np.int32), axis=1, out=table[1:, 1:])
-            self._counts[id(grid)] = (table, (rows.start, columns.start))
+            others = window != 0
+            others &= window != net
+            self._counts[id(grid)] = (others, _blocks(others), (rows.start, columns.start))
 
     # grid
 
