@@ -5,8 +5,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
 VARIANTS := core always_on
+# cores: the unit tests' workers, each monitor's sign-off, and the jobs of make test that run at once
+UNIT_WORKERS ?= 4
+SIGNOFF_JOBS ?= 3
+TEST_JOBS ?= 7
 
-.PHONY: all views blocks pictures extracted-runs test unit rings outline estimate extracted signoff pending study tables lock clean
+.PHONY: all views blocks pictures extracted-runs test unit rings outline estimate extracted signoff signoff-primitives \
+	pending study tables lock clean
 
 all: views
 
@@ -15,8 +20,13 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-views: $(VENV)/installed
+# the views are built again only when a generator source is newer than the last whole build
+SOURCES := $(shell find boxwell -name '*.py' -not -path '*/__pycache__/*')
+$(BUILD)/.views: $(VENV)/installed $(SOURCES)
 	$(PY) -m boxwell.build $(BUILD)
+	touch $@
+
+views: $(BUILD)/.views
 
 # the pictures of the monitors' tops in the layout reference, written from the built GDS; not part of make test
 pictures: views
@@ -24,10 +34,12 @@ pictures: views
 
 # the primitives and blocks without the monitors' tops, for a fault that leaves a block no top can join
 blocks: $(VENV)/installed
+	rm -f $(BUILD)/.views
 	$(PY) -m boxwell.build $(BUILD) --blocks
 
+# the unit tests in parallel workers, each test file in one worker, so that a file's shared builds run once
 unit: views
-	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
+	@start=$$(date +%s); status=0; $(PY) -m pytest -q -n $(UNIT_WORKERS) --dist loadfile tests || status=$$?; \
 	  echo "time: unit tests $$(( $$(date +%s) - start )) s"; exit $$status
 
 # every device of every laid-out block inside a closed ring of its well's tap
@@ -92,18 +104,26 @@ extracted-runs: views
 tables: $(VENV)/installed
 	$(PY) -m boxwell.study_tables doc/monitor_study.rst doc/runs
 
-# signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR
-signoff: views
-	@start=$$(date +%s); status=0; signoff run signoff/primitives.toml || status=$$?; \
+# signoff exits 0 on PASS and OPEN, and 1 on FAIL or ERROR; the primitives and both monitors run side by side
+signoff: signoff-primitives $(addprefix signoff-,$(VARIANTS))
+
+signoff-primitives: views
+	@start=$$(date +%s); status=0; signoff run signoff/primitives.toml -j 1 || status=$$?; \
 	  echo "time: signoff primitives $$(( $$(date +%s) - start )) s"; exit $$status
-	@set -e; for variant in $(VARIANTS); do start=$$(date +%s); \
-	  signoff run signoff/nbti_monitor.toml -D variant=$$variant -D top=nbti_monitor_$$variant; \
-	  echo "time: signoff $$variant $$(( $$(date +%s) - start )) s"; done
+
+signoff-%: views
+	@start=$$(date +%s); status=0; \
+	  signoff run signoff/nbti_monitor.toml -D variant=$* -D top=nbti_monitor_$* -j $(SIGNOFF_JOBS) || status=$$?; \
+	  echo "time: signoff $* $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: unit rings outline estimate signoff pending
+# the checks share the machine's cores: the unit tests' workers and each monitor's sign-off run side by side,
+# each job's output held together; signoff/pending is printed whatever they end in
+test: views
+	@status=0; $(MAKE) --no-print-directory -k -j $(TEST_JOBS) --output-sync=target unit rings outline estimate \
+	  signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # copies the locked specification in while working; CI never runs this
 lock:

@@ -57,6 +57,8 @@ class Column:
     variant: str | None = None
     corners: tuple[str, ...] | None = None
     vdd: float | None = None
+    # with pick "move": the run on the extraction with resistance, which the row's run is compared with
+    against: str | None = None
 
 
 @dataclass(frozen=True)
@@ -191,6 +193,22 @@ TABLES = [
 ]
 
 
+# the corners of the comparison of the two extractions, and its columns: each row's figure with capacitance
+# alone and with resistance, and the greatest move over the row's values at the corner
+PARASITIC_CORNERS = ("tt_27", "ss_m40", "ff_125")
+PARASITICS = (
+    Column("worst error, C (mV)", "vth_error", "greatest", ".3f"),
+    Column("RC (mV)", "vth_error", "greatest", ".3f", run="resistance"),
+    Column("error moved, greatest over the shifts (mV)", "shift_error", "move", ".3f", against="resistance"),
+    Column("aging gain moved, greatest over the steps", "aging_gain", "move", ".4f", against="resistance"),
+    Column("line moved (mV/mV)", "line_sensitivity", "move", ".4f", against="resistance"),
+    Column("delay at zero shift, C (ns)", "delay_zero", "single", ".2f"),
+    Column("RC (ns)", "delay_zero", "single", ".2f", run="resistance"),
+    Column("moved (%)", "delay_zero", "move", ".2f", against="resistance"),
+    Column("delay at 50 mV moved (%)", "delay_full", "move", ".2f", against="resistance"),
+)
+
+
 def extracted_rows(variant: str) -> tuple[Row, ...]:
     """Every locked corner, from the sign-off run of the extracted monitor, beside the schematic run."""
     return corner_rows("extracted", variant)
@@ -228,14 +246,9 @@ TABLES += [
               Column("sigma, schematic (mV)", "mismatch_sigma", "sigma", ".2f", run="schematic_samples"),
               Column("extracted (mV)", "mismatch_sigma", "sigma", ".2f"),
               Column("outline (um2)", "area", "single", ".1f", corners=(OUTLINE_PLACE,)))),
-    Table("parasitics", "Capacitance only against resistance and capacitance at tt 27 C, capacitance and "
-          "resistance runs", "monitor", (Row("core", "capacitance", "core", ("tt_27",)),), (
-              Column("worst error, C (mV)", "vth_error", "greatest", ".3f"),
-              Column("RC (mV)", "vth_error", "greatest", ".3f", run="resistance"),
-              Column("delay at zero shift, C (ns)", "delay_zero", "single", ".3f", run="capacitance"),
-              Column("RC (ns)", "delay_zero", "single", ".3f", run="resistance"),
-              Column("delay at 50 mV, C (ns)", "delay_full", "single", ".3f", run="capacitance"),
-              Column("RC (ns)", "delay_full", "single", ".3f", run="resistance"))),
+    *(Table(f"parasitics_{variant}", f"{name} monitor, capacitance only against resistance and capacitance, "
+            "capacitance and resistance runs", "corner", corner_rows("capacitance", variant, PARASITIC_CORNERS),
+            PARASITICS) for variant, name in (("core", "Core"), ("always_on", "Always-on"))),
 ]
 
 
@@ -362,7 +375,23 @@ def category(value: Value) -> str:
     return "sigma" if value.sigma is not None else "sample" if value.sample is not None else "plain"
 
 
+def move(runs: Runs, row: Row, column: Column) -> str:
+    """The greatest move of one row at the row's corner between the two extractions, as the comparison of
+    boxwell.checks.parasitics finds it over every corner of both runs."""
+    from .checks.parasitics import BOUNDS, compare, greatest
+    bounds = tuple(bound for bound in BOUNDS if bound.row == column.row)
+    if not bounds or column.against is None or len(row.corners) != 1:
+        raise TableError(f"a move is read at one corner of a row that the comparison bounds, not {column.row}")
+    variant = column.variant or row.variant
+    (low_path, low), (high_path, high) = (runs.values(name, variant) for name in (column.run or row.run,
+                                                                                  column.against))
+    found = compare(low, high, (str(low_path), str(high_path)), PARASITIC_CORNERS, bounds)
+    return format(greatest(found, column.row, row.corners[0]).moved, column.format)
+
+
 def cell(runs: Runs, row: Row, column: Column) -> str:
+    if column.pick == "move":
+        return move(runs, row, column)
     path, values = runs.values(column.run or row.run, column.variant or row.variant)
     corners = column.corners or row.corners
     vdd = column.vdd if column.vdd is not None else row.vdd

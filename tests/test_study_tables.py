@@ -77,9 +77,12 @@ def complete_runs(runs):
         with (runs / "extracted" / f"{variant}.csv").open("a") as handle:
             handle.write(f'mismatch_sigma,"tt_27, sigma of 40 samples",6.2,mV,layout\n'
                          f"area,the bounding box of nbti_monitor_{variant},2767.2,um2,layout\n")
-    for run in ("capacitance", "resistance"):
-        write(runs, f"{run}/core", [("vth_error", "tt_27", 4.7), ("delay_zero", "tt_27", 264.8),
-                                    ("delay_full", "tt_27", 276.0)])
+    parasitic = {"vth_error": [4.7, 3.1], "shift_error": [4.7, 4.2, 3.6, 3.2, 3.0], "aging_gain": GAINS,
+                 "line_sensitivity": [0.02], "delay_zero": [264.8], "delay_full": [276.0]}
+    for variant in ("core", "always_on"):
+        for run, moved in (("capacitance", 0.0), ("resistance", 0.001)):
+            write(runs, f"{run}/{variant}", [(row, corner, value + moved) for corner in ("tt_27", "ss_m40", "ff_125")
+                                             for row, values in parasitic.items() for value in values])
     return runs
 
 
@@ -415,3 +418,38 @@ def test_the_outline_of_a_cell_is_read_and_a_bare_outline_is_not(tmp_path):
     write_text(tmp_path, "run/bare", ["area,the bounding box of,2767.2,um2,layout"])
     with pytest.raises(TableError, match="unknown where"):
         read_values(tmp_path / "run" / "bare.csv")
+
+
+def test_the_comparison_of_the_extractions_takes_the_greatest_move_at_each_corner(tmp_path):
+    complete_runs(tmp_path)
+    rows = [("shift_error", "ss_m40", value) for value in (4.0, 3.0, 2.0, 1.0, 0.5)]
+    rows += [(row, "ss_m40", value) for row, value in (("line_sensitivity", 0.02), ("delay_zero", 200.0),
+                                                        ("delay_full", 220.0))]
+    rows += [("aging_gain", "ss_m40", value) for value in GAINS]
+    for run, moves in (("capacitance", {}), ("resistance", {1: 0.05, 3: -0.12})):
+        base = [line for line in (tmp_path / run / "core.csv").read_text().splitlines()[1:]
+                if not line.split(",")[1] == "ss_m40" or line.split(",")[0] not in
+                {"shift_error", "line_sensitivity", "delay_zero", "delay_full", "aging_gain"}]
+        shifted = [(row, corner, value + moves.get(index, 0.0) if row == "shift_error" else value)
+                   for index, (row, corner, value) in enumerate(rows)]
+        shifted = [(row, corner, value * 1.02 if row == "delay_full" and run == "resistance" else value)
+                   for row, corner, value in shifted]
+        write(tmp_path, f"{run}/core", [tuple(line.split(",")[:3]) for line in base] + shifted)
+    table = next(table for table in TABLES if table.key == "parasitics_core")
+    cells = dict((row[0], row[1:]) for row in body(table, tmp_path))
+    headers = [column.header for column in table.columns]
+    ss = dict(zip(headers, cells["ss -40 C"]))
+    assert ss["error moved, greatest over the shifts (mV)"] == "0.120"
+    assert ss["delay at 50 mV moved (%)"] == "2.00"
+    assert ss["moved (%)"] == "0.00"
+    assert dict(zip(headers, cells["tt 27 C"]))["error moved, greatest over the shifts (mV)"] == "0.001"
+
+
+def test_the_comparison_fails_naming_a_figure_that_one_extraction_lacks(tmp_path):
+    complete_runs(tmp_path)
+    path = tmp_path / "resistance" / "always_on.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("line_sensitivity,ff_125")))
+    table = next(table for table in TABLES if table.key == "parasitics_always_on")
+    with pytest.raises(TableError, match="resistance/always_on.csv: no line_sensitivity at ff_125"):
+        render(table, Runs(tmp_path))
