@@ -88,8 +88,8 @@ study: views
 	$(MAKE) tables
 
 # the whole monitor's rows on the extracted top beside the schematic's, and the comparison of capacitance alone
-# with resistance and capacitance at tt 27 C on the core monitor; the extracted run is each variant's sign-off
-# run
+# with resistance and capacitance at tt 27 C, ss -40 C and ff 125 C on both monitors; the extracted run is each
+# variant's sign-off run
 extracted-runs: views
 	@set -e; for variant in $(VARIANTS); do \
 	  $(RUN) schematic $$variant "extract aging line supply vcdl tempco"; \
@@ -97,8 +97,10 @@ extracted-runs: views
 	  signoff run signoff/nbti_monitor.toml -D variant=$$variant -D top=nbti_monitor_$$variant; \
 	  mkdir -p doc/runs/extracted; \
 	  cp build/signoff/nbti_monitor-$$variant/spec/values.csv doc/runs/extracted/$$variant.csv; done
-	$(RUN) capacitance core "extract vcdl" --extracted --corner tt_27
-	$(RUN) resistance core "extract vcdl" --extracted --corner tt_27 -D parasitics=rc
+	@set -e; for variant in $(VARIANTS); do \
+	  $(RUN) capacitance $$variant "extract aging line vcdl" --extracted --corner tt_27,ss_m40,ff_125 -D parasitics=c; \
+	  $(RUN) resistance $$variant "extract aging line vcdl" --extracted --corner tt_27,ss_m40,ff_125 -D parasitics=rc; \
+	  $(PY) -m boxwell.checks.parasitics doc/runs/capacitance/$$variant.csv doc/runs/resistance/$$variant.csv; done
 
 # the study's result tables, written from doc/runs/
 tables: $(VENV)/installed
