@@ -95,7 +95,13 @@ def bench(monitor: Monitor):
                         sources(), control)
     output = monitor.run(deck, "delay")
     one(output, "dut_delvto", source)
+    delay_ns, vth_mv, supply_ns, notes = readings(output, source, where)
+    return figures(delay_ns, vth_mv, supply_ns), notes
 
+
+def readings(output: str, source: str, where: str):
+    """The delays over the shift sweep, the reference |Vth| at each shift and the delays at the two supplies
+    that a run of the deck echoed, with a note for each."""
     rows = [line.split() for line in output.splitlines()]
     missed = [words for words in rows if words[:1] == ["missed"]]
     if missed:
@@ -114,7 +120,7 @@ def bench(monitor: Monitor):
              f"vout {points[('sweep', s)][1]:.2f} mV" for s in SHIFTS_MV]
     notes += [f"zero shift, vdd {v:g} V: delay {delays[('supply', v)]:.3f} ns, vout {points[('supply', v)][1]:.2f} mV"
               for v in SUPPLIES_V]
-    return figures(delay_ns, vth_mv, supply_ns), notes
+    return delay_ns, vth_mv, supply_ns, notes
 
 
 if __name__ == "__main__":

@@ -1,0 +1,3 @@
+* ss_m40
+.temp -40
+.param vdd=1.2
