@@ -129,6 +129,81 @@ def test_pulse_that_never_arrives_fails_with_the_corner_and_the_shift(tmp_path, 
     assert "nokit_corner" in err and "a shift of 0 mV" in err and "did not reach delayed" in err
 
 
+def edge_case(folder, level, stop="0.96"):
+    """One case of the bench on sources alone: pulse at 10 ns, delayed rising at 100 ns to level volts and
+    held there, vout moving after the start."""
+    lines = ["vdd vdd 0 1.2", "vdd_ref vdd_ref 0 1.2", "vref ref 0 0.55", "vout vout 0 pwl(0 0.65 50n 0.9)",
+             "vpulse pulse 0 pwl(0 0 10n 0 10.1n 1.2)", f"vdelayed delayed 0 pwl(0 0 100n 0 101n {level})",
+             ".control", "set noaskquit", *delay.case("sweep 0", stop),
+             "let end_ns = 1e9 * time[length(time) - 1]", "echo end $&end_ns", ".endc"]
+    out = run_deck(folder, "edge", lines)
+    end = float(re.search(r"^end (\S+)", out, re.M).group(1))
+    return out, end
+
+
+def echoed_delay(out):
+    found = re.findall(r"^delay sweep 0 (\S+)", out, re.M)
+    return float(found[0]) if found else None
+
+
+@pytest.mark.parametrize("level", [0.97, 1.2])
+def test_a_transient_ends_once_delayed_passes_the_stop_level(tmp_path, level):
+    out, end = edge_case(tmp_path, level)
+    assert end < 102.0
+    # the half-supply crossing lies inside the ramp from 100 to 101 ns
+    assert echoed_delay(out) == pytest.approx(100.0 + 0.6 / level - 10.05, abs=0.01)
+
+
+def test_a_delayed_held_just_under_the_stop_level_runs_the_whole_window(tmp_path):
+    out, end = edge_case(tmp_path, 0.95)
+    assert end == pytest.approx(delay.WINDOW_S * 1e9)
+    assert echoed_delay(out) == pytest.approx(100.0 + 0.6 / 0.95 - 10.05, abs=0.01)
+
+
+@pytest.mark.parametrize("level, missed", [(0.59, True), (0.61, False)])
+def test_a_delayed_that_stays_under_half_the_supply_is_missed(tmp_path, level, missed):
+    out, end = edge_case(tmp_path, level)
+    assert end == pytest.approx(delay.WINDOW_S * 1e9)
+    assert bool(re.search(r"^missed sweep 0$", out, re.M)) == missed
+    assert (echoed_delay(out) is None) == missed
+
+
+def test_the_point_is_read_at_the_start_of_the_transient(tmp_path):
+    out, _ = edge_case(tmp_path, 1.2)
+    assert re.search(r"^point sweep 0 650 650$", out, re.M)
+
+
+def test_each_supply_stops_at_its_own_share(tmp_path):
+    # at 1.14 V the stop lies at 0.912 V, so delayed held at 0.95 V ends the transient that 0.96 V would not
+    out, end = edge_case(tmp_path, 0.95, stop=f"{delay.STOP_SHARE * 1.14:g}")
+    assert end < 102.0
+
+
+def bench_output(shifts=SHIFTS, supplies=(1.14, 1.26)):
+    lines = [f"point sweep {s:g} {650 + 0.8 * s} 649.5\ndelay sweep {s:g} {100 + 0.2 * s}" for s in shifts]
+    lines += [f"point supply {v:g} 650 649.5\ndelay supply {v:g} 100.5" for v in supplies]
+    return "\n".join(lines) + "\n"
+
+
+def test_readings_of_a_whole_run():
+    delays, vth, supplies, notes = delay.readings(bench_output(), "deck", "tt_27")
+    assert delays[50.0] == pytest.approx(110.0) and vth[50.0] == pytest.approx(690.0)
+    assert supplies == {1.14: 100.5, 1.26: 100.5} and len(notes) == 7
+
+
+@pytest.mark.parametrize("output", [bench_output(shifts=SHIFTS[:-1]), bench_output(supplies=(1.14,)), "",
+                                    bench_output().replace("delay sweep 25 105", "delay sweep 25"),
+                                    bench_output().replace("delay sweep 25 105", "delay sweep 25 1o5")])
+def test_readings_of_a_cut_or_garbled_run_fail(output):
+    with pytest.raises(BenchError):
+        delay.readings(output, "deck", "tt_27")
+
+
+def test_readings_of_a_missed_case_name_it():
+    with pytest.raises(BenchError, match="zero shift and vdd 1.26 V"):
+        delay.readings(bench_output() + "missed supply 1.26\n", "deck", "tt_27")
+
+
 def run_deck(folder, name, lines):
     import os
     import subprocess
