@@ -15,12 +15,13 @@ WINDOW_S = 600e-9
 STEP_S = 0.2e-9
 # the time base that the counter reads the delay against, one DLL tap
 TAP_NS = 2.5
-# a transient ends once delayed has passed this share of the supply, well after its half-supply crossing
+# a transient ends once delayed has passed this share of the supply, just after its half-supply crossing
 STOP_SHARE = 0.8
-# KLU factors the matrix of the resistance extraction about three times as fast as Sparse 1.3, and gives the
-# same delays on the capacitance extraction. Every op of this deck ends in gmin stepping, so noopiter skips
-# the plain Newton iterations that fail first.
-OPTIONS = ".options klu noopiter"
+# KLU factors the resistance extraction's matrix about three times as fast as Sparse 1.3. With its default
+# pivrel of 1e-3 the loose pivots took up to 10 Newton iterations a step at ss -40 C and moved delays by up
+# to 0.4 ns, while with 0.01 the delays match Sparse's. Every op of this deck ends in gmin stepping, so
+# noopiter skips the plain Newton iterations that fail first.
+OPTIONS = ".options klu pivrel=0.01 noopiter"
 
 
 def sources() -> list[str]:

@@ -964,5 +964,5 @@ plan's review, is met in the same change.
      - Give the extractor's supply columns and rings metal where the currents run, until resistance moves
        every figure by less than 1 mV and 1 %, or make the sign-off extract resistance.
      - Open. The sign-off extracts capacitance alone, since the delay bench with resistance took about
-       25 minutes at one corner. The monitor study's resistance section gives the figures (capacitance and
-       resistance runs).
+       25 minutes at one corner. It now takes about 6 minutes at tt 27 C. The monitor study's resistance
+       section gives the figures (capacitance and resistance runs).
