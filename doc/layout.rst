@@ -30,7 +30,9 @@ The generator turns each device to meet its neighbour and refuses a chain whose 
      - Every gate rises to a poly head 0.30 um above the diffusion. Adjacent gates on one net share one head.
        Heads carry licon and li under one NPC band.
    * - supply columns
-     - li runs straight down into the ring side below the row.
+     - li runs straight down into the ring side below the row. Where that side carries met1, a met1 strip
+       runs over the li from the column's contacts into the side, with mcon over the contacts only. A column
+       named for it holds two columns of contacts and is 0.34 um wider.
    * - routed nets
      - Every column and head of a net that leaves the diffusion carries mcon and a met1 strip, which is the
        router's terminal. Columns of a net that stays inside one chain, such as the node between the starving
@@ -135,7 +137,9 @@ Ring scheme
 Each well and supply has one ring (``boxwell.primitives.guard_ring.GuardRing``). A P-substrate ring on vss
 encloses the whole block. Each N-well has an n-tap ring on its own supply inside it, with met1 on one side
 only, so that met1 crosses the other three sides: the top side in the delay line, and in the tiers the side
-away from the channel. Every ring is closed in tap, licon and li, and carries its net's label on met1. Native
+away from the channel. The rail's ring in the delay line is the exception. It carries met1 on all four
+sides, because the stages' current runs from the rail's label on the top side to the columns that end on the
+bottom side, and the routes cross it on met2. Every ring is closed in tap, licon and li, and carries its net's label on met1. Native
 devices share the substrate ring with the low-voltage nfets; the ring's tap lies outside the hvi band.
 
 Delay line
@@ -204,8 +208,12 @@ Stacked tiers
 The extractor is drawn by ``boxwell.layout.stack.draw_stack`` in three tiers inside one substrate ring. The tiers face
 up and down in turn from the bottom: the first faces up, the second faces down onto a routing channel between
 them, and the third stands back to back with the second on a p-tap bar that runs across the ring and joins its
-sides. A group of a tier sits on the substrate, with its supply columns taken on li to the ring or the bar at
-its back, or in an N-well ring of its own on its bulk net, with met1 on the ring's back side only. A group may
+sides. A group of a tier sits on the substrate, with its supply columns taken on li and met1 to the ring or
+the bar at its back, or in an N-well ring of its own on its bulk net, with met1 on the ring's back side only.
+The router keeps clear of the met1 over the supply columns. The cut-offs and the start-up devices, which carry
+no current in measure mode, keep li alone, so that the router may cross their columns on met1. The DUT's
+source column and the source column of the PTAT triode (bias/c1) hold two columns of contacts, because the
+contacts of a column 1 to 3 um tall are most of its resistance to the ring. A group may
 hold chains of two flavours, each run of one flavour drawn as one row, 0.74 um from the next. Every net that
 needs metal is joined by the maze router of the row style over the whole inner area, on met1 and met2. A supply
 that also has terminals elsewhere, such as vout, the bulk of M3 and M4, or vss at their gates and drains, is

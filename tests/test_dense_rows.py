@@ -97,3 +97,33 @@ def test_row_refuses_chains_of_two_bulks():
     canvas = Canvas(gds.new_layout(), "row")
     with pytest.raises(ValueError, match="one bulk"):
         draw_row(canvas, [(on_vss, 0.0), (on_other, 2.0)], 0.0, {"g", "h"}, {})
+
+
+def _contact_columns(canvas, layout):
+    """The x of each column of licon on the diffusion, which lies under the chain's top at y = 0."""
+    boxes = [polygon.bbox() for polygon in db.Region(canvas.cell.shapes(layout.layer(66, 44))).each()]
+    return sorted({round(box.center().x * layout.dbu, 3) for box in boxes if box.center().y < 0})
+
+
+def test_a_doubled_column_holds_two_columns_of_contacts_and_is_wider_by_their_pitch():
+    devices = (nfet("a", "out", "g", "x"), nfet("b", "x", "h", "vss", width=2.0, length=1.0))
+    plain, doubled = Chain(devices), Chain(devices, doubled=("vss",))
+    assert doubled.length == pytest.approx(plain.length + 0.34)
+    counts = []
+    for chain in (plain, doubled):
+        layout = gds.new_layout()
+        canvas = Canvas(layout, "chain")
+        drawing = chain.draw(canvas, 0.0, 0.0, {"g", "h", "out", "x"}, {"vss": -1.0}, supply_metal=True)
+        counts.append(len(_contact_columns(canvas, layout)))
+        for layer, datatype, space in ((66, 44, 0.17), (67, 20, 0.17), (68, 20, 0.14)):
+            region = db.Region(canvas.cell.shapes(layout.layer(layer, datatype))).merged()
+            assert region.space_check(int(round(space / layout.dbu))).is_empty(), (layer, datatype)
+        strips = [terminal for terminal in drawing.terminals if terminal.supply]
+        assert [terminal.net for terminal in strips] == ["vss"]
+        assert strips[0].met1.y0 == pytest.approx(-1.0)
+    assert counts == [3, 4]
+
+
+def test_a_doubled_net_with_no_column_in_the_chain_is_refused():
+    with pytest.raises(ValueError, match="no column on vdd"):
+        Chain((nfet("a", "out", "g", "vss"),), doubled=("vdd",))

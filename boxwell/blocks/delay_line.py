@@ -143,11 +143,11 @@ class DelayLine(Block):
         inner_right = snap(max(supply_right + ring + well + RULES.nwell_ptap_space,
                                max(x + c.length for c, x in substrate) + gap))
 
-        # rings: substrate round everything, and one for each N-well with met1 on its top side only
+        # rings: substrate round everything, and one for each N-well, all with met1 on every side
         rings = [
             (GuardRing("psub", inner_right, inner_top, "vss"), 0.0, 0.0),
             (GuardRing("nwell", snap(rail_right - x0 + gap), snap(well_top - well_bottom - ring), "rail",
-                       metal=("top",), label_side="top"), snap(x0 - gap), snap(well_bottom + ring)),
+                       label_side="top"), snap(x0 - gap), snap(well_bottom + ring)),
             (GuardRing("nwell", snap(supply_right - supply_left), snap(well_top - well_bottom - ring), "vdd",
                        metal=("top",), label_side="top"), supply_left, snap(well_bottom + ring)),
         ]
@@ -156,8 +156,8 @@ class DelayLine(Block):
 
         # rows, with supply columns taken down on li into the ring below them
         into = ring / 2
-        drawn = [draw_row(canvas, substrate, n_top, routed, {"vss": snap(-into)}),
-                 draw_row(canvas, rail, p_top, routed, {"rail": snap(well_bottom + into)}),
+        drawn = [draw_row(canvas, substrate, n_top, routed, {"vss": snap(-into)}, supply_metal=True),
+                 draw_row(canvas, rail, p_top, routed, {"rail": snap(well_bottom + into)}, supply_metal=True),
                  draw_row(canvas, supply, p_top, routed, {"vdd": snap(well_bottom + into)})]
 
         # signal nets on met1 and met2 inside the substrate ring
@@ -167,7 +167,10 @@ class DelayLine(Block):
                 router.obstacle(0, side.moved(dx, dy), guard.net)
         for row in drawn:
             for terminal in row.terminals:
-                router.terminal(terminal.net, terminal.met1)
+                if terminal.supply:
+                    router.obstacle(0, terminal.met1, terminal.net)
+                else:
+                    router.terminal(terminal.net, terminal.met1)
         router.route(sorted(routed, key=lambda net: span(router.terminals.get(net, []))))
         router.draw(canvas)
 

@@ -106,6 +106,9 @@ class Extractor(Block):
         def row(*names: str) -> list[Chain]:
             return chained([devices[name] for name in names])
 
+        def idle(chains: list[Chain]) -> list[Chain]:
+            return [replace(chain, strapped=False) for chain in chains]
+
         def run(prefix: str) -> tuple[str, ...]:
             return tuple(name for name in devices if name == prefix or name.startswith(prefix + "_"))
 
@@ -120,14 +123,19 @@ class Extractor(Block):
             StackGroup("nwell", "vdd", (
                 *row(*run("bias/cut_p0"), *run("bias/cut_p1"), *run("bias/cut_p2"), *run("bias/up_d")),
                 chain("bias/dummy_p_left", p1), chain(p0), chain(p2, "bias/dummy_p_right"),
-                *row("bias/su_load", "m1"))),
-            StackGroup("psub", "vss", (*row(*run("bias/q4c")), *row("bias/off_nbias", "bias/off_g"),
-                                       *row("bias/su_inject", "off_vout")))), "down")
+                # the contacts of the DUT's source, 1 um tall, are most of its resistance to vdd, so it has two
+                # columns of them
+                Chain((devices["bias/su_load"], devices["m1"]), doubled=("vdd",)))),
+            StackGroup("psub", "vss", (*row(*run("bias/q4c")), *idle(row("bias/off_nbias", "bias/off_g")),
+                                       *idle(row("bias/su_inject", "off_vout"))))), "down")
         back = devices[matched["back"][0]].bulk
         upper = Tier((
             StackGroup("psub", "vss", (
-                *row("bias/c2", "bias/c1"), *row("bias/m6", *run("bias/m6c")),
-                *row(*run("bias/su_sense"), "bias/off_st"))),
+                # the triode's source sets the PTAT current with the vss of Q3, so it has two columns of
+                # contacts as well
+                Chain((devices["bias/c2"], devices["bias/c1"]), doubled=("vss",)),
+                *row("bias/m6", *run("bias/m6c")),
+                *idle(row(*run("bias/su_sense"), "bias/off_st")))),
             StackGroup("nwell", "vdd", (*row(*run("cut_m2")),
                                         chain("dummy_m2_left", *matched["feed"], "dummy_m2_right"))),
             StackGroup("nwell", back, (chain("dummy_m3_left", *matched["back"], "dummy_m3_right"),))), "up")

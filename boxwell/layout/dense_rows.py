@@ -19,17 +19,20 @@ HEAD_GAP = 0.30
 HEAD_WIDTH = RULES.licon + 2 * RULES.poly_licon_enclosure
 STRIP = RULES.mcon + 2 * 0.03
 MCON_END = RULES.mcon / 2 + RULES.met1_mcon_enclosure
+CONTACT_PITCH = RULES.licon + RULES.licon_space
 
 
 @dataclass(frozen=True)
 class Terminal:
     """Where a routed net comes out on met1; a head's pin sits over the middle gate under it, since a
-    head over several gates spans the columns between them."""
+    head over several gates spans the columns between them. A supply terminal is the met1 over a supply
+    column, which already reaches its ring and is only kept clear by the router."""
 
     net: str
     met1: Rect
     head: bool = False
     pin: float | None = None
+    supply: bool = False
 
     @property
     def x(self) -> float:
@@ -56,6 +59,11 @@ class Chain:
     devices: tuple[Device, ...]
     # the least distance from a column's contacts to the centre of a gate beside it, where routing needs it
     pitch: float = 0.0
+    # nets whose columns hold two columns of contacts, which halves the contact resistance of a narrow source
+    doubled: tuple[str, ...] = ()
+    # met1 over the supply columns where the row asks for it; a chain that carries no current in measure mode
+    # goes without, to leave the router its met1
+    strapped: bool = True
 
     def __post_init__(self) -> None:
         if not self.devices:
@@ -66,7 +74,9 @@ class Chain:
         for device in self.devices:
             if device.device.fingers != 1:
                 raise ValueError(f"{device.name}: a chain draws single fingers, not {device.device.fingers}")
-        self.columns()
+        stray = sorted(set(self.doubled) - set(self.columns()))
+        if stray:
+            raise ValueError(f"chain {self.name}: no column on {stray[0]} to hold two columns of contacts")
 
     @property
     def name(self) -> str:
@@ -107,6 +117,7 @@ class Chain:
     def _layout(self) -> tuple[list[tuple[float, float]], list[tuple[float, float, float]]]:
         """Gate x ranges, and each column's x range with the centre of its contacts."""
         widths = [device.device.width for device in self.devices]
+        nets = self.columns()
         gates, columns = [], []
         x = 0.0
         for k in range(len(self.devices) + 1):
@@ -114,6 +125,8 @@ class Chain:
             right = widths[k] if k < len(widths) else None
             stepped = left is not None and right is not None and abs(left - right) > 1e-9
             width = STEP_COLUMN if stepped else END_COLUMN
+            if nets[k] in self.doubled:
+                width = snap(width + CONTACT_PITCH)
             if self.pitch:
                 shortest = min(self.devices[j].device.length for j in (k - 1, k) if 0 <= j < len(widths))
                 width = max(width, snap(2 * self.pitch - shortest + (STEP_INSET if stepped else 0.0)))
@@ -157,11 +170,12 @@ class Chain:
         return groups
 
     def draw(self, canvas: Canvas, x: float, top: float, routed: set[str],
-             supplies: dict[str, float]) -> ChainDrawing:
+             supplies: dict[str, float], supply_metal: bool = False) -> ChainDrawing:
         """Draws the chain with its left edge at x and its diffusion top at top.
 
-        A column on a net of `supplies` gets li down to the y given for it, a column or head on a net of
-        `routed` gets met1, and any other net stays on diffusion and poly.
+        A column on a net of `supplies` gets li down to the y given for it, the middle of a ring side, and
+        with `supply_metal` met1 over that li as well. A column or head on a net of `routed` gets met1, and
+        any other net stays on diffusion and poly.
         """
         gates, columns = self._layout()
         nets = self.columns()
@@ -186,14 +200,21 @@ class Chain:
 
             contacts = cut_positions(-wide + RULES.diff_licon_enclosure, -RULES.diff_licon_enclosure,
                                      RULES.licon, RULES.licon_space)
-            for y in contacts:
-                rect(tech.LICON, centred(centre, y, RULES.licon, RULES.licon))
-            li = Rect(snap(centre - RULES.licon / 2), snap(contacts[0] - RULES.licon / 2 - RULES.li_licon_enclosure),
-                      snap(centre + RULES.licon / 2), snap(contacts[-1] + RULES.licon / 2 + RULES.li_licon_enclosure))
             net = nets[k]
+            half = CONTACT_PITCH / 2 if net in self.doubled else 0.0
+            for cx in {snap(centre - half), snap(centre + half)}:
+                for y in contacts:
+                    rect(tech.LICON, centred(cx, y, RULES.licon, RULES.licon))
+            li = Rect(snap(centre - half - RULES.licon / 2),
+                      snap(contacts[0] - RULES.licon / 2 - RULES.li_licon_enclosure),
+                      snap(centre + half + RULES.licon / 2),
+                      snap(contacts[-1] + RULES.licon / 2 + RULES.li_licon_enclosure))
             if net in supplies:
                 li = Rect(li.x0, snap(supplies[net] - top), li.x1, li.y1)
             rect(tech.LI, li)
+            if net in supplies and supply_metal and self.strapped:
+                terminals.append(Terminal(net, _supply_strip(rect, centre, contacts, li).moved(x, top),
+                                          supply=True))
             if net in routed:
                 mcons = cut_positions(li.y0, li.y1, RULES.mcon, RULES.mcon_space)
                 for y in mcons:
@@ -245,6 +266,16 @@ class Chain:
         return ChainDrawing(tuple(terminals), Rect(0.0, -self.height, self.length, 0.0).moved(x, top))
 
 
+def _supply_strip(rect, centre: float, contacts: list[float], li: Rect) -> Rect:
+    """Met1 over a supply column's li from its contacts into the middle of its ring side, with mcon over the
+    contacts only."""
+    mcons = cut_positions(snap(contacts[0] - RULES.licon / 2), li.y1, RULES.mcon, RULES.mcon_space)
+    for y in mcons:
+        rect(tech.MCON, centred(centre, y, RULES.mcon, RULES.mcon))
+    return rect(tech.MET1, Rect(snap(centre - STRIP / 2), li.y0, snap(centre + STRIP / 2),
+                                snap(mcons[-1] + MCON_END)))
+
+
 def _widening(device: Device) -> float:
     """How far a gate's poly head reaches past the gate on each side, to hold its contact."""
     return max(0.0, (HEAD_WIDTH - device.device.length) / 2)
@@ -266,7 +297,7 @@ class RowDrawing:
 
 
 def draw_row(canvas: Canvas, placed: list[tuple[Chain, float]], top: float, routed: set[str],
-             supplies: dict[str, float]) -> RowDrawing:
+             supplies: dict[str, float], supply_metal: bool = False) -> RowDrawing:
     """Chains of one polarity, bulk and flavour at the given x, diffusion tops at top, under one implant and
     one band of each marker."""
     kinds = {chain.kind for chain, _ in placed}
@@ -280,7 +311,7 @@ def draw_row(canvas: Canvas, placed: list[tuple[Chain, float]], top: float, rout
     if len(flavours) != 1:
         raise ValueError(f"a row holds devices of one flavour, not {sorted(flavours)}")
 
-    drawn = tuple(chain.draw(canvas, x, top, routed, supplies) for chain, x in placed)
+    drawn = tuple(chain.draw(canvas, x, top, routed, supplies, supply_metal) for chain, x in placed)
     diffusion = drawn[0].diffusion
     for chain in drawn[1:]:
         diffusion = diffusion.union(chain.diffusion)

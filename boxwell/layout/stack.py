@@ -265,6 +265,7 @@ def draw_stack(canvas: Canvas, tiers: list[Tier], ports: tuple[str, ...], substr
     into = RULES.ring_width / 2
     rings: list[tuple[GuardRing, float, float]] = []
     terminals: list[tuple[str, Rect]] = []
+    strips: list[tuple[str, Rect]] = []
     heads: list[tuple[str, Rect, float]] = []
     for tier_plan in plan.tiers:
         up = tier_plan.tier.facing == "up"
@@ -287,8 +288,11 @@ def draw_stack(canvas: Canvas, tiers: list[Tier], ports: tuple[str, ...], substr
             routed = signals - {group.net}
             for run in group.runs():
                 row = draw_row(view, [(group.chains[k], placed.xs[k]) for k in run], sign * tier_plan.edge,
-                               routed, {group.net: sign * reach})
+                               routed, {group.net: sign * reach}, supply_metal=True)
                 for terminal in row.terminals:
+                    if terminal.supply:
+                        strips.append((terminal.net, view.placed(terminal.met1)))
+                        continue
                     terminals.append((terminal.net, view.placed(terminal.met1)))
                     if terminal.head:
                         heads.append((terminal.net, view.placed(terminal.met1), sign))
@@ -308,6 +312,8 @@ def draw_stack(canvas: Canvas, tiers: list[Tier], ports: tuple[str, ...], substr
                 router.terminal(net, rect)
             else:
                 router.obstacle(0, rect, net)
+    for net, rect in strips:
+        router.obstacle(0, rect, net)
     for net, rect in terminals:
         router.terminal(net, rect)
     if substrate in {net for net, _ in terminals} and not plan.bars:

@@ -268,14 +268,17 @@ def _draw_rows(canvas: Canvas, plan: Floorplan, substrate: str, routed: set[str]
             reach = {placed.group.bulk: snap(inner_bottom - into)}
         else:
             reach = {substrate: snap(-into)}
-        row = draw_row(canvas, list(zip(placed.group.chains, placed.xs)), plan.lower_top, routed, reach)
-        terminals += [(terminal, 1) for terminal in row.terminals]
+        row = draw_row(canvas, list(zip(placed.group.chains, placed.xs)), plan.lower_top, routed, reach,
+                       supply_metal=True)
+        terminals += [(terminal, 1) for terminal in row.terminals if not terminal.supply]
     flipped = canvas.flipped()
     for placed in plan.upper:
         ring, _, inner_bottom = next(wells)
         reach = {placed.group.bulk: snap(-(inner_bottom + ring.inner_height + into))}
-        row = draw_row(flipped, list(zip(placed.group.chains, placed.xs)), -plan.upper_bottom, routed, reach)
-        terminals += [(Terminal(t.net, flipped.placed(t.met1), t.head, t.pin), -1) for t in row.terminals]
+        row = draw_row(flipped, list(zip(placed.group.chains, placed.xs)), -plan.upper_bottom, routed, reach,
+                       supply_metal=True)
+        terminals += [(Terminal(t.net, flipped.placed(t.met1), t.head, t.pin), -1) for t in row.terminals
+                      if not t.supply]
     return terminals
 
 
