@@ -156,7 +156,14 @@ Delay line
    * - vdd N-well
      - The level shifter's load and the four logic pfets on one diffusion.
 
-The eight stages sit at one pitch, set by the longer of a stage's two chains. The rail N-well and the vdd
+The eight stages sit at one pitch, set by the longer of a stage's two chains. Taps 1 to 7 are drawn before the
+maze router runs (``join_tap``), because each femtofarad on a tap adds a delay that follows vdd. The load's
+drain is carried up on met1 and over to the next stage's pfet gates, and one met2 spine with three vias joins
+the detector's drain, the next stage's nfet gate and the foot of the load's drain. This takes the wiring
+capacitance of those taps from 3.28 to 4.04 fF down to 3.18 to 3.36 fF in the line extracted alone (``make
+extracted``, build/extracted/delay_line.spice). The rest of each tap is the drain columns and the pfet gates'
+poly and head over the rail's N-well, about 2.3 fF, which routing does not change. tap8 and the other nets are
+left to the router. The rail N-well and the vdd
 N-well are 1.27 um apart, and both lie inside the substrate ring. ``make outline`` prints the block's outline
 from its LEF and its gate area from its generated netlist, against its share of the area budget. The run on
 this layout gives an outline of 432.77 um2 (48.30 by 8.96 um), a gate area of 74.72 um2 and a ratio of 5.79,
@@ -323,9 +330,12 @@ The other nets run on met3, and cross on met2, by ``boxwell.layout.route.Router`
 - every block's met2 an obstacle of a foreign net;
 - a step on met2 costs four times one on met3.
 
-vout is routed first, between the extractor, the follower and its pin. Its metal, grown by 1 um, then belongs
-to vout on both metals, so no other net runs or crosses within 1 um of it. A further end of vout, which only
-the follower_wire fault makes, is routed last from the metal routed so far. In the core top, vout is about 6 um
+vout is routed first, between the extractor, the follower and its pin. Its metal, grown by 1 um, then belongs to
+vout on both metals, so no other net runs or crosses within 1 um of it. delayed is routed next, on its own, from
+the line to its pin. The output gate's rising edge slows with the capacitance of delayed by an amount that
+follows vdd, so each piece of its route is grown by 0.8 um (``DELAYED_SPACE``) on its own metal and kept from
+every other net there, which may still cross it on the other metal. A further end of vout, which only the
+follower_wire fault makes, is routed last from the metal routed so far. In the core top, vout is about 6 um
 of met3 between the blocks and a 9 um rise on met3 to its pin. The architecture gives vout met2, which the
 blocks' own met2 leaves no room for. Each net's met2 and met3 are drawn as one region with the gaps under the
 spacing filled, and the inter-block nets (dut_gate, dut_drain, nbias, rail, meas, meas_b) are named by met3

@@ -97,3 +97,24 @@ def test_row_refuses_chains_of_two_bulks():
     canvas = Canvas(gds.new_layout(), "row")
     with pytest.raises(ValueError, match="one bulk"):
         draw_row(canvas, [(on_vss, 0.0), (on_other, 2.0)], 0.0, {"g", "h"}, {})
+
+
+def test_hand_drawn_metal_stays_when_routing_starts_again():
+    router = Router(Rect(0.0, 0.0, 10.0, 6.0))
+    router.add("a", 0, Rect(1.0, 1.0, 3.0, 1.23))
+    router.add_via("a", 2.0, 3.0)
+    router._clear()
+    assert [wire.net for wire in router.wires] == ["a", "a", "a"]
+    assert router.via_centres == [("a", 2.0, 3.0)]
+
+
+def test_a_routed_net_keeps_its_spacing_from_hand_drawn_metal():
+    router = Router(Rect(0.0, 0.0, 10.0, 6.0))
+    drawn = Rect(4.0, 0.0, 4.3, 6.0)
+    router.add("b", 0, drawn)
+    router.terminal("a", Rect(1.0, 1.0, 1.29, 1.23))
+    router.terminal("a", Rect(8.0, 4.0, 8.29, 4.23))
+    router.route(["a"])
+    for wire in router.wires:
+        if wire.net == "a" and wire.layer.number == 68 and wire.layer.datatype == 20:
+            assert max(drawn.x0 - wire.rect.x1, wire.rect.x0 - drawn.x1) >= 0.14 - 1e-9

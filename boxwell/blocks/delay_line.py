@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..layout.dense_rows import Chain, check_cover, draw_row, head_top, routed_nets
+from ..layout.dense_rows import Chain, Terminal, check_cover, draw_row, head_top, routed_nets
 from ..devices import Mosfet
 from ..layout.draw import Canvas, Rect
 from ..primitives.guard_ring import GuardRing
@@ -168,7 +168,10 @@ class DelayLine(Block):
         for row in drawn:
             for terminal in row.terminals:
                 router.terminal(terminal.net, terminal.met1)
-        router.route(sorted(routed, key=lambda net: span(router.terminals.get(net, []))))
+        joined = {f"tap{k}" for k in range(1, STAGES)}
+        for net in sorted(joined):
+            join_tap(router, net, drawn[0].terminals, drawn[1].terminals)
+        router.route(sorted(routed - joined, key=lambda net: span(router.terminals.get(net, []))))
         router.draw(canvas)
 
         # signal ports on the met1 of their first terminal
@@ -178,3 +181,46 @@ class DelayLine(Block):
             canvas.label(tech.MET1, port, router.terminals[port][0])
         canvas.boundary(rings[0][0].extent)
         return canvas.cell
+
+
+def join_tap(router: Router, net: str, substrate: tuple[Terminal, ...], rail: tuple[Terminal, ...]) -> None:
+    """A tap drawn short by hand: the load's drain to the next stage's pfet gates on met1, and a met2 spine
+    from the detector's drain, with a branch to the next stage's nfet gate, up to the load's drain.
+
+    Each femtofarad on a tap adds a stage delay that follows vdd, and the maze router's met2 doglegs were
+    about twice as long.
+    """
+    def one(terminals: tuple[Terminal, ...], head: bool) -> Rect:
+        found = [t.met1 for t in terminals if t.net == net and t.head == head]
+        if len(found) != 1:
+            raise ValueError(f"{net}: {len(found)} {'gate heads' if head else 'drains'} in a row, not one")
+        return found[0]
+
+    drain, gate = one(substrate, False), one(substrate, True)
+    load, gates = one(rail, False), one(rail, True)
+    if not (drain.x1 < gate.x0 and drain.y1 < gate.y1 and load.x1 < gates.x0 and load.y1 < gates.y1
+            and gate.y1 < load.y0):
+        raise ValueError(f"{net}: the drains do not lie below and left of the gates that they drive")
+
+    # met1 from the top of the load's drain over to the gates
+    others = [(other, rect.grown(RULES.met1_space)) for other, rects in router.terminals.items() if other != net
+              for rect in rects]
+    for piece in (Rect(load.x0, load.y0, load.x1, gates.y1), Rect(load.x0, gates.y0, gates.x1, gates.y1)):
+        for other, rect in others:
+            if piece.x0 < rect.x1 and rect.x0 < piece.x1 and piece.y0 < rect.y1 and rect.y0 < piece.y1:
+                raise ValueError(f"{net}: its met1 at {piece} comes within spacing of {other}'s at {rect}")
+        router.add(net, 0, piece)
+
+    # the met2 spine, its branch and its top
+    half = router.metals.pads[0] / 2
+    wire = router.metals.wires[1] / 2
+    x = snap(drain.centre[0])
+    bottom, top = snap(drain.y1 - half), snap(load.y0 + half)
+    branch = (snap(gate.centre[0]), snap(gate.centre[1]))
+    end = (snap(load.centre[0]), top)
+    for point in ((x, bottom), branch, end):
+        router.add_via(net, *point)
+    router.add(net, 1, Rect(snap(x - wire), bottom, snap(x + wire), top))
+    for point in (branch, end):
+        router.add(net, 1, Rect(snap(min(x, point[0]) - wire), snap(point[1] - wire),
+                                snap(max(x, point[0]) + wire), snap(point[1] + wire)))

@@ -31,6 +31,8 @@ VDD_BAND = (0.6, 1.3)
 CALLS = ("switches", "extractor", "follower", "line")
 # how far outside the box round a net's ends its route may go
 ROUTE_MARGIN = 5.0
+# the room kept round delayed's route, against its coupling to the nets beside it
+DELAYED_SPACE = 0.8
 
 
 @dataclass(frozen=True)
@@ -239,8 +241,26 @@ class Floorplan:
         # from the metal routed so far
         terminals["vout"] += [wire.rect for wire in first.wires if wire.layer == tech.MET3]
 
+        # delayed next, on its own and clear of vout, because its capacitance slows the output gate's rising
+        # edge by an amount that follows vdd, and the other nets then keep DELAYED_SPACE from it
+        vout_keep_out = [(rect.grown(KEEP_OUT), "vout", (0, 1)) for rect in vout_metal]
+        second_ends = [(name, port) for name, port in signals if self.blocks[name].nets[port] == "delayed"]
+        for name, port in second_ends:
+            reach(self.blocks[name], port, target(name, port))
+        second = self._router(terminals, stacks, pins, only="delayed", keep_out=vout_keep_out)
+        for wire in first.wires:
+            second.obstacle(0 if wire.layer == tech.MET3 else 1, wire.rect, "vout")
+        for _, x, y in first.via_centres:
+            second.obstacle(2, centred(x, y, RULES.via2, RULES.via2), "vout's first vias")
+        second.route(["delayed"], margin=ROUTE_MARGIN)
+        second.release()
+        delayed_metal = [(wire.rect, 0 if wire.layer == tech.MET3 else 1) for wire in second.wires]
+        delayed_metal += [(rect, 0) for rect in terminals["delayed"]]
+        for rect, _ in delayed_metal:
+            taken.keep_out.insert(dbu_box(rect))
+
         for name, port in signals:
-            if (name, port) not in first_ends:
+            if (name, port) not in first_ends + second_ends:
                 reach(self.blocks[name], port, target(name, port))
         # the follower's supplies, which no strap passes over
         follower = self.blocks["follower"]
@@ -250,19 +270,24 @@ class Floorplan:
                 reach(follower, port, (follower.box.centre[0], strap.centre[1]))
 
         extra = len(stacks_of(stacks, "vout")) > len(first_ends)
-        rest = self._router(terminals, stacks, pins, keep_out=[rect.grown(KEEP_OUT) for rect in vout_metal],
-                            only=None if extra else "all but vout")
-        for wire in first.wires:
-            rest.obstacle(0 if wire.layer == tech.MET3 else 1, wire.rect, "vout")
-        # vout's vias, which every via keeps its spacing from, a further one of vout too
-        for _, x, y in first.via_centres:
-            rest.obstacle(2, centred(x, y, RULES.via2, RULES.via2), "vout's first vias")
+        # delayed's room is kept on the metal of each piece alone, so that other nets may cross it at right
+        # angles on the other metal
+        keep_out = vout_keep_out + [(rect.grown(DELAYED_SPACE), "delayed", (layer,))
+                                    for rect, layer in delayed_metal]
+        rest = self._router(terminals, stacks, pins, keep_out=keep_out,
+                            skip={"delayed"} if extra else {"vout", "delayed"})
+        for router, net in ((first, "vout"), (second, "delayed")):
+            for wire in router.wires:
+                rest.obstacle(0 if wire.layer == tech.MET3 else 1, wire.rect, net)
+            # the vias routed so far, which every via keeps its spacing from, a further one of vout too
+            for _, x, y in router.via_centres:
+                rest.obstacle(2, centred(x, y, RULES.via2, RULES.via2), f"{net}'s first vias")
         # the supplies, then the shortest nets first, which have the least choice of way, and a further end
         # of vout last
-        nets = sorted((net for net in terminals if net != "vout"),
+        nets = sorted((net for net in terminals if net not in ("vout", "delayed")),
                       key=lambda net: (net not in ("vss", "vdd"), span(terminals[net])))
         rest.route(nets + (["vout"] if extra else []), margin=ROUTE_MARGIN)
-        wires = [first, rest]
+        wires = [first, second, rest]
         # each net's met2 and met3, stacks, straps, pins and routes together, with the notches between its
         # pieces filled, so that a route that ends beside a stack of its own net leaves no gap under the spacing
         metal: dict[tech.Layer, dict[str, list[Rect]]] = {tech.MET2: {}, tech.MET3: {}}
@@ -352,9 +377,11 @@ class Floorplan:
         return {"vss": [self.vss_strap], "vdd": [self.vdd_strap, low]}
 
     def _router(self, terminals: dict[str, list[Rect]], stacks: list[Access], pins: dict[str, tuple[str, float]],
-                only: str | None = None, keep_out: list[Rect] = ()) -> Router:
+                only: str | None = None, skip: set[str] = frozenset(),
+                keep_out: list[tuple[Rect, str, tuple[int, ...]]] = ()) -> Router:
         """A router over the outline with the blocks' met2, the stacks and the pins in place; `only` limits the
-        terminals to one net, and keep_out is kept clear on both metals."""
+        terminals to one net and `skip` leaves nets out, and each keep_out rectangle is kept clear on the
+        metals given with it for all but its own net."""
         made = Router(self.outline, TOP_METALS)
         for block in self.blocks.values():
             for piece in block.met2.decompose_trapezoids_to_region().each():
@@ -368,13 +395,13 @@ class Floorplan:
             made.obstacle(0, site.met3, site.net)
         for port, (edge, place) in pins.items():
             made.obstacle(0, self.pin_rect(edge, place), port)
-        # the room round vout belongs to vout, so that no other net comes near and vout itself may pass
-        for rect in keep_out:
-            made.obstacle(0, rect, "vout")
-            made.obstacle(1, rect, "vout")
+        # the room round vout and delayed belongs to them, so that no other net comes near and they may pass
+        for rect, net, layers in keep_out:
+            for layer in layers:
+                made.obstacle(layer, rect, net)
         for net, rects in terminals.items():
             for rect in rects:
-                if only is None or net == only or only == "all but vout" and net != "vout":
+                if (only is None or net == only) and net not in skip:
                     made.terminal(net, rect)
                 else:
                     made.obstacle(0, rect, net)

@@ -99,13 +99,16 @@ class Router:
         self.terminals: dict[str, list[Rect]] = {}
         self.obstacles: list[tuple[int, Rect, str]] = []
         self._counts: dict[int, tuple[np.ndarray, tuple[int, int]]] = {}
+        # metal and vias drawn by hand, which stay when routing starts again
+        self.drawn: list[Wire] = []
+        self.drawn_vias: list[tuple[str, float, float]] = []
         self._clear()
 
     def _clear(self) -> None:
         self.occupied = [np.zeros((self.rows, self.columns), dtype=CELL) for _ in self.metals.layers]
         self.vias = np.zeros((self.rows, self.columns), dtype=CELL)
-        self.wires: list[Wire] = []
-        self.via_centres: list[tuple[str, float, float]] = []
+        self.wires: list[Wire] = list(self.drawn)
+        self.via_centres: list[tuple[str, float, float]] = list(self.drawn_vias)
         for layer, rect, net in self.obstacles:
             self._grid(layer)[self._span(rect)] = self._id(net)
 
@@ -138,6 +141,23 @@ class Router:
     def terminal(self, net: str, rect: Rect) -> None:
         self.obstacle(0, rect, net)
         self.terminals.setdefault(net, []).append(rect)
+
+    def add(self, net: str, layer: int, rect: Rect) -> None:
+        """Metal of a net drawn by hand, on the first metal (0) or the second (1), kept and drawn as a wire."""
+        self.drawn.append(Wire(self.metals.layers[layer], net, rect))
+        self.wires.append(self.drawn[-1])
+        self.obstacles.append((layer, rect, net))
+        self.occupied[layer][self._span(rect)] = self._id(net)
+
+    def add_via(self, net: str, x: float, y: float) -> None:
+        """A via drawn by hand, with its pads on both metals."""
+        for layer in (0, 1):
+            self.add(net, layer, centred(x, y, self.metals.pads[layer], self.metals.pads[layer]))
+        cut = centred(x, y, self.metals.cut, self.metals.cut)
+        self.obstacles.append((2, cut, net))
+        self.vias[self._span(cut)] = self._id(net)
+        self.drawn_vias.append((net, x, y))
+        self.via_centres.append((net, x, y))
 
     def _crowding(self) -> np.ndarray:
         zones = np.zeros((self.rows, self.columns), dtype=CELL)
