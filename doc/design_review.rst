@@ -966,3 +966,91 @@ plan's review, is met in the same change.
      - Open. The sign-off extracts capacitance alone, since the delay bench with resistance took about
        25 minutes at one corner. It now takes about 6 minutes at tt 27 C. The monitor study's resistance
        section gives the figures (capacitance and resistance runs).
+
+Review of the plan for the delay line's output stage
+----------------------------------------------------
+
+The extracted delay line sensitivity at ss -40 C is 0.198 mV/mV on the core and 0.133 mV/mV always-on, against
+the layout target of 0.1 that the architecture sets below the specification's 0.4 (monitor study, the delay
+line's supply coupling). A plan to widen out_nor's pfets from 1 to 4 um at L = 0.25 um, with shorter tap routes
+and a short route for ``delayed``, was given to a reviewer who had no part in the design, with the line's and
+the logic's generators, the architecture, this review and the limits. The reviewer:
+
+- built the netlists and simulated the core monitor's schematic in ngspice at ss -40 C, tt 27 C and ff 125 C,
+  one process at a time, with fixed capacitors on ``delayed`` (9.4 fF), ``shifted`` (3.1 fF), ``armed_b``
+  (2.8 fF) and each tap (3.4 fF) standing for the extraction, the delay bench's stimulus and the coupling
+  bench's stage crossings;
+- checked this stand-in against the extraction: 0.190 against 0.198 mV/mV at ss -40 C, and 0.036 against
+  0.004 at ff 125 C, so its ff 125 C figures were only compared with each other;
+- read, and did not simulate, the layout generator, the leakage (from the R4 table), mismatch, the always-on
+  monitor, a buffered output and the entry into measure mode.
+
+The wider pfets were not built, after D1 and D2. The scratch decks were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - finding
+     - severity
+     - recommendation
+     - status
+   * - D1
+     - The wider pfets do not remove the output's pull from the supply. At ss -40 C with ``delayed`` loaded as
+       extracted, W = 4 um takes shifted to delayed from 4.73 to 3.55 ns at 1.14 V and from 2.55 to 1.99 ns at
+       1.26 V, and the line figure from 0.190 to 0.162 mV/mV, not under 0.1. The NOR's series pfets conduct
+       only once ``shifted`` has fallen below about vdd - \|Vtp\|, so most of the segment is the slow tail of
+       ``shifted`` through shift_n, and that point moves with vdd whatever the width.
+     - high
+     - Make ``shifted`` fall fast through the NOR's switching point, or make that point independent of vdd,
+       and show it on the stage-by-stage bench before the plan claims a figure.
+     - Open. The circuit is unchanged.
+   * - D2
+     - With the short routes in the stand-in (``delayed`` 1.5 fF, taps 1.7 fF), the change over the supply is
+       -2.375 ns at W = 1 um and -2.378 ns at 4 um, 0.106 mV/mV for both, with no margin under 0.1.
+     - medium
+     - Judge layout and circuit apart on the extracted netlist, and plan for more margin than the layout gives.
+     - Layout attempts on the extracted monitors are recorded in the coupling runs (monitor study).
+   * - D3
+     - out_nor's pfet on ``shifted`` is under DC stress for the monitor's life. Outside measure mode
+       off_shifted holds ``shifted`` at vss with the pfet's source at vdd, so it sees Vsg = 1.2 V, more than
+       the DUT. A 50 mV \|Vth\| shift on it (alter of its delvto) lengthens the delay at ss -40 C and 1.14 V by
+       1.23 ns, which reads as 6.6 mV of further DUT aging, and raises the line figure from 0.190 to 0.231.
+       The supply bench checks the stressing Vsg of pfet_01v8_lvt devices alone, so nothing catches it.
+     - high
+     - Hold ``shifted`` at vdd outside measure mode (a pull-up on meas in place of off_shifted; ``delayed``
+       stays low through ``armed_b``), and add every pfet on the timed path to the supply bench's check.
+     - Open. Not built in this change.
+   * - D4
+     - No least low time of the pulse is stated. After the pulse falls, ``shifted`` recovers only through
+       shift_load (W = 0.42, L = 1 um). At ss -40 C and 1.14 V, with the pulse low for 50 ns between two
+       pulses, ``delayed`` rises to 0.82 V at once on the next edge; 70 ns low is clean. ``shifted`` reaches
+       0.9 vdd 75.7 ns after the pulse falls.
+     - medium
+     - State a least low time from a bench at the slow corner and both supplies, and add a two-pulse case
+       to the delay bench, or reset ``shifted`` with the pulse.
+     - Open.
+   * - D5
+     - The plan quoted 0.1 mV/mV as the limit. The specification's row is 0.4, and 0.1 is the
+       architecture's target for the layout.
+     - low
+     - Quote both.
+     - Done in the monitor study.
+   * - D6
+     - The layout generator would not fit a single 4 um pfet in the vdd row, whose band height is set by the
+       rail row's 2 um devices (read only).
+     - medium
+     - Draw two fingers of 2 um, or count the vdd row in the band height.
+     - Not needed, since the width was not changed.
+   * - D7
+     - A wider gate loads ``shifted``: tap8 to shifted grows from 7.29 to 7.68 ns at ss -40 C and 1.14 V.
+     - low
+     - No action on the figure.
+     - Not needed.
+   * - D8
+     - If the pulse is high when measure mode is entered, ``delayed`` rises at once, since ``armed_b`` falls
+       while ``shifted`` is still held at vss (read only). No bench enters measure mode with the pulse high.
+     - low
+     - State that the pulse must be low on entry, or reset ``shifted`` as in D3.
+     - Open.

@@ -127,3 +127,24 @@ def test_a_doubled_column_holds_two_columns_of_contacts_and_is_wider_by_their_pi
 def test_a_doubled_net_with_no_column_in_the_chain_is_refused():
     with pytest.raises(ValueError, match="no column on vdd"):
         Chain((nfet("a", "out", "g", "vss"),), doubled=("vdd",))
+
+
+def test_hand_drawn_metal_stays_when_routing_starts_again():
+    router = Router(Rect(0.0, 0.0, 10.0, 6.0))
+    router.add("a", 0, Rect(1.0, 1.0, 3.0, 1.23))
+    router.add_via("a", 2.0, 3.0)
+    router._clear()
+    assert [wire.net for wire in router.wires] == ["a", "a", "a"]
+    assert router.via_centres == [("a", 2.0, 3.0)]
+
+
+def test_a_routed_net_keeps_its_spacing_from_hand_drawn_metal():
+    router = Router(Rect(0.0, 0.0, 10.0, 6.0))
+    drawn = Rect(4.0, 0.0, 4.3, 6.0)
+    router.add("b", 0, drawn)
+    router.terminal("a", Rect(1.0, 1.0, 1.29, 1.23))
+    router.terminal("a", Rect(8.0, 4.0, 8.29, 4.23))
+    router.route(["a"])
+    for wire in router.wires:
+        if wire.net == "a" and wire.layer.number == 68 and wire.layer.datatype == 20:
+            assert max(drawn.x0 - wire.rect.x1, wire.rect.x0 - drawn.x1) >= 0.14 - 1e-9

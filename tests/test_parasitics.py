@@ -1,6 +1,6 @@
 import pytest
 
-from boxwell.checks.parasitics import BOUNDS, CORNERS, compare, greatest, main
+from boxwell.checks.parasitics import BOUNDS, CORNERS, compare, greatest, main, pending_rows
 from boxwell.study_tables import TableError, read_values
 from tests.conftest import ROOT
 
@@ -103,3 +103,22 @@ def test_the_command_fails_on_a_move_over_a_bound_and_on_a_missing_or_garbled_ru
     garbled.write_text(first.read_text().replace("0.95", "0.9x5"))
     assert main([str(first), str(garbled)]) == 2
     assert "is not a number" in capsys.readouterr().err
+
+
+def test_a_move_over_its_bound_calls_for_one_pending_row_for_each_row_and_corner(tmp_path):
+    found = moves(tmp_path, {("shift_error", "ff_125", 2): 3.5 + 0.31, ("shift_error", "ff_125", 4): 2.5 - 0.4,
+                             ("delay_zero", "tt_27", 1): 200.0 * 1.02})
+    assert pending_rows(found, "core") == {"boxwell:parasitics:core:shift_error:ff_125",
+                                           "boxwell:parasitics:core:delay_zero:tt_27"}
+    assert pending_rows(moves(tmp_path, {}), "core") == set()
+
+
+@pytest.mark.parametrize("variant", ["core", "always_on"])
+def test_every_move_of_the_committed_runs_over_its_bound_stands_in_pending(variant):
+    """The study's capacitance and resistance runs of each monitor; a move over its bound passes only while
+    its row is listed in signoff/pending, and a listed row that the runs meet fails."""
+    found = compare(read_values(ROOT / "doc/runs/capacitance" / f"{variant}.csv"),
+                    read_values(ROOT / "doc/runs/resistance" / f"{variant}.csv"))
+    listed = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
+              if line.startswith(f"boxwell:parasitics:{variant}:")}
+    assert pending_rows(found, variant) == listed

@@ -107,6 +107,11 @@ def greatest(moves: list[Moved], row: str, corner: str) -> Moved:
     return max(found, key=lambda move: move.moved)
 
 
+def pending_rows(moves: list[Moved], variant: str) -> set[str]:
+    """The signoff/pending rows that the moves over their bounds call for, one for each row and corner."""
+    return {f"boxwell:parasitics:{variant}:{move.bound.row}:{move.corner}" for move in moves if move.over}
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m boxwell.checks.parasitics", description=__doc__.split("\n\n")[0])
     parser.add_argument("capacitance", type=Path, help="values.csv of the run on the capacitance-only extraction")
