@@ -965,4 +965,8 @@ plan's review, is met in the same change.
        every figure by less than 1 mV and 1 %, or make the sign-off extract resistance.
      - Open. The sign-off extracts capacitance alone, since the delay bench with resistance took about
        25 minutes at one corner. The monitor study's resistance section gives the figures (capacitance and
+       resistance runs). The supply columns and the rail's ring now carry met1, and the DUT's and the PTAT
+       triode's sources have twice the contacts. The error, the aging gain and the line sensitivity then
+       move within the bounds of ``boxwell.checks.parasitics`` at tt 27 C, ss -40 C and ff 125 C on both
+       monitors, the always-on error at ff 125 C by 0.296 against 0.3 mV (supply capacitance and supply
        resistance runs).
