@@ -969,4 +969,5 @@ plan's review, is met in the same change.
        triode's sources have twice the contacts. The error, the aging gain and the line sensitivity then
        move within the bounds of ``boxwell.checks.parasitics`` at tt 27 C, ss -40 C and ff 125 C on both
        monitors, the always-on error at ff 125 C by 0.296 against 0.3 mV (supply capacitance and supply
-       resistance runs).
+       resistance runs). The core's delay at tt 27 C moves by 0.60 % (supply delay runs); the other corners
+       and the always-on delay were not run with resistance.
