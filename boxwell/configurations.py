@@ -65,7 +65,8 @@ class Configuration:
             name=f"dut_bias_{self.variant}")
         if self.loop is None:
             extractor = Extractor(dut=self.dut, bias=bias, copy=self.copy, cut_nfet=cut_nfet,
-                                  source_cut=self.source_cut, name=f"extractor_{self.variant}")
+                                  source_cut=self.source_cut, name=f"extractor_{self.variant}",
+                                  route_first=ROUTE_FIRST.get(self.variant, ()))
         else:
             extractor = SensorLoopExtractor(
                 dut=self.dut, degeneration=self.loop.degeneration, mirror=self.loop.mirror, copy=self.copy,
@@ -93,6 +94,15 @@ class Configuration:
             raise ValueError(f"{self.variant}: no delay line scheme {self.line!r}")
         return Monitor(ModeSwitches(), extractor, follower, line, name=self.top)
 
+
+# the extractors' routing orders that the router's retries reached, which save it three and six failed
+# passes of about a minute each
+ROUTE_FIRST = {
+    "core": ("vdd", "bias/s2", "bias/st", "s2", "bias/dq", "bias/x", "nbias", "bias/d", "vout", "vss", "bias/g",
+             "meas_b", "dut_drain", "bias/o6", "bias/s1", "bias/s0"),
+    "always_on": ("meas_b", "bias/d", "dut_drain", "bias/g", "bias/st", "s2", "bias/dq", "bias/x", "nbias", "vout",
+                  "vss", "bias/o6", "bias/s1", "bias/s0", "bias/s2", "vdd"),
+}
 
 # each copy is 23 um wide and the cut 40 um, folded so that the extractor's layout is near square
 COPY = Mosfet(PFET, 5.75, 0.35, fingers=4)

@@ -34,6 +34,8 @@ class Extractor(Block):
     cut_nfet: Mosfet
     source_cut: Mosfet       # in series with the sources of M2 and M5, wide so that its drop is small
     name: str = "extractor"
+    # the order that the router's retries reach, given up front so that the block routes in one pass
+    route_first: tuple[str, ...] = ()
 
     def __post_init__(self) -> None:
         if self.dut.model != PFET:
@@ -153,5 +155,5 @@ class Extractor(Block):
 
     def layout(self, layout: db.Layout) -> db.Cell:
         canvas = Canvas(layout, self.name)
-        draw_stack(canvas, self.tiers(), self.ports)
+        draw_stack(canvas, self.tiers(), self.ports, first=self.route_first)
         return canvas.cell

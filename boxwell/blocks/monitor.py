@@ -33,6 +33,8 @@ CALLS = ("switches", "extractor", "follower", "line")
 ROUTE_MARGIN = 5.0
 # the room kept round delayed's route, against its coupling to the nets beside it
 DELAYED_SPACE = 0.4
+# the nets that the router's retries put in front of the supplies, given up front to save three failed passes
+ROUTE_FIRST = ("dut_drain", "rail", "meas_b")
 
 
 @dataclass(frozen=True)
@@ -286,6 +288,7 @@ class Floorplan:
         # of vout last
         nets = sorted((net for net in terminals if net not in ("vout", "delayed")),
                       key=lambda net: (net not in ("vss", "vdd"), span(terminals[net])))
+        nets = [net for net in ROUTE_FIRST if net in nets] + [net for net in nets if net not in ROUTE_FIRST]
         rest.route(nets + (["vout"] if extra else []), margin=ROUTE_MARGIN)
         wires = [first, second, rest]
         # each net's met2 and met3, stacks, straps, pins and routes together, with the notches between its

@@ -246,9 +246,10 @@ def signal_nets(chains: list[Chain], ports: set[str]) -> set[str]:
     return nets | {net for net, count in columns.items() if count > 1} | ports
 
 
-def draw_stack(canvas: Canvas, tiers: list[Tier], ports: tuple[str, ...], substrate: str = "vss") -> Rect:
+def draw_stack(canvas: Canvas, tiers: list[Tier], ports: tuple[str, ...], substrate: str = "vss",
+               first: tuple[str, ...] = ()) -> Rect:
     """Draws the tiers in one substrate ring on `substrate`, routes every net that needs metal, labels the
-    ports, and returns the outline."""
+    ports, and returns the outline. The nets of `first` are routed before the others, in that order."""
     plan = plan_stack(tiers)
     groups = [group for tier in tiers for group in tier.groups]
     for group in groups:
@@ -321,7 +322,7 @@ def draw_stack(canvas: Canvas, tiers: list[Tier], ports: tuple[str, ...], substr
     # the nets of many terminals first, since they have the least choice, then the shortest first
     nets = sorted({net for net, _ in terminals} | {net for net in islands if len(router.terminals.get(net, [])) > 1},
                   key=lambda net: (-len(router.terminals.get(net, [])), span(router.terminals.get(net, []))))
-    router.route(nets)
+    router.route([net for net in first if net in nets] + [net for net in nets if net not in first])
     # a head that nothing joins, such as a port's only terminal, is lengthened into the channel to the least
     # area of met1
     for net, rect, sign in heads:
