@@ -963,14 +963,17 @@ plan's review, is met in the same change.
      - medium
      - Give the extractor's supply columns and rings metal where the currents run, until resistance moves
        every figure by less than 1 mV and 1 %, or make the sign-off extract resistance.
-     - Open. The sign-off extracts capacitance alone, since the delay bench with resistance took about
-       25 minutes at one corner. The monitor study's resistance section gives the figures (capacitance and
-       resistance runs). The supply columns and the rail's ring now carry met1, and the DUT's and the PTAT
-       triode's sources have twice the contacts. The error, the aging gain and the line sensitivity then
-       move within the bounds of ``boxwell.checks.parasitics`` at tt 27 C, ss -40 C and ff 125 C on both
-       monitors, the always-on error at ff 125 C by 0.296 against 0.3 mV (supply capacitance and supply
-       resistance runs). The core's delay at tt 27 C moves by 0.60 % (supply delay runs); the other corners
-       and the always-on delay were not run with resistance.
+     - A8_STATUS
+   * - A9
+     - Found by the coupling runs of the monitor study, not by the reviewer. Extraction raises the delay line
+       sensitivity at ss -40 C from 0.072 to 0.198 mV/mV on the core and from 0.041 to 0.133 always-on. The
+       taps' 27 fF and the 9.4 fF on ``delayed`` carry most of it. Each tap rises on a load current that
+       follows vdd through nbias, and out_nor raises ``delayed`` only once ``shifted`` has fallen below about
+       vdd - \|Vtp\|, near threshold at ss -40 C and 1.14 V.
+     - medium
+     - Shorten the taps and the route of ``delayed`` until the figure is at most the layout's 0.1 mV/mV at
+       every corner, or change the circuit after a review of its own.
+     - A9_STATUS
 
 Review of the plan for the delay line's output stage
 ----------------------------------------------------

@@ -45,13 +45,16 @@ same benches on the folded netlists (folded-supply-range run) give a worst error
 | command | does |
 |---|---|
 | `make` | builds every view into `build/`: GDS, SPICE and LEF of each primitive, of each block and of both monitors' top cells |
-| `make test` | runs the unit tests, the guard ring check and the outline script on every laid-out block and the outline estimate of both monitors, then `signoff run` on the primitives and on both monitor variants, then prints `signoff/pending` |
+| `make test` | runs side by side the unit tests in parallel workers, the guard ring check and the outline script on every laid-out block, the outline estimate of both monitors, and `signoff run` on the primitives and on both monitor variants, each step printing its time, then prints `signoff/pending` |
 
 `make` makes a virtual environment in `.venv` from `/usr/bin/python3` and installs `requirements.txt` into it.
 `make blocks` builds the primitives and blocks without the tops, which the guard_ring_missing fault uses.
 `make pictures` draws the tops into `doc/pictures/` for the layout reference. `make extracted-runs` makes
 the runs that set the extracted monitor's rows beside the schematic's, and the comparison of capacitance alone
 with resistance and capacitance.
+Sign-off simulates the monitors on a capacitance-only extraction, since the benches take minutes a corner on
+the extraction with resistance. The capacitance and resistance runs of `make extracted-runs` compare the two at
+three corners, and `signoff/pending` lists that resistance is not in the sign-off.
 `make extracted` writes the extracted netlists of the laid-out blocks, which the study's extracted benches
 simulate. `make study` repeats the study's runs through `signoff sim` and keeps each run's `values.csv` in
 `doc/runs/`, and `make tables` writes the study's result tables from them; a unit test fails while a table
