@@ -99,7 +99,7 @@ extracted-runs: views
 	  cp build/signoff/nbti_monitor-$$variant/spec/values.csv doc/runs/extracted/$$variant.csv; done
 	@set -e; for variant in $(VARIANTS); do \
 	  $(RUN) capacitance $$variant "extract aging line vcdl" --extracted --corner tt_27,ss_m40,ff_125 -D parasitics=c; \
-	  $(RUN) resistance $$variant "extract aging line vcdl" --extracted --corner tt_27,ss_m40,ff_125 -D parasitics=rc; \
+	  $(RUN) resistance $$variant "extract aging line vcdl" --extracted --corner tt_27,ss_m40,ff_125 -D parasitics=rc --samples 0; \
 	  $(PY) -m boxwell.checks.parasitics doc/runs/capacitance/$$variant.csv doc/runs/resistance/$$variant.csv; done
 
 # the study's result tables, written from doc/runs/

@@ -963,7 +963,13 @@ plan's review, is met in the same change.
      - medium
      - Give the extractor's supply columns and rings metal where the currents run, until resistance moves
        every figure by less than 1 mV and 1 %, or make the sign-off extract resistance.
-     - A8_STATUS
+     - Done as proposed. Every supply column that ends on a ring side or bar with met1 carries a met1 strip,
+       the rail's ring has met1 on all four sides, and the DUT's and the PTAT triode's sources hold two
+       columns of contacts. Resistance then moves the error by at most 0.196 mV on the core and 0.296 mV
+       always-on, the aging gain by at most 0.0010, the line sensitivity by at most 0.0002 mV/mV and the
+       delay by at most 0.77 %, at tt 27 C, ss -40 C and ff 125 C (capacitance and resistance runs, monitor
+       study, resistance). The sign-off still extracts capacitance alone, since the benches take minutes a
+       corner with resistance, and ``signoff/pending`` lists it.
    * - A9
      - Found by the coupling runs of the monitor study, not by the reviewer. Extraction raises the delay line
        sensitivity at ss -40 C from 0.072 to 0.198 mV/mV on the core and from 0.041 to 0.133 always-on. The
@@ -973,7 +979,10 @@ plan's review, is met in the same change.
      - medium
      - Shorten the taps and the route of ``delayed`` until the figure is at most the layout's 0.1 mV/mV at
        every corner, or change the circuit after a review of its own.
-     - A9_STATUS
+     - Partly mended. Taps 1 to 7 are drawn by hand and ``delayed`` is routed right after vout with 0.4 um
+       of room. With the supply metal the figure at ss -40 C is 0.172 on the core and 0.113 always-on
+       (capacitance run; each attempt in the coupling runs). It stays open there, listed in
+       ``signoff/pending``, since the rest lies in the circuit (D1, D3).
 
 Review of the plan for the delay line's output stage
 ----------------------------------------------------
