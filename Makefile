@@ -7,7 +7,7 @@ BUILD := build
 VARIANTS := core always_on
 # cores: the unit tests' workers, each monitor's sign-off, and the jobs of make test that run at once
 UNIT_WORKERS ?= 4
-SIGNOFF_JOBS ?= 3
+SIGNOFF_JOBS ?= 4
 TEST_JOBS ?= 7
 
 .PHONY: all views blocks pictures extracted-runs test unit rings outline estimate extracted signoff signoff-primitives \
