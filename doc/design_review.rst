@@ -969,7 +969,7 @@ plan's review, is met in the same change.
        always-on, the aging gain by at most 0.0010, the line sensitivity by at most 0.0002 mV/mV and the
        delay by at most 0.77 %, at tt 27 C, ss -40 C and ff 125 C (capacitance and resistance runs, monitor
        study, resistance). The sign-off still extracts capacitance alone, since the benches take minutes a
-       corner with resistance, and ``signoff/pending`` lists it.
+       corner with resistance, and the configuration gives that reason.
    * - A9
      - Found by the coupling runs of the monitor study, not by the reviewer. Extraction raises the delay line
        sensitivity at ss -40 C from 0.072 to 0.198 mV/mV on the core and from 0.041 to 0.133 always-on. The
@@ -981,8 +981,8 @@ plan's review, is met in the same change.
        every corner, or change the circuit after a review of its own.
      - Partly mended. Taps 1 to 7 are drawn by hand and ``delayed`` is routed right after vout with 0.4 um
        of room. With the supply metal the figure at ss -40 C is 0.172 on the core and 0.113 always-on
-       (capacitance run; each attempt in the coupling runs). It stays open there, listed in
-       ``signoff/pending``, since the rest lies in the circuit (D1, D3).
+       (capacitance run; each attempt in the coupling runs). It stays open there, a listed miss of
+       ``tests/test_line_target.py``, since the rest lies in the circuit (D1, D3).
 
 Review of the plan for the delay line's output stage
 ----------------------------------------------------

@@ -54,7 +54,7 @@ the runs that set the extracted monitor's rows beside the schematic's, and the c
 with resistance and capacitance.
 Sign-off simulates the monitors on a capacitance-only extraction, since the benches take minutes a corner on
 the extraction with resistance. The capacitance and resistance runs of `make extracted-runs` compare the two at
-three corners, and `signoff/pending` lists that resistance is not in the sign-off.
+three corners, and the configuration gives the measured times as the reason.
 `make extracted` writes the extracted netlists of the laid-out blocks, which the study's extracted benches
 simulate. `make study` repeats the study's runs through `signoff sim` and keeps each run's `values.csv` in
 `doc/runs/`, and `make tables` writes the study's result tables from them; a unit test fails while a table
