@@ -54,8 +54,8 @@ def test_the_fault_list_holds_the_specification_faults():
 
 
 # listed misses: patches whose layout the top cannot place, which signoff/pending names with the cause
-MISSES = {"follower_wire": "the top finds no via stack place on the sink's nbias head, under the met2 of a "
-                           "neighbouring head, since the supply metal moved the blocks"}
+MISSES = {"follower_wire": "the top finds no via stack place on the sink's nbias head, which the 1 um room kept "
+                           "from the routes of vout and delayed covers"}
 
 
 @pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(reason=MISSES[name], strict=True))
