@@ -229,15 +229,19 @@ EXTRACTED_SUPPLY = (*beside("measure (uA)", "measure_current", "greatest", ".3f"
                     *beside("delay line sensitivity (mV/mV)", "delay_line_sensitivity", "single", ".4f"),
                     *beside("fit residual (%)", "delay_linearity", "single", ".3f"),
                     *beside("delay rises at every step", "delay_monotonic", "yes or no", ""))
+# the vcdl bench's conditions, which a counter on delayed does not share
+OPEN_OUTPUT = (", with ``delayed`` open at the pin and ``pulse`` from an ideal edge. A load on ``delayed`` raises "
+               "the delay line sensitivity.")
 TABLES += [
     Table("extracted_vout_core", "Core monitor, Vout rows on the schematic and on the extracted monitor, "
           "schematic and extracted runs", "corner", extracted_rows("core"), EXTRACTED_VOUT),
     Table("extracted_vout_always_on", "Always-on monitor, Vout rows on the schematic and on the extracted "
           "monitor, schematic and extracted runs", "corner", extracted_rows("always_on"), EXTRACTED_VOUT),
     Table("extracted_supply_core", "Core monitor, current and delay rows on the schematic and on the extracted "
-          "monitor, schematic and extracted runs", "corner", extracted_rows("core"), EXTRACTED_SUPPLY),
+          f"monitor, schematic and extracted runs{OPEN_OUTPUT}", "corner", extracted_rows("core"),
+          EXTRACTED_SUPPLY),
     Table("extracted_supply_always_on", "Always-on monitor, current and delay rows on the schematic and on the "
-          "extracted monitor, schematic and extracted runs", "corner", extracted_rows("always_on"),
+          f"extracted monitor, schematic and extracted runs{OPEN_OUTPUT}", "corner", extracted_rows("always_on"),
           EXTRACTED_SUPPLY),
     Table("extracted_samples", "Sigma of Vout - |Vth| over 40 mismatch samples at tt 27 C, and the outline, "
           "schematic-samples and extracted runs", "monitor",

@@ -1047,7 +1047,8 @@ The wider pfets were not built, after D1 and D2. The scratch decks were not kept
      - medium
      - State a least low time from a bench at the slow corner and both supplies, and add a two-pulse case
        to the delay bench, or reset ``shifted`` with the pulse.
-     - Open.
+     - Open. The monitor study states under its pin table (blocks) that the pulse must stay low between
+       readings until the ramps and ``shifted`` have reset, and gives no least low time.
    * - D5
      - The plan quoted 0.1 mV/mV as the limit. The specification's row is 0.4, and 0.1 is the
        architecture's target for the layout.
@@ -1070,4 +1071,4 @@ The wider pfets were not built, after D1 and D2. The scratch decks were not kept
        while ``shifted`` is still held at vss (read only). No bench enters measure mode with the pulse high.
      - low
      - State that the pulse must be low on entry, or reset ``shifted`` as in D3.
-     - Open.
+     - Open. The monitor study states under its pin table (blocks) that the pulse must be low on entry.
